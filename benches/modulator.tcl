@@ -1,0 +1,133 @@
+#!/usr/bin/env tclsh
+#------------------------------------------------------------------------------
+# modulator.tcl  whole-modulator testbench at one corner
+#------------------------------------------------------------------------------
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
+package require llano::bench
+namespace import ::llano::bench::*
+namespace import ::llano::measure::*
+
+set settings [setup]
+set dir [dict get $settings dir]
+
+#------------------------------------------------------------------------------
+# Search of CODE on the whole circuit
+#------------------------------------------------------------------------------
+
+set deck [modulator_deck [file join $dir modulator.sp] "LLANO-TRIPLER whole modulator"]
+set session [open_session $deck [file join $dir modulator.log]]
+
+set code [search_code session]
+
+#------------------------------------------------------------------------------
+# Nine static levels at the searched code
+#------------------------------------------------------------------------------
+
+set levels $::llano::bench::levels
+set settle $::llano::bench::settle
+set dwell $::llano::bench::dwell
+set stop [expr {[llength $levels] * ($settle + $dwell)}]
+set waveFile [file join $dir levels.txt]
+
+::llano::spice::command session [join [list \
+    [code_params $code] \
+    "alterparam span=1" \
+    "reset" \
+    "tran 2p [format %g $stop] 0 5p" \
+    "wrdata $waveFile v(load) v(xmod.pa) i(vdd)" \
+] \n]
+::llano::spice::close session
+
+set waves [read_columns $waveFile]
+set carriers {}
+set spurs {}
+set powers {}
+set index 0
+foreach level $levels {
+    set start [expr {$index * ($settle + $dwell) + $settle}]
+    set result [level_figures $waves $start [expr {$start + $dwell}]]
+    lappend carriers [expr {[dict get $result carrier_hz] / 1e6}]
+    lappend spurs [dict get $result spur_db]
+    lappend powers [dict get $result dbm]
+    if {$level == 0.40} {
+        set supplyPower [expr {[dict get $result power_w] * 1e3}]
+    }
+    incr index
+}
+
+set offsets {}
+foreach level $levels { lappend offsets [expr {$level - 0.40}] }
+set centre [lindex $carriers [expr {[llength $levels] / 2}]]
+set deviation [expr {[lindex $carriers end] - [lindex $carriers 0]}]
+
+#------------------------------------------------------------------------------
+# Block simulations: unit current, V-to-I, UNIT pole, gamma, DAC step
+#------------------------------------------------------------------------------
+
+set deck [block_deck [file join $dir blocks.sp] "LLANO-TRIPLER block simulations"]
+set blocks [open_session $deck [file join $dir blocks.log]]
+
+proc ring_current {code} {
+    global blocks
+    ::llano::spice::command blocks "[code_params $code]\nreset\nop"
+    return [::llano::spice::value blocks "i(Vmr)"]
+}
+
+set currentLow [ring_current $code]
+set unitCurrent [::llano::spice::value blocks "i(Vmb)"]
+set currentHigh [ring_current [expr {min($code + 1, 511)}]]
+set dacStep [expr {$centre * ($currentHigh - $currentLow) / $currentLow}]
+
+# V-to-I law over the nine levels
+set imFile [file join $dir vtoi.txt]
+::llano::spice::command blocks "dc vsub 0.2 0.6 0.05\nwrdata $imFile i(Vmv)"
+set law [read_columns $imFile]
+set vtoiCurrents [dict get $law i(Vmv)]
+set vtoiSpan [expr {[lindex $vtoiCurrents end] - [lindex $vtoiCurrents 0]}]
+set vtoiNonlinearity [nonlinearity_pct [dict get $law v-sweep] $vtoiCurrents [expr {abs($vtoiSpan)}]]
+
+# gamma from two codes around the searched one
+set lowCode [expr {max($code - 8, 0)}]
+set highCode [expr {min($code + 8, 511)}]
+set lowCurrent [ring_current $lowCode]
+set lowRing [ring_frequency blocks pa gamma_low]
+set highCurrent [ring_current $highCode]
+set highRing [ring_frequency blocks pa gamma_high]
+set gamma [expr {log($highRing / $lowRing) / log($highCurrent / $lowCurrent)}]
+set dacStepMhz [expr {$gamma * $dacStep}]
+
+# UNIT pole at code 511
+set poleFile [file join $dir pole.txt]
+::llano::spice::command blocks "[code_params 511]\nreset\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
+set response [read_columns $poleFile]
+set gain [dict get $response mag(i(Vmr))]
+set corner [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
+if {[llength $corner] == 0} {
+    error "the UNIT response never falls 3 dB"
+}
+set pole [lindex $corner 0]
+::llano::spice::close blocks
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+figure centre_mhz        $centre %.2f
+figure deviation_mhz     $deviation %.2f
+figure nonlinearity_pct  [nonlinearity_pct $offsets $carriers 500.0] %.3f
+figure spur_db           [tcl::mathfunc::min {*}$spurs] %.2f
+figure carrier_dbm       [tcl::mathfunc::min {*}$powers] %.2f
+figure power_mw          $supplyPower %.3f
+figure gamma             $gamma %.4f
+figure code              $code %d
+figure dac_step_mhz      $dacStepMhz %.2f
+figure unit_pole_mhz     [expr {$pole / 1e6}] %.2f
+figure unit_ua           [expr {abs($unitCurrent) * 1e6}] %.2f
+figure vtoi_ratio        [expr {abs($vtoiSpan / $unitCurrent)}] %.4f
+figure vtoi_nonlinearity_pct $vtoiNonlinearity %.3f
+set index 0
+foreach level $levels carrier $carriers {
+    figure level${index}_mhz $carrier %.2f
+    incr index
+}

@@ -1,0 +1,60 @@
+*------------------------------------------------------------------------------
+* llano_bias.spice  resistor-referenced unit current source
+*------------------------------------------------------------------------------
+
+.subckt llano_bias VDD VSS VREF UNIT PBIAS
+
+*------------------------------------------------------------------------------
+* Amplifier input stage
+*------------------------------------------------------------------------------
+XTAIL   TAIL    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58             $ one bias unit, 37.5 uA
+XINN    MIRROR  FB      TAIL    TAIL    sky130_fd_pr__pfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=4 mult=4  $ lvt for the 0.4 V common mode
+XINP    STAGE1  VREF    TAIL    TAIL    sky130_fd_pr__pfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=4 mult=4  $ matched to XINN
+XLOADA  MIRROR  MIRROR  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=2 mult=2  $ low gate voltage keeps the pair saturated at ff_hot
+XLOADB  STAGE1  MIRROR  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=2 mult=2  $ matched to XLOADA
+
+*------------------------------------------------------------------------------
+* Amplifier output stage and compensation
+*------------------------------------------------------------------------------
+XDRIVE  OUT     STAGE1  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=8 mult=8  $ load density at twice the current, no systematic offset
+XPULL   OUT     PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=2 mult=2  $ two bias units, 75 uA
+XCC     STAGE1  ZERO    sky130_fd_pr__cap_mim_m3_1  w=30 l=30                                                               $ 1.8 pF, 12 MHz unity gain
+XRZ     ZERO    OUT     VSS     sky130_fd_pr__res_high_po_1p41 l=6                                                          $ 1.6 kohm, moves the Miller zero into the left half plane
+
+* Metal link from the amplifier output to the MB gate. The bias testbench opens
+* it and inserts the loop-gain probe across its two ends.
+RLINK   OUT     GATE    sky130_fd_pr__res_generic_m1 w=0.5 l=2
+
+*------------------------------------------------------------------------------
+* Reference resistor and current copy
+*------------------------------------------------------------------------------
+XMB     PBIAS   GATE    FB      VSS     sky130_fd_pr__nfet_01v8     w=10  l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=8 mult=8    $ 600 uA at low overdrive
+XRU     FB      VSS     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU, 667 ohm, same segment as RDEG
+XDIODE  PBIAS   PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=16 mult=16 $ sixteen bias units
+XCOPY   UNIT    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=16 mult=16 $ 1:1 copy of IU into UNIT
+
+*------------------------------------------------------------------------------
+* Start-up
+*------------------------------------------------------------------------------
+XSENSE  SENSE   PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=56  l=2   ad=16.24 as=16.24 pd=112.58 ps=112.58             $ 13 uA copy, twice the pull-down
+XSINK   SENSE   VDD     VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=10  ad=0.15  as=0.15  pd=2      ps=2                  $ weak pull-down sets the threshold
+XINVP   KICK    SENSE   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58               $ minimum inverter
+XINVN   KICK    SENSE   VSS     VSS     sky130_fd_pr__nfet_01v8     w=1   l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XKICK   PBIAS   KICK    VSS     VSS     sky130_fd_pr__nfet_01v8     w=4   l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58               $ discharges PBIAS in tens of ns
+
+*------------------------------------------------------------------------------
+* Wire loads
+*------------------------------------------------------------------------------
+Cw_TAIL     TAIL    VSS  2f     $ 20 um
+Cw_MIRROR   MIRROR  VSS  1.5f   $ 15 um
+Cw_STAGE1   STAGE1  VSS  2f     $ 20 um
+Cw_ZERO     ZERO    VSS  1f     $ 10 um
+Cw_OUT      OUT     VSS  2f     $ 20 um
+Cw_GATE     GATE    VSS  3f     $ 30 um
+Cw_FB       FB      VSS  3f     $ 30 um
+Cw_SENSE    SENSE   VSS  1.5f   $ 15 um
+Cw_KICK     KICK    VSS  1f     $ 10 um
+Cw_PBIAS    PBIAS   VSS  10f    $ 100 um
+Cw_UNIT     UNIT    VSS  10f    $ 100 um
+
+.ends llano_bias

@@ -1,0 +1,80 @@
+*------------------------------------------------------------------------------
+* llano_tripler.spice  three-phase edge-combining frequency tripler
+*------------------------------------------------------------------------------
+
+.subckt llano_tripler VDD VSS PA PB PC PD TRIPI
+
+*------------------------------------------------------------------------------
+* predriver chain A
+*------------------------------------------------------------------------------
+* first stage fixed as the ring tap load
+XNA1 a1   PA  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring load
+XPA1 a1   PA  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring load
+XNA2 PD   a1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
+XPA2 PD   a1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fanout 3
+XNA3 a3   PD  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ drives two stack gates
+XPA3 a3   PD  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2 $ drives two stack gates
+
+*------------------------------------------------------------------------------
+* predriver chain B
+*------------------------------------------------------------------------------
+XNB1 b1   PB  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring load
+XPB1 b1   PB  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring load
+XNB2 b2   b1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
+XPB2 b2   b1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fanout 3
+XNB3 b3   b2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ drives two stack gates
+XPB3 b3   b2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2 $ drives two stack gates
+
+*------------------------------------------------------------------------------
+* predriver chain C
+*------------------------------------------------------------------------------
+XNC1 c1   PC  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring load
+XPC1 c1   PC  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring load
+XNC2 c2   c1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
+XPC2 c2   c1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fanout 3
+XNC3 c3   c2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ drives two stack gates
+XPC3 c3   c2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2 $ drives two stack gates
+
+*------------------------------------------------------------------------------
+* prescaler input replicas on chains B and C
+*------------------------------------------------------------------------------
+* Chain A drives the prescaler input inverter from PD. Copies of that inverter
+* load b2 and c2 so the three phases see the same delay.
+XNBD bd   b2  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ prescaler input copy
+XPBD bd   b2  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ prescaler input copy
+XNCD cd   c2  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ prescaler input copy
+XPCD cd   c2  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ prescaler input copy
+
+*------------------------------------------------------------------------------
+* majority stacks into TRIPI
+*------------------------------------------------------------------------------
+* Each phase drives one upper and one lower gate, so the chains carry equal loads.
+* The chains invert, so the stacks see all three phases inverted alike, and
+* their majority is still the carrier square wave.
+XSAB TRIPI a3 mab VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
+XSBA mab   b3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
+XSBC TRIPI b3 mbc VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
+XSCB mbc   c3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
+XSCA TRIPI c3 mca VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
+XSAC mca   a3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
+
+*------------------------------------------------------------------------------
+* wire loads
+*------------------------------------------------------------------------------
+Cw_a1    a1    VSS  0.5f   $ 5 um
+Cw_b1    b1    VSS  0.5f   $ 5 um
+Cw_c1    c1    VSS  0.5f   $ 5 um
+Cw_pd    PD    VSS  4f     $ 40 um
+Cw_b2    b2    VSS  4f     $ 40 um
+Cw_c2    c2    VSS  4f     $ 40 um
+Cw_bd    bd    VSS  0.2f   $ 2 um
+Cw_cd    cd    VSS  0.2f   $ 2 um
+Cw_a3    a3    VSS  4f     $ 40 um
+Cw_b3    b3    VSS  4f     $ 40 um
+Cw_c3    c3    VSS  4f     $ 40 um
+Cw_mab   mab   VSS  0.2f   $ 2 um
+Cw_mbc   mbc   VSS  0.2f   $ 2 um
+Cw_mca   mca   VSS  0.2f   $ 2 um
+Cw_tripi TRIPI VSS  3f     $ 30 um
+
+.ends llano_tripler

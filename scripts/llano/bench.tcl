@@ -1,0 +1,231 @@
+#------------------------------------------------------------------------------
+# bench.tcl  decks and runs shared by the command testbenches
+#------------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require llano::measure
+package require llano::search
+package require llano::spice
+package provide llano::bench 1.0
+
+namespace eval ::llano::bench {
+    namespace export setup modulator_deck block_deck code_params write_file figure \
+        open_session ring_frequency carrier_at search_code level_figures
+    variable settings {}
+    variable carriers {}
+
+    # stimulus timing
+    variable levels     {0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60}
+    variable settle     40e-9
+    variable dwell      20e-9
+    variable edge       100e-12
+    variable trialStop  10e-9
+    variable trialFrom  4e-9
+
+    # kick node of the ring, held low during the first operating point
+    variable kickNode   xmod.xring.n1
+}
+
+proc ::llano::bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Prints one figure in the form that signoff reads.
+proc ::llano::bench::figure {name value {format %.4g}} {
+    puts [format "%s = $format" $name $value]
+}
+
+# Corner settings, run folder and the kit's register cell for the PRE load.
+proc ::llano::bench::setup {} {
+    variable settings
+    set settings [::llano::spice::environment]
+    dict set settings root [pwd]
+
+    # the dfxtp_1 netlist is copied into the run folder, never into the project
+    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?s)\.subckt sky130_fd_sc_hd__dfxtp_1 .*?\.ends} $text cell]} {
+        error "sky130_fd_sc_hd__dfxtp_1 is missing from $library"
+    }
+    dict set settings register [write_file [file join [dict get $settings dir] dfxtp_1.spice] "$cell\n"]
+    return $settings
+}
+
+# Code bits as parameters c8 .. c0 for alterparam.
+proc ::llano::bench::code_params {code} {
+    set lines {}
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        lappend lines "alterparam c$bit=[expr {($code >> $bit) & 1}]"
+    }
+    return [join $lines \n]
+}
+
+# VSUB stepped through the nine levels when span is 1, held at VREF when 0.
+proc ::llano::bench::Staircase {} {
+    variable levels
+    variable settle
+    variable dwell
+    variable edge
+    set points {}
+    set t 0.0
+    foreach level $levels {
+        set value [format "{0.4+span*(%.3f-0.4)}" $level]
+        if {$t > 0} {
+            lappend points [format %.4gs [expr {$t + $edge}]] $value
+        } else {
+            lappend points 0 $value
+        }
+        set t [expr {$t + $settle + $dwell}]
+        lappend points [format %.4gs $t] $value
+    }
+    return "PWL([join $points { }])"
+}
+
+# Common bench around the modulator: sources through 1 kohm, pad and
+# AC-coupled 50 ohm on OUT, one register clock pin on PRE.
+proc ::llano::bench::Stimulus {{staircase 1}} {
+    set lines {}
+    lappend lines ".param span=0"
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        lappend lines ".param c$bit=0"
+    }
+    lappend lines \
+        "Vdd    vdd    0      {vdd}" \
+        "Vref   vrefs  0      0.40" \
+        "Rref   vrefs  vref   1k" \
+        "Vsub   vsubs  0      [expr {$staircase ? [Staircase] : {DC 0.40}}]" \
+        "Rsub   vsubs  vsub   1k"
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        lappend lines \
+            "Vc$bit    cs$bit    0      {c$bit*vdd}" \
+            "Rc$bit    cs$bit    code$bit  1k"
+    }
+    lappend lines \
+        "Cpad   out    0      150f" \
+        "Cac    out    load   10p" \
+        "Rload  load   0      50" \
+        "Xreg   pre    0      0      0      vdd    vdd    q      sky130_fd_sc_hd__dfxtp_1"
+    return [join $lines \n]
+}
+
+proc ::llano::bench::Header {title} {
+    variable settings
+    return [join [list \
+        "* $title" \
+        ".include [dict get $settings header]" \
+        ".include [dict get $settings netlist]" \
+        ".include [dict get $settings register]" \
+        ".option num_threads=1" \
+    ] \n]
+}
+
+# Whole modulator deck for one ngspice session.
+proc ::llano::bench::modulator_deck {path title} {
+    variable settings
+    variable kickNode
+    set root [dict get $settings root]
+    set text [join [list \
+        [Header $title] \
+        ".include [file join $root cells llano_modulator.spice]" \
+        [Stimulus] \
+        "Xmod   vdd 0 vref vsub code8 code7 code6 code5 code4 code3 code2 code1 code0 out pre llano_modulator" \
+        ".ic v($kickNode)=0" \
+        ".end" \
+    ] \n]
+    return [write_file $path "$text\n"]
+}
+
+# Blocks of the modulator with ammeters on UNIT and IRING, and a current
+# injection into UNIT for the pole.
+proc ::llano::bench::block_deck {path title} {
+    variable kickNode
+    set kick [string map {xmod. {}} $kickNode]
+    set text [join [list \
+        [Header $title] \
+        [Stimulus 0] \
+        "Xbias  vdd 0 vref unitb pbias llano_bias" \
+        "Vmb    unitb  unit   0" \
+        "Xvtoi  vdd 0 vsub vref pbias unitv llano_vtoi" \
+        "Vmv    unitv  unit   0" \
+        "Iinj   0      unit   DC 0 AC 1" \
+        "Xdac   vdd 0 unit code8 code7 code6 code5 code4 code3 code2 code1 code0 iringd llano_dac" \
+        "Vmr    iringr iringd 0" \
+        "Xring  vdd 0 iringr pa pb pc llano_ring" \
+        "Xtrip  vdd 0 pa pb pc pd tripi llano_tripler" \
+        "Xdrv   vdd 0 tripi out llano_driver" \
+        "Xpre   vdd 0 pd pre llano_prescaler" \
+        ".ic v($kick)=0" \
+        ".end" \
+    ] \n]
+    return [write_file $path "$text\n"]
+}
+
+# Session options that every run needs.
+proc ::llano::bench::open_session {deck log} {
+    set session [::llano::spice::open $deck $log]
+    ::llano::spice::command session "set wr_singlescale\nset wr_vecnames\noption numdgt=12"
+    return $session
+}
+
+# Ring frequency of a short run from its operating point, in Hz.
+proc ::llano::bench::ring_frequency {sessionName node name} {
+    upvar 1 $sessionName session
+    variable settings
+    variable trialStop
+    variable trialFrom
+    set file [file join [dict get $settings dir] $name.txt]
+    ::llano::spice::command session [join [list \
+        "reset" \
+        "tran 2p [format %g $trialStop] 0 5p" \
+        "wrdata $file v($node)" \
+    ] \n]
+    set waves [::llano::measure::read_columns $file]
+    set level [expr {[dict get $settings vdd] / 2.0}]
+    return [::llano::measure::frequency [dict get $waves time] [dict get $waves v($node)] $level $trialFrom]
+}
+
+# Carrier in Hz at a code, from a short run of the whole modulator. Codes
+# already run are not run again.
+proc ::llano::bench::carrier_at {sessionName code} {
+    upvar #0 $sessionName session
+    variable carriers
+    if {![dict exists $carriers $code]} {
+        ::llano::spice::command session [code_params $code]
+        set ring [ring_frequency session xmod.pa trial_$code]
+        dict set carriers $code [expr {3.0 * $ring}]
+    }
+    return [dict get $carriers $code]
+}
+
+# Search of CODE on the whole modulator in one session, so a mismatch
+# sample sees its own DAC.
+proc ::llano::bench::search_code {sessionName} {
+    variable carriers
+    set carriers [dict create]
+    set result [::llano::search::run [list ::llano::bench::carrier_at $sessionName]]
+    return [dict get $result code]
+}
+
+# Carrier, spur and output power over the whole ring periods of a window.
+proc ::llano::bench::level_figures {waves start end} {
+    variable settings
+    set half [expr {[dict get $settings vdd] / 2.0}]
+    set time [dict get $waves time]
+    set load [dict get $waves v(load)]
+    lassign [::llano::measure::window $time [dict get $waves v(xmod.pa)] $half $start $end] first last periods
+    set ring [expr {$periods / ($last - $first)}]
+    set carrier [::llano::measure::tone $time $load [expr {3.0 * $ring}] $first $last]
+    set fundamental [::llano::measure::tone $time $load $ring $first $last]
+    set second [::llano::measure::tone $time $load [expr {2.0 * $ring}] $first $last]
+    set power [expr {-[dict get $settings vdd] * [::llano::measure::mean $time [dict get $waves i(vdd)] $first $last]}]
+    return [dict create \
+        carrier_hz [expr {3.0 * $ring}] \
+        spur_db    [::llano::measure::spur_db $carrier $fundamental $second] \
+        dbm        [::llano::measure::dbm $carrier 50.0] \
+        power_w    $power]
+}

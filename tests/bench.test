@@ -1,0 +1,54 @@
+#------------------------------------------------------------------------------
+# bench.test  level figures and code bits of the testbenches
+#------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
+package require llano::bench
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# one level: ring tap at f, carrier 0.1 V at 3f, a ring line 0.001 V at f,
+# supply current -6 mA at 1.8 V
+proc level_waves {ring} {
+    set pi [expr {acos(-1.0)}]
+    set time {}; set tap {}; set load {}; set supply {}
+    for {set index 0} {$index <= 40000} {incr index} {
+        set t [expr {$index * 0.5e-12}]
+        lappend time $t
+        lappend tap [expr {0.9 + 0.9 * sin(2 * $pi * $ring * $t)}]
+        lappend load [expr {0.1 * sin(2 * $pi * 3 * $ring * $t + 0.4) + 0.001 * cos(2 * $pi * $ring * $t)}]
+        lappend supply -6e-3
+    }
+    return [dict create time $time v(xmod.pa) $tap v(load) $load i(vdd) $supply]
+}
+
+set ::llano::bench::settings [dict create vdd 1.8]
+
+test level-carrier {carrier is three times the tap frequency} -body {
+    set result [::llano::bench::level_figures [level_waves 1.3333e9] 2e-9 20e-9]
+    near [dict get $result carrier_hz] 4.0e9 1e6
+} -result 1
+
+test level-spur {ring line 40 dB under the carrier} -body {
+    set result [::llano::bench::level_figures [level_waves 1.3333e9] 2e-9 20e-9]
+    near [dict get $result spur_db] 40.0 0.05
+} -result 1
+
+test level-power {0.1 V into 50 ohm and 10.8 mW from the supply} -body {
+    set result [::llano::bench::level_figures [level_waves 1.3333e9] 2e-9 20e-9]
+    list [near [dict get $result dbm] -10.0 0.02] [near [dict get $result power_w] 10.8e-3 1e-9]
+} -result {1 1}
+
+test level-short {a window with too few ring periods fails} -body {
+    ::llano::bench::level_figures [level_waves 1.3333e9] 2e-9 3e-9
+} -returnCodes error -match glob -result {*rising crossings*}
+
+test code-bits {code 266 sets bits 8, 3 and 1} -body {
+    string map {\n " "} [::llano::bench::code_params 266]
+} -result {alterparam c8=1 alterparam c7=0 alterparam c6=0 alterparam c5=0 alterparam c4=0 alterparam c3=1 alterparam c2=0 alterparam c1=1 alterparam c0=0}
+
+cleanupTests

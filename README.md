@@ -1,0 +1,77 @@
+# LLANO-TRIPLER
+
+LLANO-TRIPLER is the wideband FM modulator of a 4.0 GHz FM-UWB transmitter, designed in SKY130 at 1.8 V and
+delivered as hand-written SPICE. A triangular subcarrier (VSUB, 400 mV peak to peak around VREF = 0.40 V) moves the
+RF carrier by 500 MHz peak to peak. A source-degenerated V-to-I converter adds a current proportional to VSUB to the
+unit current IU = VREF/RU of a multiplying centre DAC, so the calibration code scales the centre frequency and the
+deviation alike, and the fractional deviation is set by the ratio of two matched res_high_po resistors (RDEG/RU)
+and by the tuning exponent gamma of the ring.
+
+## 1 Design
+
+The signal path is shown below. The DAC sinks N (IU + IM) / MD from a current-starved ring at one third of the
+carrier, with N = 256 + CODE and MD = 256, and the tripler combines the three ring phases into the carrier.
+
+```
+ VREF --[llano_bias: Miller op-amp, MB, RU, lvt PMOS mirror]----> IU into UNIT
+ VSUB --[llano_vtoi: lvt PMOS pair, RDEG = 7 RU, folded mirrors]--> +-IM into UNIT
+                                                     UNIT = NMOS diode of 256 units
+ CODE[8:0] --[llano_dac: 256 fixed units + bits of 1..256]--> IRING
+             [llano_ring: 3 starved stages, one tap per node] --> PA PB PC
+             [llano_tripler: matched predrivers, stacks A.B B.C C.A] --> TRIPI
+             [llano_driver: NMOS cascode, 150 ohm poly load] --> OUT --> 50 ohm
+        predriver A (dummies on B, C) --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
+```
+
+The carrier is fc = 3 F(N (IU + IM) / MD). The deviation is gamma (IM,pp / IU) fc, with
+IM,pp / IU = 0.8 V RU / (VREF (RDEG + 2/gm)). RDEG + 2/gm was set to 16 gamma_tt RU with gamma_tt = 0.59, measured on
+the ring with its real loads before RDEG was fixed; seven RU segments give 9.7 RU with the pair's 2/gm of 2.7 RU.
+
+## 2 Results
+
+Every figure below comes from the schematics, simulated in ngspice 45 with junction areas and estimated wire loads,
+at the searched DAC code. Each names the bench that made it, as run by `signoff sim signoff/modulator.toml BENCH`
+on 2026-12-20; no layout exists yet, so no figure is extracted.
+
+RESULTS_TABLE
+
+The tuning law at the three corners and the output lines at the typical corner are plotted in doc/plots
+(`make plots`, from the last `signoff run`).
+
+## 3 Use
+
+`make` runs the modulator bench at the typical corner and prints its figures. `make test` runs the measurement
+tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench BENCH=startup
+CORNER=ss_cold` runs one bench at one corner.
+
+The command-line benches (benches/modulator.tcl, benches/carrier.tcl) search CODE with the arithmetic of the
+calibration logic (count = floor(fc / 3 MHz) over 16 us, keep a bit while the count is at most 1333, end with the
+nearer of CODE and CODE + 1 to 1333.3) on short runs of the whole modulator, then run it at the searched code.
+
+## 4 Tools
+
+The following tools are needed. The project installs its Debian packages in .ci/run; the others come with the
+machine image.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| signoff | the sign-off; only a last line of SIGNOFF PASS is signed off |
+| SKY130A kit under $PDK_ROOT | device models and sky130_fd_sc_hd__dfxtp_1 for the PRE load |
+| Tcl 8.6 with tcltest | benches, measurement and tests |
+| GNU make, patch, coreutils | the Makefile and the planted faults |
+| gnuplot | `make plots` only |
+
+## 5 Schematic conventions
+
+Every device carries its junction areas (ad, as, pd, ps) and a short note on its size. Every internal net and
+output carries an estimated wire load, a capacitor named Cw_NET to VSS, valued at 0.1 fF per um of the route
+length estimated for that net and noted beside it. Devices of k units carry both m=k and mult=k, because the kit
+scales mismatch by mult but multiplies current only by m.
+
+## 6 Pending
+
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
+`make test` prints it. In short: the ten-sample mismatch spur row, the deviation at ss_cold, the UNIT pole budget,
+the real-number model with its rows, the calibration logic with its bench and flow, the deviation trim, the drawn
+ring, tripler and driver with their extracted benches, three of the four planted faults, and the datasheet.
