@@ -1,31 +1,33 @@
 *------------------------------------------------------------------------------
 * llano_dac.spice  multiplying centre DAC, 256 fixed units plus 9 bits
 *------------------------------------------------------------------------------
-* One DAC unit is nfet_01v8 w=0.55 l=4.95 at 2.34 uA. Every bit is one instance
-* with mult equal to its unit count, because the kit scales the threshold
-* mismatch by 1/sqrt(l*w*mult) and the bits must draw independently. The fixed
-* units keep an always-on switch so that their drains sit where the bits do.
+* One DAC unit is nfet_01v8 w=0.55 l=4.0 at 2.34 uA, 1.7 % current sigma. The
+* length trades the UNIT pole (gate charge of 1023 units) against the carry
+* steps. Every bit is one instance with m and mult equal to its unit count,
+* because the kit scales the threshold mismatch by 1/sqrt(l*w*mult) and the
+* bits must draw independently. The fixed units keep an always-on switch so
+* that their drains sit where the bits do.
 
 .subckt llano_dac VDD VSS UNIT CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 IRING
 
 *------------------------------------------------------------------------------
 * Input diode, 256 units
 *------------------------------------------------------------------------------
-XDIODE  UNIT    UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=256 m=256 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ MD = 256, pole against match
+XDIODE  UNIT    UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=256 m=256 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ MD = 256, pole against match
 
 *------------------------------------------------------------------------------
 * Output units
 *------------------------------------------------------------------------------
-XFIXED  DFIXED  UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=256 m=256 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ N offset of 256
-XBIT8   D8      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=256 m=256 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 256 units
-XBIT7   D7      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=128 m=128 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 128 units
-XBIT6   D6      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=64  m=64  ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 64 units
-XBIT5   D5      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=32  m=32  ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 32 units
-XBIT4   D4      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=16  m=16  ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 16 units
-XBIT3   D3      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=8   m=8   ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 8 units
-XBIT2   D2      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=4   m=4   ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 4 units
-XBIT1   D1      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=2   m=2   ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 2 units
-XBIT0   D0      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.95 mult=1   m=1   ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 1 unit
+XFIXED  DFIXED  UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=256 m=256 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ N offset of 256
+XBIT8   D8      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=256 m=256 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 256 units
+XBIT7   D7      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=128 m=128 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 128 units
+XBIT6   D6      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=64  m=64  ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 64 units
+XBIT5   D5      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=32  m=32  ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 32 units
+XBIT4   D4      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=16  m=16  ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 16 units
+XBIT3   D3      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=8   m=8   ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 8 units
+XBIT2   D2      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=4   m=4   ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 4 units
+XBIT1   D1      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=2   m=2   ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 2 units
+XBIT0   D0      UNIT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=4.0 mult=1   m=1   ad=0.16 as=0.16 pd=1.68 ps=1.68  $ 1 unit
 
 *------------------------------------------------------------------------------
 * Bit switches

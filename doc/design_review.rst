@@ -23,7 +23,7 @@ reading of the plan; none of them was simulated before it was entered.
        corner spread of gamma can exceed the 560/440 window.
      - blocking
      - Gamma measured per corner before RDEG is fixed; RDEG + 2/gm = 16 gamma_tt RU; lvt ring switches. The
-       measured spread (gamma_ff / gamma_ss = 1.41) still exceeds the budget, and the deviation trim stays open.
+       measured spread (gamma_ff / gamma_ss = 1.32) still exceeds the budget, and the deviation trim stays open.
      - modulator bench prints ``gamma`` at every corner; ``deviation`` row
    * - 2
      - UNIT has no workable voltage with a PMOS DAC; the V-to-I pair drain on UNIT reverses at ff_hot and its tail
@@ -36,8 +36,8 @@ reading of the plan; none of them was simulated before it was entered.
    * - 3
      - UNIT pole against DAC matching: a small diode gives a pole of a few MHz, small units give 6 to 12 % mismatch.
      - serious
-     - NMOS units in strong inversion (w=0.55 l=4.95, 1.2 % sigma), a 256-unit diode, the 4.0 GHz point above
-       code 128.
+     - NMOS units in strong inversion (w=0.55 l=4.0, 1.7 % sigma), a 256-unit diode, the 4.0 GHz point above
+       code 128; the pole is 29.0 to 29.7 MHz and the largest carry step 12.7 MHz.
      - ``unit_pole`` row (modulator bench); ``dac_step_mismatch`` row (carrier bench)
    * - 4
      - The search truncates: keeping a bit while count < 1334 ends up to a whole step plus a count low.
@@ -79,8 +79,8 @@ reading of the plan; none of them was simulated before it was entered.
      - DAC unit mismatch at the 255/256 carry: at 3.5 % unit sigma the step reaches 21 MHz at 3 sigma, and no
        figure reports it.
      - serious
-     - Unit sigma cut to 1.2 % (tt) by a unit of w=0.55 l=4.95 at 2.34 uA, with the pole kept by the 256-unit
-       diode. The carrier bench prints the step at the 63/64, 127/128 and 255/256 carries, scaled to 4.0 GHz.
+     - Unit sigma cut to 1.7 % by a unit of w=0.55 l=4.0 at 2.34 uA, with the pole kept at 29 MHz by the
+       256-unit diode (units of l=4.95 gave 1.2 % but a 22 MHz pole). The carrier bench prints the step at the 63/64, 127/128 and 255/256 carries, scaled to 4.0 GHz.
      - ``dac_step_mismatch`` row, ten samples at tt
    * - 12
      - Rows that the specification holds on extracted layout are judged on schematics, so a phase imbalance from

@@ -24,16 +24,50 @@ carrier, with N = 256 + CODE and MD = 256, and the tripler combines the three ri
 ```
 
 The carrier is fc = 3 F(N (IU + IM) / MD). The deviation is gamma (IM,pp / IU) fc, with
-IM,pp / IU = 0.8 V RU / (VREF (RDEG + 2/gm)). RDEG + 2/gm was set to 16 gamma_tt RU with gamma_tt = 0.59, measured on
+IM,pp / IU = 0.8 V RU / (VREF (RDEG + 2/gm)). RDEG + 2/gm was set to 16 gamma_tt RU with gamma_tt = 0.61, measured on
 the ring with its real loads before RDEG was fixed; seven RU segments give 9.7 RU with the pair's 2/gm of 2.7 RU.
 
 ## 2 Results
 
 Every figure below comes from the schematics, simulated in ngspice 45 with junction areas and estimated wire loads,
-at the searched DAC code. Each names the bench that made it, as run by `signoff sim signoff/modulator.toml BENCH`
-on 2026-12-20; no layout exists yet, so no figure is extracted.
+at the searched DAC code. No layout exists yet, so no figure is extracted.
 
-RESULTS_TABLE
+The table below holds the locked rows of the specification and the project's own rows. Figures are from one
+`signoff run signoff/modulator.toml` of 2026-12-20 on this revision's sources, through the bench named in the last
+column; "not built" marks rows whose bench does not exist yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | 4002.1 | 3999.1 | 3999.0 | modulator |
+| Full-scale deviation | 440 to 560 MHz | 479.9 | 409.9, missed | 529.4 | modulator |
+| Tuning nonlinearity (stretch 1.5 %) | 3 % of 500 MHz at most | 1.02 | 0.87 | 0.92 | modulator |
+| Spurs, worst of nine levels | 18 dB at least | 53.7 | 51.9 | 56.4 | modulator |
+| Carrier power into 50 ohm, worst level | -15 dBm at least | -8.0 | -9.5 | -7.9 | modulator |
+| Total power | 20 mW at most, tt | 15.4 | 12.9 | 17.9 | modulator |
+| Spurs, ten mismatch samples | 18 dB at least | 26.6 (median 28.8) | | | carrier |
+| Bias loop phase margin | 60 deg at least | 75.8 | 79.7 | 72.1 | bias |
+| Bias start-up from the supply ramp | 2 us at most | 1.006 | 1.006 | 1.006 | startup |
+| Ring start-up, lowest code | 2 us at most | 0.879 | 0.859 | 0.883 | startup |
+| Model agreement, bandwidth, ripple, calibrated centre | see the limits | not built | | | model |
+| Logic bench, reset, flow slack and violations | see the limits | not built | | | logic, flow |
+| DAC carry step at 4.0 GHz, ten samples | 15.6 MHz at most | 12.7 | | | carrier |
+| Searched code of the 4.0 GHz point | 128 to 470 | 241 | 327 | 191 | modulator |
+| UNIT pole at code 511 | 25 MHz at least | 29.4 | 29.0 | 29.7 | modulator |
+| Bias start-up from all-off, held supply | 2 us at most | 0.108 | 0.133 | 0.095 | startup |
+| Headroom of MB, UNIT mirror, V-to-I tails and pair | 50 mV at least | 241 | 257 | 109 | bias |
+| Prescaler ratio at a 2.5 GHz ring | 16 | 16 | 16 | 16 | prescaler |
+
+The modulator bench also prints the figures below, which no row holds.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gamma at the searched code | 0.613 | 0.521 | 0.689 |
+| IU into UNIT (uA) | 610.7 | 537.8 | 703.1 |
+| IM,pp / IU | 0.204 | 0.203 | 0.202 |
+| DAC step at the searched code (MHz) | 4.9 | 3.5 | 6.1 |
+
+The whole `signoff run` took 8 min 41 s on 8 cores (42 CPU-minutes), the longest single run being the startup
+bench at 6 to 7 minutes.
 
 The tuning law at the three corners and the output lines at the typical corner are plotted in doc/plots
 (`make plots`, from the last `signoff run`).
@@ -72,6 +106,6 @@ scales mismatch by mult but multiplies current only by m.
 ## 6 Pending
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
-`make test` prints it. In short: the ten-sample mismatch spur row, the deviation at ss_cold, the UNIT pole budget,
-the real-number model with its rows, the calibration logic with its bench and flow, the deviation trim, the drawn
+`make test` prints it. In short: the deviation at ss_cold (gamma_ff / gamma_ss is 1.32 against a budget of 1.10, and the
+deviation trim that would correct it is not built), the real-number model with its rows, the calibration logic with its bench and flow, the deviation trim, the drawn
 ring, tripler and driver with their extracted benches, three of the four planted faults, and the datasheet.

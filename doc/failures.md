@@ -39,23 +39,48 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
   on the output and the ring ran at 0.46 GHz with gamma 0.50. They stay at the rails.
 - **DAC switch drop.** The switches run as VDD-gated cascodes and drop 0.13 to 0.23 V. The unit drains keep
   0.2 V over saturation at ss_cold, N = 767.
+- **Ring stuck at ff_hot, lowest code.** At N = 256 the three stages settled at 0.855 V. The top starvers were
+  saturated at 0.44 V and the bottom starvers barely in triode, so both switches were source-degenerated, and the
+  charge on the starved nodes added a phase lead that held the lag of each stage at or below about 60 deg wherever
+  its gain exceeded one. The mid-rail state was stable (a nudge decayed with 1 ns). A weak inverter (w=0.42 l=0.5)
+  across each stage gives undegenerated gain there; a nudge now grows to full swing within 3 ns, and the ring starts
+  at N = 256 and 767 at every corner (ring block runs in plain ngspice). Stronger bottom starvers and bypass
+  capacitors on the starved nodes also started it, but into a reduced-swing mode near 2.2 GHz whose frequency falls
+  with N, so they were rejected.
+- **UNIT pole.** With DAC units of l=4.95 the pole at code 511 was 22.1 MHz at tt (modulator bench), under the
+  25 MHz budget, because the bias and V-to-I add about 15 % to the gate charge of the 1023 units. Units of l=4.0
+  give 29.0 to 29.7 MHz at the three corners (modulator bench). The carry-step sigma grows from 0.30 to 0.38 units
+  (255/256 carry, DAC alone, 30 samples at tt), which the dac_step_mismatch row still holds.
+
+- **Power over the plan's budget.** The whole modulator takes 15.4 mW at tt (modulator bench) against the plan's
+  13 mW budget, and meets the 20 mW row. The ring stages doubled for matching add about 0.3 mA, and the bias and
+  V-to-I take 1.8 mA because IU is 600 uA for the 25 MHz UNIT pole.
+- **Mismatch spurs.** The ten-sample carrier run at tt gave 13.8 to 29.4 dB with the first ring and 14.3 to
+  25.5 dB after its start-up rework, against the 18 dB row. Runs of one sample with one block's mismatch removed (the
+  kit's mismatch term divided out by a large `mult`, current unchanged) gave 21 dB with all blocks and 42 dB without
+  the ring's mismatch. Within the ring, ten samples with one device group left mismatched (ring, tripler and driver
+  bench at N = 500) gave a worst case of 13.6 dB from the tap buffers alone, 25.3 dB from the tripler, 29.2 dB from
+  the top starvers and 29.3 dB from the NMOS switches. A tap's threshold offset, divided by the slope of about
+  4 mV/ps of its ring node, became 5 to 9 ps of duty error. The taps are now w=2 and 3 at l=0.3 (3.6 times the gate
+  area), and the stages are doubled to carry them at the same frequency; gamma rose to 0.608 at tt. Two-stage taps
+  were tried first and added skew of their own.
 
 ## 4 Open failures
 
-- **Gamma spread across corners.** gamma_ff / gamma_ss is 1.41 (0.535 at ss_cold, 0.641 at tt, 0.752 at ff_hot),
-  against the budget of 1.10, from the ring block runs at the code of 1.333 GHz. The deviation then scales by the same
-  ratio: about 410 MHz at ss_cold and 590 MHz at ff_hot against 440 to 560 MHz. Larger switches (0.71 and 0.92) and
-  mixed-threshold switches (ratio 1.24) did not close it, and standard-threshold PMOS switches reverse the trend but
-  spread the ring frequency from 1.1 to 1.9 GHz at N = 512. The deviation trim held in reserve is the planned answer.
-- **Ring does not start at ff_hot at the lowest code.** At N = 256 the three stages settle at 0.855 V, a stable DC
-  state with the top starvers near threshold and the bottom starvers in triode.
-- **Mismatch spurs.** In the ten-sample carrier run at tt the spur ranges from 13.8 to 29.4 dB against the 18 dB
-  row. Runs of one sample with the mismatch of one block removed (the kit's mismatch term divided out by a large
-  `mult`) give 21 dB with all blocks, 42 dB without the ring's mismatch and 21 dB without the tripler's: the ring
-  sets the phase error. The three taps differ in duty cycle by up to 1.6 % (about 10 ps) and in rising edge by
-  about 5 ps.
-- **UNIT pole.** The pole at code 511 is 22.1 MHz at tt with the V-to-I and bias loading UNIT (modulator bench), under
-  the 25 MHz budget. The DAC alone, fed from an ideal source, gave 25.7 MHz.
+- **Gamma spread across corners.** gamma_ff / gamma_ss is 1.32 against the budget of 1.10: the modulator bench
+  reads gamma = 0.521 at ss_cold, 0.613 at tt and 0.689 at ff_hot at the searched code, and the first ring gave 1.41.
+  The deviation follows gamma, so the same run reads 409.9 MHz at ss_cold (against 440 MHz), 479.9 MHz at tt and
+  529.4 MHz at ff_hot. RDEG was set from gamma_tt by the rule RDEG + 2/gm = 16 gamma_tt RU (seven RU segments).
+  Attempts, each from ring block runs in plain ngspice with the real loads (those decks are not kept):
+  1. Larger lvt switches: gamma 0.71 and 0.92 at ss_cold and ff_hot, ratio 1.30.
+  2. Mixed-threshold PMOS switches: ratio 1.24; standard-threshold PMOS switches reverse the trend (0.65 and 0.56)
+     but spread the ring frequency from 1.1 to 1.9 GHz at N = 512, outside the code window.
+  3. Bottom starvers 1.5 times stronger: ratio about 1.10 by a two-point estimate, but the ring then runs in a
+     reduced-swing mode at ff_hot; with a wider PMOS switch both gammas fell; with top and bottom starvers at 6/24
+     and 9/24 the ratio estimate was 1.08 with the ring far too fast (N of 1.333 GHz near 125 to 200).
+  The lvt PMOS switch drops about 0.35 V at ss_cold and the top starver falls into triode above 1.3 V, so the fixed
+  part of each period is about 350 ps at ss_cold against 180 ps at ff_hot. The deviation trim held in reserve is the
+  planned answer and is not built.
 
 ## 5 Testbench slips
 
