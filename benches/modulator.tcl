@@ -102,11 +102,11 @@ set poleFile [file join $dir pole.txt]
 ::llano::spice::command blocks "[code_params 511]\nreset\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
 set response [read_columns $poleFile]
 set gain [dict get $response mag(i(Vmr))]
-set corner [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
-if {[llength $corner] == 0} {
+set edges [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
+if {[llength $edges] == 0} {
     error "the UNIT response never falls 3 dB"
 }
-set pole [lindex $corner 0]
+set pole [lindex $edges 0]
 ::llano::spice::close blocks
 
 #------------------------------------------------------------------------------

@@ -32,7 +32,7 @@ reading of the plan; none of them was simulated before it was entered.
      - NMOS DAC with an NMOS diode on UNIT; MB drains into an lvt PMOS diode mirrored into UNIT; V-to-I folded into
        UNIT; lvt input pairs at VREF = 0.40 V.
      - bias bench rows ``mb_headroom``, ``unit_mirror_headroom``, ``vtoi_tail_headroom``,
-       ``vtoi_pair_headroom`` at every corner; nine-level run at every corner
+       ``vtoi_pair_headroom``, ``vtoi_fold_headroom`` at every corner; nine-level run at every corner
    * - 3
      - UNIT pole against DAC matching: a small diode gives a pole of a few MHz, small units give 6 to 12 % mismatch.
      - serious

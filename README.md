@@ -54,7 +54,7 @@ column; "not built" marks rows whose bench does not exist yet.
 | Searched code of the 4.0 GHz point | 128 to 470 | 241 | 327 | 191 | modulator |
 | UNIT pole at code 511 | 25 MHz at least | 29.4 | 29.0 | 29.7 | modulator |
 | Bias start-up from all-off, held supply | 2 us at most | 0.108 | 0.133 | 0.095 | startup |
-| Headroom of MB, UNIT mirror, V-to-I tails and pair | 50 mV at least | 241 | 257 | 109 | bias |
+| Headroom of MB, UNIT mirror, V-to-I tails, pair and folded mirrors | 50 mV at least | 241 | 257 | 109 | bias |
 | Prescaler ratio at a 2.5 GHz ring | 16 | 16 | 16 | 16 | prescaler |
 
 The modulator bench also prints the figures below, which no row holds.
