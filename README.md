@@ -67,7 +67,7 @@ The modulator bench also prints the figures below, which no row holds.
 | DAC step at the searched code (MHz) | 4.9 | 3.5 | 6.1 |
 
 The whole `signoff run` took 8 min 41 s on 8 cores (42 CPU-minutes), the longest single run being the startup
-bench at 6 to 7 minutes.
+bench at 6 to 7 minutes. `bash .ci/run` on a clean clone, tests included, took 7 min 38 s (37 CPU-minutes).
 
 The tuning law at the three corners and the output lines at the typical corner are plotted in doc/plots
 (`make plots`, from the last `signoff run`).
