@@ -75,11 +75,6 @@ let ts_mv = 1000*(abs(@m.xvtoi.xtails.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@
 let tr_mv = 1000*(abs(@m.xvtoi.xtailr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvtoi.xtailr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let vtoi_tail_mv = min(ts_mv, tr_mv)
 echo "vtoi_tail_headroom_mv = $&vtoi_tail_mv"
-let sk_mv = 1000*(@m.xvtoi.xsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xsink.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let tn_mv = 1000*(@m.xvtoi.xturn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xturn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let so_mv = 1000*(abs(@m.xvtoi.xsource.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
-let fold_high_mv = min(min(sk_mv, tn_mv), so_mv)
-set fold_high = "$&fold_high_mv"
 
 * pair at the bottom of the subcarrier
 alter vsub dc = 0.2
@@ -88,13 +83,18 @@ let ps_mv = 1000*(abs(@m.xvtoi.xpairs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@
 let pr_mv = 1000*(abs(@m.xvtoi.xpairr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvtoi.xpairr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let vtoi_pair_mv = min(ps_mv, pr_mv)
 echo "vtoi_pair_headroom_mv = $&vtoi_pair_mv"
-let sk_mv = 1000*(@m.xvtoi.xsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xsink.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let tn_mv = 1000*(@m.xvtoi.xturn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xturn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let so_mv = 1000*(abs(@m.xvtoi.xsource.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
-let fold_low_mv = min(min(sk_mv, tn_mv), so_mv)
 
-* folded mirrors, worse of the two ends
-let vtoi_fold_mv = min($fold_high, fold_low_mv)
-echo "vtoi_fold_headroom_mv = $&vtoi_fold_mv"
+* folded mirrors, worse of the two ends of the subcarrier
+set fold_mv = 1e9
+foreach level 0.6 0.2
+  alter vsub dc = $level
+  op
+  let sk_mv = 1000*(@m.xvtoi.xsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xsink.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let tn_mv = 1000*(@m.xvtoi.xturn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xturn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let so_mv = 1000*(abs(@m.xvtoi.xsource.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
+  let fold = min(min(sk_mv, tn_mv), min(so_mv, $fold_mv))
+  set fold_mv = "$&fold"
+end
+echo "vtoi_fold_headroom_mv = $fold_mv"
 .endc
 .end

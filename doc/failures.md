@@ -1,6 +1,8 @@
 # LLANO-TRIPLER design failures
 
-Each entry gives what failed, its cause and the fix. Figures name the run that showed them.
+Each entry gives what failed, its cause and the fix. A figure that names a bench comes from that bench of the
+project; the others come from block runs of each cell alone (plain ngspice or `signoff sim` with development decks
+that are not kept in the project), at the corner given.
 
 ## 1 Kit device multipliers
 
