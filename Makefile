@@ -6,10 +6,12 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/llano_*.tcl))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all modulator bench unit signoff pending plots test clean
+.PHONY: all modulator bench unit layout signoff pending plots test clean
 
 # whole modulator at one corner
 all: modulator
@@ -25,7 +27,19 @@ bench:
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+#------------------------------------------------------------------------------
+# Layout of the drawn blocks, one Magic Tcl script each
+#------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+		|| { tail -n 30 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -n 30 build/layout/$*.log; exit 1; }
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
