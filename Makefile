@@ -11,7 +11,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/llano_*
 
 export TMPDIR ?= /tmp
 
-.PHONY: all modulator bench unit layout signoff pending plots test clean
+.PHONY: all modulator bench unit layout signoff pending plots test clean trim-runs trim-table crossings
 
 # whole modulator at one corner
 all: modulator
@@ -49,6 +49,25 @@ pending:
 	@cat signoff/pending
 
 test: unit signoff pending
+
+#------------------------------------------------------------------------------
+# Runs outside CI: trim table and crossed corners
+#------------------------------------------------------------------------------
+
+CROSSINGS := ss_hot,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_high_passives,ss_cold_low_passives,sf,fs
+
+# trim counts and deviation at the locked corners and the crossings
+trim-runs: layout
+	$(SIGNOFF) sim corners/crossings.toml trimfit --out build/signoff/trimfit
+	$(TCLSH) calibration/trim_table.tcl collect build/signoff/trimfit/spec/trimfit
+
+trim-table:
+	$(TCLSH) calibration/trim_table.tcl fit
+
+# each bench of the modulator once at every crossing
+crossings: layout
+	$(SIGNOFF) sim corners/crossings.toml modulator bias startup prescaler \
+		--corner $(CROSSINGS) --out build/signoff/crossings
 
 # plot data and PNGs from the last signoff run
 plots:

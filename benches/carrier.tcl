@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 #------------------------------------------------------------------------------
-# carrier.tcl  searched carrier and DAC carries, one mismatch sample
+# carrier.tcl  calibrated carrier, deviation and DAC carries, one sample
 #------------------------------------------------------------------------------
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
@@ -11,11 +11,13 @@ namespace import ::llano::measure::*
 set settings [setup]
 set dir [dict get $settings dir]
 
-# one session, so the search, the carries and the carrier share the sample
+# one session, so the calibration, the carries and the carrier share the sample
 set deck [modulator_deck [file join $dir carrier.sp] "LLANO-TRIPLER carrier, one sample"]
 set session [open_session $deck [file join $dir carrier.log]]
 
-set code [search_code session]
+set calibration [calibrate_code session [trim_table]]
+set code [dict get $calibration code]
+set trim [dict get $calibration trim]
 
 #------------------------------------------------------------------------------
 # DAC carries, as steps at a 4.0 GHz carrier
@@ -32,12 +34,27 @@ foreach carry {63 127 255} {
 }
 
 #------------------------------------------------------------------------------
+# Trim ends and static deviation
+#------------------------------------------------------------------------------
+
+# zero-subcarrier carrier at both ends of the trim
+set trimShift [expr {abs([static_carrier session $code 31 0.0] - [static_carrier session $code 0 0.0]) / 1e6}]
+
+set deviations {}
+foreach setting [list $trim 16] {
+    set high [static_carrier session $code $setting 0.2]
+    set low [static_carrier session $code $setting -0.2]
+    lappend deviations [expr {($high - $low) / 1e6}]
+}
+
+#------------------------------------------------------------------------------
 # Carrier at the middle level
 #------------------------------------------------------------------------------
 
 set waveFile [file join $dir carrier.txt]
 ::llano::spice::command session [join [list \
     [code_params $code] \
+    [trim_params $trim] \
     "reset" \
     "tran 2p 25n 0 5p" \
     "wrdata $waveFile v(load) v(xmod.pa) i(vdd)" \
@@ -49,6 +66,11 @@ figure centre_mhz        [expr {[dict get $result carrier_hz] / 1e6}] %.2f
 figure spur_db           [dict get $result spur_db] %.2f
 figure carrier_dbm       [dict get $result dbm] %.2f
 figure code              $code %d
+figure trim              $trim %d
+figure trim_sum          [dict get $calibration sum] %d
+figure trim_shift_mhz    $trimShift %.3f
+figure deviation_mhz     [lindex $deviations 0] %.2f
+figure deviation_middle_trim_mhz [lindex $deviations 1] %.2f
 foreach carry {63 127 255} {
     figure dac_step_${carry}_mhz [dict get $steps $carry] %.2f
 }

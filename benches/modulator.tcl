@@ -12,13 +12,18 @@ set settings [setup]
 set dir [dict get $settings dir]
 
 #------------------------------------------------------------------------------
-# Search of CODE on the whole circuit
+# Calibration of CODE and TRIM on the whole circuit
 #------------------------------------------------------------------------------
 
 set deck [modulator_deck [file join $dir modulator.sp] "LLANO-TRIPLER whole modulator"]
 set session [open_session $deck [file join $dir modulator.log]]
 
-set code [search_code session]
+set calibration [calibrate_code session [trim_table]]
+set code [dict get $calibration code]
+set trim [dict get $calibration trim]
+
+# zero-subcarrier carrier at both ends of the trim
+set trimShift [expr {abs([static_carrier session $code 31 0.0] - [static_carrier session $code 0 0.0]) / 1e6}]
 
 #------------------------------------------------------------------------------
 # Nine static levels at the searched code
@@ -32,6 +37,7 @@ set waveFile [file join $dir levels.txt]
 
 ::llano::spice::command session [join [list \
     [code_params $code] \
+    [trim_params $trim] \
     "alterparam span=1" \
     "reset" \
     "tran 2p [format %g $stop] 0 5p" \
@@ -68,33 +74,20 @@ set deviation [expr {[lindex $carriers end] - [lindex $carriers 0]}]
 set deck [block_deck [file join $dir blocks.sp] "LLANO-TRIPLER block simulations"]
 set blocks [open_session $deck [file join $dir blocks.log]]
 
-proc ring_current {code} {
-    global blocks
-    ::llano::spice::command blocks "[code_params $code]\nreset\nop"
-    return [::llano::spice::value blocks "i(Vmr)"]
-}
-
-set currentLow [ring_current $code]
+set currentLow [ring_current blocks $code]
 set unitCurrent [::llano::spice::value blocks "i(Vmb)"]
-set currentHigh [ring_current [expr {min($code + 1, 511)}]]
+set currentHigh [ring_current blocks [expr {min($code + 1, 511)}]]
 set dacStep [expr {$centre * ($currentHigh - $currentLow) / $currentLow}]
 
-# V-to-I law over the nine levels
+# V-to-I law over the nine levels at the calibrated trim
 set imFile [file join $dir vtoi.txt]
-::llano::spice::command blocks "dc vsub 0.2 0.6 0.05\nwrdata $imFile i(Vmv)"
+::llano::spice::command blocks "[trim_params $trim]\ndc vsub 0.2 0.6 0.05\nwrdata $imFile i(Vmv)"
 set law [read_columns $imFile]
 set vtoiCurrents [dict get $law i(Vmv)]
 set vtoiSpan [expr {[lindex $vtoiCurrents end] - [lindex $vtoiCurrents 0]}]
 set vtoiNonlinearity [nonlinearity_pct [dict get $law v-sweep] $vtoiCurrents [expr {abs($vtoiSpan)}]]
 
-# gamma from two codes around the searched one
-set lowCode [expr {max($code - 8, 0)}]
-set highCode [expr {min($code + 8, 511)}]
-set lowCurrent [ring_current $lowCode]
-set lowRing [ring_frequency blocks pa gamma_low]
-set highCurrent [ring_current $highCode]
-set highRing [ring_frequency blocks pa gamma_high]
-set gamma [expr {log($highRing / $lowRing) / log($highCurrent / $lowCurrent)}]
+set gamma [block_gamma blocks $code]
 set dacStepMhz [expr {$gamma * $dacStep}]
 
 # UNIT pole at code 511
@@ -121,6 +114,10 @@ figure carrier_dbm       [tcl::mathfunc::min {*}$powers] %.2f
 figure power_mw          $supplyPower %.3f
 figure gamma             $gamma %.4f
 figure code              $code %d
+figure trim              $trim %d
+figure trim_sum          [dict get $calibration sum] %d
+figure trim_flag         [dict get $calibration flag] %d
+figure trim_shift_mhz    $trimShift %.3f
 figure dac_step_mhz      $dacStepMhz %.2f
 figure unit_pole_mhz     [expr {$pole / 1e6}] %.2f
 figure unit_ua           [expr {abs($unitCurrent) * 1e6}] %.2f

@@ -23,7 +23,7 @@ Rcode   code_lo 0       1k
 *------------------------------------------------------------------------------
 Xbias   vdd 0 vref unit_bias pbias                 llano_bias
 Vunit   unit_bias unit 0
-Xvtoi   vdd 0 vsub vref pbias unit                 llano_vtoi
+Xvtoi   vdd 0 vsub vref pbias code_lo code_lo code_lo code_lo code_lo unit llano_vtoi
 Xdac    vdd 0 unit code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo iring llano_dac
 Xring   vdd 0 iring pa pb pc                       llano_ring
 Xtrip   vdd 0 pa pb pc pd tripi                    llano_tripler

@@ -3,11 +3,12 @@
 *------------------------------------------------------------------------------
 
 .subckt llano_modulator VDD VSS VREF VSUB CODE8 CODE7 CODE6 CODE5 CODE4 CODE3
-+ CODE2 CODE1 CODE0 OUT PRE
++ CODE2 CODE1 CODE0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT PRE
 
 * unit current and V-to-I
 Xbias   VDD VSS VREF UNIT PBIAS                    llano_bias
-Xvtoi   VDD VSS VSUB VREF PBIAS UNIT               llano_vtoi
+Xvtoi   VDD VSS VSUB VREF PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 UNIT
++       llano_vtoi
 
 * multiplying DAC into the ring
 Xdac    VDD VSS UNIT CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 IRING

@@ -2,7 +2,7 @@
 * llano_vtoi.spice  degenerated V-to-I converter folded into UNIT
 *------------------------------------------------------------------------------
 
-.subckt llano_vtoi VDD VSS VSUB VREF PBIAS UNIT
+.subckt llano_vtoi VDD VSS VSUB VREF PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 UNIT
 
 *------------------------------------------------------------------------------
 * Split tails
@@ -21,7 +21,7 @@ XPAIRS  DRAINS  VSUB    SOURCES SOURCES sky130_fd_pr__pfet_01v8_lvt w=10  l=2   
 XPAIRR  DRAINR  VREF    SOURCER SOURCER sky130_fd_pr__pfet_01v8_lvt w=10  l=2   ad=2.9  as=2.9  pd=20.58  ps=20.58  m=40 mult=40    $ matched to XPAIRS
 
 *------------------------------------------------------------------------------
-* Degeneration, seven RU segments
+* Degeneration, seven RU segments and the trim
 *------------------------------------------------------------------------------
 XRDEG1  SOURCES DEG1    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
 XRDEG2  DEG1    DEG2    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
@@ -29,7 +29,23 @@ XRDEG3  DEG2    DEG3    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
 XRDEG4  DEG3    DEG4    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
 XRDEG5  DEG4    DEG5    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
 XRDEG6  DEG5    DEG6    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
-XRDEG7  DEG6    SOURCER VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
+XRDEG7  DEG6    TRIMS4  VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
+
+* A trim bit at 1 opens its switch and puts its segment in series, which
+* lowers the deviation. No current flows in RDEG at VSUB = VREF, so the trim
+* leaves the zero-subcarrier carrier where the search put it. Each segment is
+* 2^k RU/4 plus the 40 ohm of its switch, so the steps stay binary when the
+* switch is on; the switches sit next to SOURCER, where the swing is least.
+XRT4    TRIMS4  TRIMS3  VSS     sky130_fd_pr__res_high_po_2p85 l=22.17                                                 $ 8 steps of RU/4 plus Ron
+XRT3    TRIMS3  TRIMS2  VSS     sky130_fd_pr__res_high_po_2p85 l=10.69                                                 $ 4 steps plus Ron
+XRT2    TRIMS2  TRIMS1  VSS     sky130_fd_pr__res_high_po_2p85 l=4.95                                                  $ 2 steps plus Ron
+XRT1    TRIMS1  TRIMS0  VSS     sky130_fd_pr__res_high_po_2p85 l=2.08                                                  $ 2 steps plus Ron
+XRT0    TRIMS0  SOURCER VSS     sky130_fd_pr__res_high_po_2p85 l=0.64                                                  $ 1 step plus Ron
+XST4    TRIMS4  TRIM4   TRIMS3  TRIMS4  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
+XST3    TRIMS3  TRIM3   TRIMS2  TRIMS3  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
+XST2    TRIMS2  TRIM2   TRIMS1  TRIMS2  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
+XST1    TRIMS1  TRIM1   TRIMS0  TRIMS1  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
+XST0    TRIMS0  TRIM0   SOURCER TRIMS0  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
 
 *------------------------------------------------------------------------------
 * Drain diodes
@@ -41,12 +57,14 @@ XDIODER DRAINR  DRAINR  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 
 * Folded output
 *------------------------------------------------------------------------------
 * XSTACK drops the XSINK drain from UNIT to about the XDIODES voltage, which
-* removes most of the systematic offset of the sink mirror.
-XSINK   SINKD   DRAINS  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=200 mult=200  $ 1:1 copy of the VSUB side
-XSTACK  UNIT    UNIT    SINKD   VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=20 mult=20    $ diode in series with the sink
+* removes most of the systematic offset of the sink mirror. Both output
+* mirrors gain 1.6, so the trimmed RDEG can be long and still reach the
+* deviation of the lowest gamma.
+XSINK   SINKD   DRAINS  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=320 mult=320  $ 1.6 x the VSUB side
+XSTACK  UNIT    UNIT    SINKD   VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=32 mult=32    $ diode in series with the sink
 XTURN   PGATE   DRAINR  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=200 mult=200  $ 1:1 copy of the VREF side
 XPDIODE PGATE   PGATE   VDD     VDD     sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9  as=2.9  pd=20.58  ps=20.58  m=10 mult=10    $ standard Vt, better matching
-XSOURCE UNIT    PGATE   VDD     VDD     sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9  as=2.9  pd=20.58  ps=20.58  m=10 mult=10    $ 1:1 into UNIT
+XSOURCE UNIT    PGATE   VDD     VDD     sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9  as=2.9  pd=20.58  ps=20.58  m=16 mult=16    $ 1.6 x into UNIT
 
 *------------------------------------------------------------------------------
 * Wire loads
@@ -59,6 +77,11 @@ Cw_DEG3     DEG3    VSS  0.5f   $ 5 um
 Cw_DEG4     DEG4    VSS  0.5f   $ 5 um
 Cw_DEG5     DEG5    VSS  0.5f   $ 5 um
 Cw_DEG6     DEG6    VSS  0.5f   $ 5 um
+Cw_TRIMS4   TRIMS4  VSS  2f     $ 20 um
+Cw_TRIMS3   TRIMS3  VSS  2f     $ 20 um
+Cw_TRIMS2   TRIMS2  VSS  2f     $ 20 um
+Cw_TRIMS1   TRIMS1  VSS  2f     $ 20 um
+Cw_TRIMS0   TRIMS0  VSS  2f     $ 20 um
 Cw_DRAINS   DRAINS  VSS  4f     $ 40 um
 Cw_DRAINR   DRAINR  VSS  4f     $ 40 um
 Cw_PGATE    PGATE   VSS  3f     $ 30 um

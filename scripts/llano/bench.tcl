@@ -9,8 +9,9 @@ package require llano::spice
 package provide llano::bench 1.0
 
 namespace eval ::llano::bench {
-    namespace export setup modulator_deck block_deck code_params write_file figure \
-        open_session ring_frequency carrier_at search_code level_figures
+    namespace export setup modulator_deck block_deck code_params trim_params write_file figure \
+        open_session ring_frequency carrier_at search_code calibrate_code level_figures \
+        static_carrier ring_current block_gamma trim_table
     variable settings {}
     variable carriers {}
 
@@ -65,7 +66,17 @@ proc ::llano::bench::code_params {code} {
     return [join $lines \n]
 }
 
+# Trim bits as parameters t4 .. t0 for alterparam.
+proc ::llano::bench::trim_params {trim} {
+    set lines {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend lines "alterparam t$bit=[expr {($trim >> $bit) & 1}]"
+    }
+    return [join $lines \n]
+}
+
 # VSUB stepped through the nine levels when span is 1, held at VREF when 0.
+# shift moves the whole of it, for static points off the midpoint.
 proc ::llano::bench::Staircase {} {
     variable levels
     variable settle
@@ -74,7 +85,7 @@ proc ::llano::bench::Staircase {} {
     set points {}
     set t 0.0
     foreach level $levels {
-        set value [format "{0.4+span*(%.3f-0.4)}" $level]
+        set value [format "{0.4+shift+span*(%.3f-0.4)}" $level]
         if {$t > 0} {
             lappend points [format %.4gs [expr {$t + $edge}]] $value
         } else {
@@ -90,20 +101,28 @@ proc ::llano::bench::Staircase {} {
 # AC-coupled 50 ohm on OUT, one register clock pin on PRE.
 proc ::llano::bench::Stimulus {{staircase 1}} {
     set lines {}
-    lappend lines ".param span=0"
+    lappend lines ".param span=0 shift=0"
     for {set bit 8} {$bit >= 0} {incr bit -1} {
         lappend lines ".param c$bit=0"
+    }
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend lines ".param t$bit=0"
     }
     lappend lines \
         "Vdd    vdd    0      {vdd}" \
         "Vref   vrefs  0      0.40" \
         "Rref   vrefs  vref   1k" \
-        "Vsub   vsubs  0      [expr {$staircase ? [Staircase] : {DC 0.40}}]" \
+        "Vsub   vsubs  0      [expr {$staircase ? [Staircase] : {DC {0.4+shift}}}]" \
         "Rsub   vsubs  vsub   1k"
     for {set bit 8} {$bit >= 0} {incr bit -1} {
         lappend lines \
             "Vc$bit    cs$bit    0      {c$bit*vdd}" \
             "Rc$bit    cs$bit    code$bit  1k"
+    }
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend lines \
+            "Vt$bit    ts$bit    0      {t$bit*vdd}" \
+            "Rt$bit    ts$bit    trim$bit  1k"
     }
     lappend lines \
         "Cpad   out    0      150f" \
@@ -133,7 +152,7 @@ proc ::llano::bench::modulator_deck {path title} {
         [Header $title] \
         ".include [file join $root cells llano_modulator.spice]" \
         [Stimulus] \
-        "Xmod   vdd 0 vref vsub code8 code7 code6 code5 code4 code3 code2 code1 code0 out pre llano_modulator" \
+        "Xmod   vdd 0 vref vsub code8 code7 code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 out pre llano_modulator" \
         ".ic v($kickNode)=0" \
         ".end" \
     ] \n]
@@ -150,7 +169,7 @@ proc ::llano::bench::block_deck {path title} {
         [Stimulus 0] \
         "Xbias  vdd 0 vref unitb pbias llano_bias" \
         "Vmb    unitb  unit   0" \
-        "Xvtoi  vdd 0 vsub vref pbias unitv llano_vtoi" \
+        "Xvtoi  vdd 0 vsub vref pbias trim4 trim3 trim2 trim1 trim0 unitv llano_vtoi" \
         "Vmv    unitv  unit   0" \
         "Iinj   0      unit   DC 0 AC 1" \
         "Xdac   vdd 0 unit code8 code7 code6 code5 code4 code3 code2 code1 code0 iringd llano_dac" \
@@ -202,6 +221,35 @@ proc ::llano::bench::carrier_at {sessionName code} {
     return [dict get $carriers $code]
 }
 
+# Ring current at a code in the block deck, through its meter Vmr.
+proc ::llano::bench::ring_current {sessionName code} {
+    upvar #0 $sessionName session
+    ::llano::spice::command session "[code_params $code]\nreset\nop"
+    return [::llano::spice::value session "i(Vmr)"]
+}
+
+# Tuning exponent gamma = d ln F / d ln I of the ring in the block deck, from
+# codes 8 either side of a code.
+proc ::llano::bench::block_gamma {sessionName code} {
+    upvar #0 $sessionName session
+    set lowCurrent [ring_current $sessionName [expr {max($code - 8, 0)}]]
+    set lowRing [ring_frequency session pa gamma_low]
+    set highCurrent [ring_current $sessionName [expr {min($code + 8, 511)}]]
+    set highRing [ring_frequency session pa gamma_high]
+    return [expr {log($highRing / $lowRing) / log($highCurrent / $lowCurrent)}]
+}
+
+# Carrier in Hz with VSUB held offset from VREF, at a code and trim, from a
+# short run of the whole modulator. The session is left at zero offset.
+proc ::llano::bench::static_carrier {sessionName code trim offset} {
+    upvar #0 $sessionName session
+    ::llano::spice::command session [join [list \
+        [code_params $code] [trim_params $trim] "alterparam shift=[format %g $offset]"] \n]
+    set ring [ring_frequency session xmod.pa static]
+    ::llano::spice::command session "alterparam shift=0"
+    return [expr {3.0 * $ring}]
+}
+
 # Search of CODE on the whole modulator in one session, so a mismatch
 # sample sees its own DAC.
 proc ::llano::bench::search_code {sessionName} {
@@ -209,6 +257,19 @@ proc ::llano::bench::search_code {sessionName} {
     set carriers [dict create]
     set result [::llano::search::run [list ::llano::bench::carrier_at $sessionName]]
     return [dict get $result code]
+}
+
+# Calibration of CODE and TRIM on the whole modulator in one session.
+proc ::llano::bench::calibrate_code {sessionName thresholds} {
+    variable carriers
+    set carriers [dict create]
+    return [::llano::search::calibrate [list ::llano::bench::carrier_at $sessionName] $thresholds]
+}
+
+# Thresholds of the committed trim table.
+proc ::llano::bench::trim_table {} {
+    variable settings
+    return [::llano::search::read_table [file join [dict get $settings root] calibration trim_table.txt]]
 }
 
 # Carrier, spur and output power over the whole ring periods of a window.
