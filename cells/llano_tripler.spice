@@ -46,6 +46,37 @@ XNCD cd   c2  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 p
 XPCD cd   c2  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ prescaler input copy
 
 *------------------------------------------------------------------------------
+* tied replica on chain A
+*------------------------------------------------------------------------------
+* All three chains are one drawn cell, so chain A holds a replica too, with its
+* input tied low because PD carries the prescaler's own inverter.
+XNAD ad   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drawn replica, tied
+XPAD ad   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drawn replica, tied
+
+*------------------------------------------------------------------------------
+* dummy chains at the row ends
+*------------------------------------------------------------------------------
+* Whole chains with both inputs tied low, so the outer working chains see
+* the same neighbours as the middle one.
+XNL1 l1   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row end dummy
+XPL1 l1   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
+XNL2 l2   l1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ row end dummy
+XPL2 l2   l1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ row end dummy
+XNL3 l3   l2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ row end dummy
+XPL3 l3   l2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2 $ row end dummy
+XNLD ld   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row end dummy
+XPLD ld   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
+
+XNR1 r1   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row end dummy
+XPR1 r1   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
+XNR2 r2   r1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ row end dummy
+XPR2 r2   r1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ row end dummy
+XNR3 r3   r2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ row end dummy
+XPR3 r3   r2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2 $ row end dummy
+XNRD rd   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row end dummy
+XPRD rd   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
+
+*------------------------------------------------------------------------------
 * majority stacks into TRIPI
 *------------------------------------------------------------------------------
 * Each phase drives one upper and one lower gate, so the chains carry equal loads.
@@ -57,24 +88,5 @@ XSBC TRIPI b3 mbc VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 p
 XSCB mbc   c3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
 XSCA TRIPI c3 mca VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
 XSAC mca   a3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ peak stack current
-
-*------------------------------------------------------------------------------
-* wire loads
-*------------------------------------------------------------------------------
-Cw_a1    a1    VSS  0.5f   $ 5 um
-Cw_b1    b1    VSS  0.5f   $ 5 um
-Cw_c1    c1    VSS  0.5f   $ 5 um
-Cw_pd    PD    VSS  4f     $ 40 um
-Cw_b2    b2    VSS  4f     $ 40 um
-Cw_c2    c2    VSS  4f     $ 40 um
-Cw_bd    bd    VSS  0.2f   $ 2 um
-Cw_cd    cd    VSS  0.2f   $ 2 um
-Cw_a3    a3    VSS  4f     $ 40 um
-Cw_b3    b3    VSS  4f     $ 40 um
-Cw_c3    c3    VSS  4f     $ 40 um
-Cw_mab   mab   VSS  0.2f   $ 2 um
-Cw_mbc   mbc   VSS  0.2f   $ 2 um
-Cw_mca   mca   VSS  0.2f   $ 2 um
-Cw_tripi TRIPI VSS  3f     $ 30 um
 
 .ends llano_tripler
