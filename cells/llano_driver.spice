@@ -15,9 +15,4 @@ XCAS OUT VDD TRIPI VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 p
 XRD1 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.0 $ wide for the output current
 XRD2 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.0 $ wide for the output current
 
-*------------------------------------------------------------------------------
-* wire loads
-*------------------------------------------------------------------------------
-Cw_out   OUT   VSS  3f     $ 30 um
-
 .ends llano_driver
