@@ -85,7 +85,7 @@ let pr_mv = 1000*(abs(@m.xvtoi.xpairr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@
 let vtoi_pair_mv = min(ps_mv, pr_mv)
 echo "vtoi_pair_headroom_mv = $&vtoi_pair_mv"
 
-* folded mirrors, worse of the two ends of the subcarrier
+* folded mirrors and sink cascode, worse of the two ends of the subcarrier
 set fold_mv = 1e9
 foreach level 0.6 0.2
   alter vsub dc = $level
@@ -93,7 +93,8 @@ foreach level 0.6 0.2
   let sk_mv = 1000*(@m.xvtoi.xsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xsink.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let tn_mv = 1000*(@m.xvtoi.xturn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xturn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let so_mv = 1000*(abs(@m.xvtoi.xsource.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvtoi.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
-  let fold = min(min(sk_mv, tn_mv), min(so_mv, $fold_mv))
+  let st_mv = 1000*(@m.xvtoi.xstack.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xstack.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let fold = min(min(min(sk_mv, tn_mv), min(so_mv, st_mv)), $fold_mv)
   set fold_mv = "$&fold"
 end
 echo "vtoi_fold_headroom_mv = $fold_mv"

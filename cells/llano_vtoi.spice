@@ -56,12 +56,17 @@ XDIODER DRAINR  DRAINR  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 
 *------------------------------------------------------------------------------
 * Folded output
 *------------------------------------------------------------------------------
-* XSTACK drops the XSINK drain from UNIT to about the XDIODES voltage, which
-* removes most of the systematic offset of the sink mirror. Both output
-* mirrors gain 1.6, so the trimmed RDEG can be long and still reach the
-* deviation of the lowest gamma.
+* The cascode XSTACK holds the XSINK drain at the XDIODES voltage, which the
+* replica XCASU over XCASL sets on CASB. That removes most of the sink's
+* systematic offset and keeps the junctions of the 320 sink units off UNIT,
+* where a diode in their place cost 9 % of the UNIT pole. Both output mirrors
+* gain 1.6, so the trimmed RDEG can be long and still reach the deviation of
+* the lowest gamma.
 XSINK   SINKD   DRAINS  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=320 mult=320  $ 1.6 x the VSUB side
-XSTACK  UNIT    UNIT    SINKD   VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=32 mult=32    $ diode in series with the sink
+XSTACK  UNIT    CASB    SINKD   VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=32 mult=32    $ cascode on the sink
+XCASP   CASB    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4 as=46.4 pd=320.58 ps=320.58 m=1 mult=1      $ one bias unit, 37.5 uA
+XCASU   CASB    CASB    CASM    VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=7 mult=7      $ XSTACK current density
+XCASL   CASM    CASM    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=67 mult=67    $ XDIODES current density
 XTURN   PGATE   DRAINR  VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  m=200 mult=200  $ 1:1 copy of the VREF side
 XPDIODE PGATE   PGATE   VDD     VDD     sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9  as=2.9  pd=20.58  ps=20.58  m=10 mult=10    $ standard Vt, better matching
 XSOURCE UNIT    PGATE   VDD     VDD     sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9  as=2.9  pd=20.58  ps=20.58  m=16 mult=16    $ 1.6 x into UNIT
@@ -86,6 +91,8 @@ Cw_DRAINS   DRAINS  VSS  4f     $ 40 um
 Cw_DRAINR   DRAINR  VSS  4f     $ 40 um
 Cw_PGATE    PGATE   VSS  3f     $ 30 um
 Cw_SINKD    SINKD   VSS  1f     $ 10 um
+Cw_CASB     CASB    VSS  1f     $ 10 um
+Cw_CASM     CASM    VSS  0.5f   $ 5 um
 Cw_UNIT     UNIT    VSS  5f     $ 50 um
 
 .ends llano_vtoi

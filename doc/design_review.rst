@@ -22,9 +22,11 @@ reading of the plan; none of them was simulated before it was entered.
      - Ring tuning exponent gamma well below 1; RDEG set for gamma = 1 gives 310 to 430 MHz of deviation, and the
        corner spread of gamma can exceed the 560/440 window.
      - blocking
-     - Gamma measured per corner before RDEG is fixed; RDEG + 2/gm = 16 gamma_tt RU; lvt ring switches. The
-       measured spread (gamma_ff / gamma_ss = 1.32) still exceeds the budget, and the deviation trim stays open.
-     - modulator bench prints ``gamma`` at every corner; ``deviation`` row
+     - Gamma measured per corner before RDEG was fixed; lvt ring switches. The measured spread (gamma 0.521 to
+       0.689 at the locked corners, 0.468 to 0.713 at the crossings) exceeds the budget, so the five-bit
+       deviation trim of finding T1 was built.
+     - modulator bench prints ``gamma``, ``trim`` and ``trim_sum`` at every corner; ``deviation`` row;
+       ``make crossings``
    * - 2
      - UNIT has no workable voltage with a PMOS DAC; the V-to-I pair drain on UNIT reverses at ff_hot and its tail
        loses headroom at ss_cold.
@@ -98,6 +100,60 @@ reading of the plan; none of them was simulated before it was entered.
    * - 14
      - The reserve deviation trim counts at CODE + 64, which wraps or clamps above code 447.
      - serious
-     - Not built yet: the trim must count at CODE - 64 with the sign of the difference reversed, and be tested at
-       code 470.
-     - pending (deviation trim)
+     - The trim counts below CODE, at CODEA (CODE with its three low bits cleared) and CODEB = CODEA - NA / 8,
+       which never exceed CODE.
+     - search tests ``pair-codes-470``, ``pair-codes-64`` and ``calibrate-code-470``
+
+2 Deviation trim
+================
+
+The deviation trim was reviewed before it was built, by working cases through the landed schematics' search
+runs at every corner and crossing. Every finding below was taken into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - T1
+     - A trim aimed at 500 MHz of static deviation leaves too little room for the UNIT pole, which takes 2 to 3 %
+       off the dynamic deviation; at ff_hot a 4-bit trim picks 479 MHz static, 469 MHz dynamic.
+     - serious
+     - The table aims at 525 MHz static. Five bits switch binary RDEG segments over s = 0.88 to 1.51 in steps of
+       1.6 to 2.5 %.
+     - ``deviation`` row at every corner; ``deviation_mismatch`` row; the per-run check printed by the trim-table
+       generator (``make trim-table``); ``make crossings``; ``bandwidth`` and ``ripple`` rows with the model
+   * - T2
+     - The lower pair of counts reads gamma about 3 % high, and floor(N / 8) shortens the interval by up to 2.3 %;
+       at ss_hot the count picks a TRIM for 474.6 MHz where 506 MHz was meant.
+     - serious
+     - The counts are taken at CODEA (three low bits cleared) and CODEB = CODEA - NA / 8, exactly 8 : 7. The table
+       is fitted by a committed generator to the summed difference and the deviation measured at the three
+       corners and the eight crossings.
+     - search test ``pair-codes-ratio``; ``calibration/trim_table.tcl`` with its runs file
+   * - T3
+     - One count is 0.9 to 1.3 % of gamma, thresholds at low gamma lie 2 to 3 counts apart, and a gated count is
+       floor or floor + 1 by phase.
+     - serious
+     - Eight alternating pairs are counted and the thresholds are set on their summed difference. The benches
+       open the k-th window k/8 of a PRE cycle late, so the sum resolves an eighth of a count.
+     - search tests ``phase-eighths``, ``trim-threshold-rising``, ``trim-threshold-falling``,
+       ``trim-threshold-counts``; logic bench case at a threshold (logic not built yet)
+   * - T4
+     - A second search departs from the specification's single search, and a mirror-finger trim scales the sink
+       offset, moving the carrier by 25.7 MHz at ss_hot.
+     - serious
+     - One search, then the trim. The trim switches RDEG segments, which carry no current at VSUB = VREF.
+     - ``trim_shift`` row at every corner and ``trim_shift_mismatch`` row over ten samples, 5 MHz at most
+   * - T5
+     - A 5.2 % step at TRIM 0; CODEB wraps for CODE of 35 or less, and a negative difference wraps in 12 bits;
+       REF and PRE not declared asynchronous; nonlinearity near 1.5 to 2 % at ss_hot with a high trim scale.
+     - minor
+     - Five bits; a CODEB below 0, a count of 0 or a summed difference of 0 or less is flagged and leaves TRIM at
+       16. REF and PRE are to be asynchronous clocks in the flow.
+     - search tests ``calibrate-low-code``, ``calibrate-flat``, ``calibrate-stopped``, ``pair-sum-order``;
+       ``trim_valid`` row; ``nonlinearity`` and its stretch row in ``make crossings``; flow rows (not built yet)

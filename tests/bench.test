@@ -51,4 +51,27 @@ test code-bits {code 266 sets bits 8, 3 and 1} -body {
     string map {\n " "} [::llano::bench::code_params 266]
 } -result {alterparam c8=1 alterparam c7=0 alterparam c6=0 alterparam c5=0 alterparam c4=0 alterparam c3=1 alterparam c2=0 alterparam c1=1 alterparam c0=0}
 
+test trim-bits {trim 22 sets bits 4, 2 and 1} -body {
+    string map {\n " "} [::llano::bench::trim_params 22]
+} -result {alterparam t4=1 alterparam t3=0 alterparam t2=1 alterparam t1=1 alterparam t0=0}
+
+#------------------------------------------------------------------------------
+# Extracted netlists of the drawn blocks
+#------------------------------------------------------------------------------
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set ::llano::bench::drawn {llano_tripler llano_driver}
+
+test extracted-good {drawn blocks with parasitic capacitors pass} -body {
+    ::llano::bench::RequireExtracted [file join $cases netlist_extracted.spice]
+} -result {}
+
+test extracted-schematic {a drawn block as its schematic fails} -body {
+    ::llano::bench::RequireExtracted [file join $cases netlist_schematic.spice]
+} -returnCodes error -match glob -result {llano_driver in * is its schematic, not its extracted layout}
+
+test extracted-missing {a drawn block left out fails} -body {
+    ::llano::bench::RequireExtracted [file join $cases netlist_no_driver.spice]
+} -returnCodes error -match glob -result {llano_driver is missing from *}
+
 cleanupTests

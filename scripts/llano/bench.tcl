@@ -25,6 +25,9 @@ namespace eval ::llano::bench {
 
     # kick node of the ring, held low during the first operating point
     variable kickNode   xmod.xring.n1
+
+    # drawn blocks, simulated only as extracted layout
+    variable drawn      {llano_tripler llano_driver}
 }
 
 proc ::llano::bench::write_file {path text} {
@@ -39,11 +42,30 @@ proc ::llano::bench::figure {name value {format %.4g}} {
     puts [format "%s = $format" $name $value]
 }
 
+# Fails unless every drawn block in the netlist is its extraction, which is
+# told from the schematic by its parasitic capacitors: the drawn blocks'
+# schematics carry none.
+proc ::llano::bench::RequireExtracted {netlist} {
+    variable drawn
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach cell $drawn {
+        if {![regexp "(?s)\\.subckt $cell .*?\\.ends" $text body]} {
+            error "$cell is missing from $netlist"
+        }
+        if {![regexp -line {^[Cc]\S*\s} $body]} {
+            error "$cell in $netlist is its schematic, not its extracted layout"
+        }
+    }
+}
+
 # Corner settings, run folder and the kit's register cell for the PRE load.
 proc ::llano::bench::setup {} {
     variable settings
     set settings [::llano::spice::environment]
     dict set settings root [pwd]
+    RequireExtracted [dict get $settings netlist]
 
     # the dfxtp_1 netlist is copied into the run folder, never into the project
     set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]

@@ -1,0 +1,5 @@
+* the driver left out, for the bench tests
+.subckt llano_tripler VDD VSS PA PB PC PD TRIPI
+X0 a1 PA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 a1 VSS 1.2f
+.ends llano_tripler

@@ -67,13 +67,14 @@ that are not kept in the project), at the corner given.
   area), and the stages are doubled to carry them at the same frequency; gamma rose to 0.608 at tt. Two-stage taps
   were tried first and added skew of their own.
 
-## 4 Open failures
+## 4 Deviation and its trim
 
-- **Gamma spread across corners.** gamma_ff / gamma_ss is 1.32 against the budget of 1.10: the modulator bench
-  reads gamma = 0.521 at ss_cold, 0.613 at tt and 0.689 at ff_hot at the searched code, and the first ring gave 1.41.
-  The deviation follows gamma, so the same run reads 409.9 MHz at ss_cold (against 440 MHz), 479.9 MHz at tt and
-  529.4 MHz at ff_hot. RDEG was set from gamma_tt by the rule RDEG + 2/gm = 16 gamma_tt RU (seven RU segments).
-  Attempts, each from ring block runs in plain ngspice with the real loads (those decks are not kept):
+- **Gamma spread across corners.** The modulator bench read gamma = 0.521 at ss_cold, 0.613 at tt and 0.689 at
+  ff_hot at the searched code (ratio 1.32 against the 1.10 budget; the first ring gave 1.41), and the trim-table
+  runs at the crossings read 0.468 (ss_hot) to 0.713 (ff_cold). With one RDEG of seven RU segments, set by the rule
+  RDEG + 2/gm = 16 gamma_tt RU, the deviation followed gamma: 409.9 MHz at ss_cold, 479.9 MHz at tt and 529.4 MHz at
+  ff_hot. Three attempts on the ring, each from ring block runs in plain ngspice with the real loads (those decks
+  are not kept), did not steady gamma:
   1. Larger lvt switches: gamma 0.71 and 0.92 at ss_cold and ff_hot, ratio 1.30.
   2. Mixed-threshold PMOS switches: ratio 1.24; standard-threshold PMOS switches reverse the trend (0.65 and 0.56)
      but spread the ring frequency from 1.1 to 1.9 GHz at N = 512, outside the code window.
@@ -81,8 +82,38 @@ that are not kept in the project), at the corner given.
      reduced-swing mode at ff_hot; with a wider PMOS switch both gammas fell; with top and bottom starvers at 6/24
      and 9/24 the ratio estimate was 1.08 with the ring far too fast (N of 1.333 GHz near 125 to 200).
   The lvt PMOS switch drops about 0.35 V at ss_cold and the top starver falls into triode above 1.3 V, so the fixed
-  part of each period is about 350 ps at ss_cold against 180 ps at ff_hot. The deviation trim held in reserve is the
-  planned answer and is not built.
+  part of each period is about 350 ps at ss_cold against 180 ps at ff_hot.
+- **Fix: a five-bit trim of RDEG.** The fixed RDEG no longer sets the deviation alone. Calibration measures gamma
+  chip by chip from eight pairs of counts at codes in the ratio 8 : 7, and TRIM[4:0] puts binary RDEG segments in
+  series to bring the static deviation to 525 MHz. The modulator bench at tt reads 531.4 MHz at TRIM 15 (schematic
+  with the first trim circuit).
+- **Choice of the trim circuit.** Block runs of the bias, V-to-I and the DAC's UNIT diode at the three corners
+  (plain ngspice with signoff's corner headers; decks not kept) compared the two circuits of the plan over the
+  same scale range, s = 0.88 to 1.51. Switched mirror fingers (sink and source scaled together) moved the
+  zero-subcarrier output current by 1.9 uA at tt, 1.1 uA at ss_cold and 5.1 uA at ff_hot between the ends, that is
+  7.7, 4.2 and 20.1 MHz at 4.0 GHz, against 5 MHz and before mismatch, because the mirrors' systematic offset scales
+  with them. Switched RDEG segments moved it by 0.01 to 0.02 uA (under 0.1 MHz), because RDEG carries no current at
+  VSUB = VREF. The RDEG segments were taken.
+- **Switch resistance.** The pair sources sit at 0.85 to 1.16 V over the corners, so only lvt PMOS switches turn on
+  there, at about 7.8 kohm um for l = 0.35. The first segments assumed 65 ohm a switch (w=120) and the steps came
+  out non-binary: the 15 to 16 step was 1.2 % against 2.3 % for the LSB. The switches read about 40 ohm at the
+  operating point, and each segment is now 2^k RU/4 plus 40 ohm, which gives steps of 1.6 to 2.5 % at every corner.
+- **Range against step size.** Linear steps in resistance over a scale ratio r give a largest step of (r - 1)/31,
+  so the plan's s = 0.80 to 1.50 in steps of at most 2.5 % cannot both hold. The trim covers s = 0.88 to 1.51
+  (1.72 : 1), which spans gamma 0.44 to 0.78, and its largest step is 2.5 %. The output mirrors gain 1.6 so that
+  the longer RDEG still reaches the lowest gamma, and the V-to-I nonlinearity stays under 0.4 % at the shortest
+  RDEG.
+- **UNIT pole lost to the sink.** With the 1.6 gain the UNIT pole at code 511 fell from 29.4 to 26.8 MHz at tt
+  (modulator bench), because the diode XSTACK tied the junctions of the 320 sink units to UNIT. XSTACK is now a
+  cascode biased by a replica of XDIODES under a replica of itself (37.5 uA), which holds the sink drain at the
+  XDIODES voltage as before: the pole is 32.9 MHz at tt and the V-to-I nonlinearity 0.03 to 0.19 % (block runs).
+- **Mismatch spread.** The carrier bench's ten samples at tt, calibrated, read 514.0 to 533.4 MHz trimmed and
+  509.6 to 530.5 MHz at a fixed TRIM 16 (sigma about 7.0 MHz), with searched codes of 218 to 253. A run with the
+  mismatch of the ring's bottom-starver mirror (XPMIRROR and XNDIODE) divided out, other draws unchanged, read
+  511.0 to 523.9 MHz at TRIM 16 (sigma about 4.5 MHz) and codes of 232 to 245. That mirror, a single unit of each
+  device, set the bottom starving current of every stage, so it moved the ring's speed and gamma in each sample. It
+  is now four units of each device, which halves its sigma. (Both runs: `signoff sim ... carrier` in scratch copies
+  of the schematics before the ring was drawn.)
 
 ## 5 Testbench slips
 
