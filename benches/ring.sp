@@ -9,10 +9,11 @@
 * Supply and bias
 *------------------------------------------------------------------------------
 * The poly resistor sets the extracted ring near 1.33 GHz at the typical
-* corner, at about twice the current that the schematic needed.
+* corner, at about 1.6 mA, a third more than the schematic needed with its
+* estimated wire loads.
 VDD    vdd    0     {vdd}
 Vmeter iring  meter 0
-XRI    meter  0     0     sky130_fd_pr__res_high_po_1p41 l=1.0
+XRI    meter  0     0     sky130_fd_pr__res_high_po_1p41 l=1.65
 
 *------------------------------------------------------------------------------
 * Ring and tripler input loads

@@ -10,35 +10,41 @@ set internalPerUm [lindex [box values] 2]
 #------------------------------------------------------------------------------
 # Floorplan, um
 #------------------------------------------------------------------------------
-# Stage row above the shared VSS rail at y = 0, tap row below it. The node
-# and bias tracks run on metal3 between the stage row's NMOS and PMOS bands,
-# each node between two VDD shields. Neighbouring nodes swing in opposite
-# directions, and a shared edge would skew the phases, because the middle
-# node would see two such edges and the outer nodes one.
+# Each stage is a column from the VSS rail to the VDD rail: bottom starver,
+# NMOS switch, node channel, PMOS switch, top starver. The switch pair's
+# drains face the channel, so each node crosses it once on a short metal2
+# spine. The node tracks run on metal3 in the channel without shields: the
+# middle track couples to both others, about 1 fF more than the outer two,
+# and the phase row reads about 1 ps for it, while shields would load every
+# node with more than they remove. The bottom starver's ten fingers set the
+# pitch.
 
-set pitch      16.2
-set first      28.0
-set stageNb    0.805
-set stageNt    2.805
-set stagePb    11.605
-set tapNb     -2.805
-set tapPt     -5.805
-set tapPb     -8.805
-set vddTop     16.41
-set vddBottom -9.61
-set ringLeft   0.0
-set ringRight  81.0
-set trackEnd   [expr {$first + 3 * $pitch - 0.2}]
+set pitch       8.99
+set vssRail     0.0
+set nsBottom    1.0
+set qStrap      3.4
+set nwBottom    3.8
+set nwTop       5.8
+set nRingTop    6.8
+set pwBottom    10.0
+set pStrap      [expr {$pwBottom + 4.4}]
+set psBottom    [expr {$pwBottom + 4.8}]
+set vddRail     [expr {$psBottom + 5.0}]
+set vssLine     2.0
+set vddLine     [expr {$psBottom + 2.0}]
+set trackPitch  1.2
 
-array set track {NBIAS 3.705 N1 5.505 N2 7.305 N3 9.105 IRING 10.905}
-set shields {4.605 6.405 8.205 10.005}
+set channelMid [expr {round(($nwTop + 0.39 + $pwBottom - 0.435) * 100) / 200.0}]
+array set track [list \
+    N3 [expr {$channelMid - $trackPitch}] \
+    N2 $channelMid \
+    N1 [expr {$channelMid + $trackPitch}]]
 
-# stage k drives node k from node k-1; the taps of PA, PB, PC sit under
-# stages 1, 2, 3
+# Stage k drives node k from node k-1 and taps node k. PA, PB, PC tap N1,
+# N3, N2, so the ports follow the stages as PA, PC, PB.
 set stageIn  {N3 N1 N2}
 set stageOut {N1 N2 N3}
-set tapNode  {N1 N3 N2}
-set tapPort  {PA PB PC}
+set tapPort  {PA PC PB}
 
 #------------------------------------------------------------------------------
 # Drawing helpers
@@ -87,9 +93,11 @@ proc tag {text layer x y} {
 #------------------------------------------------------------------------------
 # The generator puts the lower-left corner of the device's bounding box at the
 # box. That corner lies 0.18 um left of the diffusion in the PMOS well, and
-# below it by the gate extension or by the poly contact row.
+# below it by the gate extension or by the poly contact row. The last two
+# arguments give the metal1 cover of the even and odd columns in percent of
+# the column, held at the bottom with + and at the top with -.
 
-proc device {name type w l nf pads x y} {
+proc device {name type w l nf pads x y {evenVia 100} {oddVia 100}} {
     global dev internalPerUm
     set pmos [string match p* $type]
     set mx [expr {$pmos ? 0.18 : 0.0}]
@@ -104,7 +112,8 @@ proc device {name type w l nf pads x y} {
 
     set p [sky130::sky130_fd_pr__${type}_defaults]
     set p [dict merge $p [dict create w $w l $l nf $nf guard 0 \
-        topc [expr {$pads eq "top"}] botc [expr {$pads eq "bottom"}]]]
+        topc [expr {$pads eq "top"}] botc [expr {$pads eq "bottom"}] \
+        viadrn $evenVia viasrc $oddVia]]
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
 
     set b [box values]
@@ -129,6 +138,10 @@ proc gate {name i} {
     return [expr {[sd $name $i] + [field $name pitch] / 2}]
 }
 
+proc rightEdge {name} {
+    return [expr {[sd $name [field $name nf]] + 0.145}]
+}
+
 # metal1 over the poly contacts of one or more devices in a row
 proc gatebar {first last} {
     set y [field $first pad]
@@ -136,18 +149,38 @@ proc gatebar {first last} {
             [expr {[gate $last [expr {[field $last nf] - 1}]] + [field $last half]}] [expr {$y + 0.115}]
 }
 
-# source or drain columns carried on metal1 to a rail
+# Source or drain columns carried on metal1 to a strap or rail. The wire
+# starts 0.3 um inside the diffusion to meet a column's short contact stub.
 proc torail {name columns y} {
     foreach i $columns {
         set x [sd $name $i]
-        set edge [expr {$y > [field $name y] ? [field $name y] + [field $name w] : [field $name y]}]
+        if {$y > [field $name y]} {
+            set edge [expr {[field $name y] + [field $name w] - 0.3}]
+        } else {
+            set edge [expr {[field $name y] + 0.3}]
+        }
         rect m1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $y
+    }
+}
+
+# source or drain columns dropped through via1 onto metal2 at y
+proc tovia {name columns y} {
+    foreach i $columns { via1 [sd $name $i] $y }
+}
+
+# source or drain columns carried on metal2 from y to a supply line
+proc toline {name columns y line} {
+    foreach i $columns {
+        via1 [sd $name $i] $y
+        if {$y != $line} {
+            vbar m2 [sd $name $i] [expr {min($y, $line)}] [expr {max($y, $line)}]
+        }
     }
 }
 
 proc strap {name columns y} {
     hbar m2 $y [sd $name [lindex $columns 0]] [sd $name [lindex $columns end]]
-    foreach i $columns { via1 [sd $name $i] $y }
+    tovia $name $columns $y
 }
 
 proc evens {nf} {
@@ -162,12 +195,15 @@ proc odds {nf} {
     return $list
 }
 
-# dummy: every column to the rail, and the gates to column 0
-proc dummy {name rail} {
+proc every {nf} {
+    set list {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend list $i }
+    return $list
+}
+
+# dummy gates tied to column 0, which the caller ties to the supply
+proc dummygate {name} {
     set nf [field $name nf]
-    set columns {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend columns $i }
-    torail $name $columns $rail
     set y [field $name pad]
     rect m1 [expr {[sd $name 0] - 0.115}] [expr {$y - 0.115}] \
             [expr {[gate $name [expr {$nf - 1}]] + [field $name half]}] [expr {$y + 0.115}]
@@ -202,210 +238,183 @@ proc ring {x0 y0 x1 y1 tap contact metalSides} {
 #------------------------------------------------------------------------------
 # Ring stage
 #------------------------------------------------------------------------------
-# Pins on metal2 cross the track band: IN and OUT span all node tracks,
-# IRING and NBIAS reach their own.
+# Switch rows, left to right: helper, switch, input spine, output spine, tap.
+# The input spine sits on the switches' last gate, next to the output spine,
+# so that the node tracks need span only two pitches and the spine gap.
+# Source and drain columns keep only the metal1 stub that their via or strap
+# needs, at the end facing it: full-height metal1 beside the gates and the
+# next columns loads each ring node by about 3 fF more.
 
 load llano_ring_stage
-device XPS  pfet_01v8_lvt 4    0.35 10 bottom 1.2 $stagePb
-device XPW  pfet_01v8_lvt 4    0.35 4  bottom [expr {[sd XPS 10] + 0.945}] $stagePb
-device XKP  pfet_01v8     0.84 0.5  1  bottom [expr {[sd XPW 4] + 0.945}] $stagePb
-device XNS  nfet_01v8     2    0.5  10 top    1.2 $stageNb
-set x [expr {[sd XNS 10] + 0.945}]
+device XNS  nfet_01v8     2    0.5  10 bottom 0.3 $nsBottom 27 -27
+device XKN  nfet_01v8     0.84 0.5  1  top    0.3 [expr {$nwTop - 0.84}] 100 -1
+set x [expr {[rightEdge XKN] + 0.8}]
 foreach name {XNWA XNWB XNWC} {
-    device $name nfet_01v8_lvt 2 0.15 1 top $x $stageNb
-    set x [expr {[sd $name 1] + 0.745}]
+    device $name nfet_01v8_lvt 2 0.15 1 top $x $nwBottom +30 -1
+    set x [expr {[rightEdge $name] + 0.6}]
 }
-device XKN  nfet_01v8     0.84 0.5  1  top    [expr {$x + 0.2}] [expr {$stageNt - 0.84}]
+set pinIn [gate XNWC 0]
 
-torail XPS [evens 10] $vddTop
-torail XKP 0 $vddTop
-torail XNS [evens 10] 0
-torail XKN 0 0
+device XPS  pfet_01v8_lvt 4    0.35 10 top    0.3 $psBottom 15 +15
+device XKP  pfet_01v8     0.84 0.5  1  bottom 0.3 $pwBottom 100 +1
+device XPW  pfet_01v8_lvt 4    0.35 4  bottom [expr {$pinIn - 0.145 - 3.5 * 0.64}] $pwBottom -15 +1
+set pinOut [expr {$pinIn + 1.045}]
+set x [expr {$pinOut + 0.72}]
+device XTN  nfet_01v8     2    0.3  1  top    $x $nwBottom +27 -1
+device XTP  pfet_01v8     3    0.3  1  bottom $x $pwBottom -18 +1
+set pinTap [sd XTP 1]
 
-gatebar XPS XPS
-gatebar XPW XKP
-gatebar XNS XNS
-gatebar XNWA XKN
+# starvers: sources to the supply lines, drains on metal1 to the P and Q straps
+toline XNS [evens 10] $vssLine $vssLine
+toline XPS [evens 10] $vddLine $vddLine
+torail XNS [odds 10] $qStrap
+torail XPS [odds 10] $pStrap
+torail XNWA 0 $qStrap
+torail XNWB 0 $qStrap
+torail XNWC 0 $qStrap
+torail XPW [evens 4] $pStrap
+hbar m1 $qStrap [sd XNS 1] [sd XNS 9] 0.15
+hbar m1 $pStrap [sd XPS 1] [sd XPS 9] 0.15
 
-# P and Q straps, then OUT straps
-set y [expr {$stagePb + 2.5}]
-hbar m2 $y [sd XPS 1] [sd XPW 4]
-foreach i [odds 10] { via1 [sd XPS $i] $y }
-foreach i [evens 4] { via1 [sd XPW $i] $y }
-set y [expr {$stageNb + 0.5}]
-hbar m2 $y [sd XNS 1] [sd XNWC 0]
-foreach i [odds 10] { via1 [sd XNS $i] $y }
-foreach name {XNWA XNWB XNWC} { via1 [sd $name 0] $y }
+# helpers and taps to the supply lines
+set yN [expr {$nwTop - 0.23}]
+set yP [expr {$pwBottom + 0.23}]
+toline XKN 0 $yN $vssLine
+toline XKP 0 $yP $vddLine
+toline XTN 0 [expr {$nwBottom + 0.3}] $vssLine
+toline XTP 0 [expr {$pwBottom + 2.65}] $vddLine
 
-set outTop [expr {$stagePb + 0.42}]
-hbar m2 $outTop [sd XPW 1] [sd XKP 1]
-foreach i [odds 4] { via1 [sd XPW $i] $outTop }
-via1 [sd XKP 1] $outTop
-set outBottom [expr {$stageNt - 0.42}]
-hbar m2 $outBottom [sd XNWA 1] [sd XKN 1]
-foreach name {XNWA XNWB XNWC XKN} { via1 [sd $name 1] $outBottom }
+# switch drains onto the output straps
+hbar m2 $yN [sd XKN 1] $pinOut
+hbar m2 $yP [sd XKP 1] $pinOut
+foreach name {XKN XNWA XNWB XNWC} { via1 [sd $name 1] $yN }
+via1 [sd XKP 1] $yP
+tovia XPW [odds 4] $yP
 
-set pinIring [sd XPS 5]
-vbar m2 $pinIring [expr {$track(IRING) - 0.25}] [field XPS pad]
-via1 $pinIring [field XPS pad] h
-set pinNbias [sd XNS 5]
-vbar m2 $pinNbias [field XNS pad] [expr {$track(NBIAS) + 0.25}]
-via1 $pinNbias [field XNS pad] h
-set pinIn [gate XNWB 0]
-vbar m2 $pinIn [field XNWA pad] [field XPW pad]
-via1 $pinIn [field XNWA pad] h
+# gates
+gatebar XKN XNWC
+gatebar XKP XPW
+foreach name {XTN XTP} {
+    set y [field $name pad]
+    rect m1 [expr {$pinOut - 0.16}] [expr {$y - 0.115}] \
+            [expr {[gate $name 0] + [field $name half]}] [expr {$y + 0.115}]
+}
+
+# spines across the channel
+vbar m2 $pinIn [field XNWC pad] [field XPW pad]
+via1 $pinIn [field XNWC pad] h
 via1 $pinIn [field XPW pad] h
-set pinOut [sd XKP 1]
-vbar m2 $pinOut $outBottom $outTop
-rect nwell -0.385 [expr {$stagePb - 1.385}] [expr {$pitch - 0.385}] [expr {$vddTop + 0.385}]
+vbar m2 $pinOut $yN $yP
+via1 $pinOut [field XTN pad] h
+via1 $pinOut [field XTP pad] h
+vbar m2 $pinTap $yN $yP
+via1 $pinTap $yN
+via1 $pinTap $yP
 
 #------------------------------------------------------------------------------
-# Tap buffer
+# Dummy column
 #------------------------------------------------------------------------------
-# The input climbs on metal2 left of the devices, through the stage row's
-# NMOS band, to the node tracks.
+# One column at each end of the row, each device shorted to its supply.
 
-load llano_ring_tap
-device XTN nfet_01v8 2 0.3 1 bottom 1.2 $tapNb
-device XTP pfet_01v8 3 0.3 1 top    1.2 $tapPb
-torail XTN 0 0
-torail XTP 0 $vddBottom
-
-set x [gate XTN 0]
-rect m1 [expr {$x - 0.115}] [field XTP pad] [expr {$x + 0.115}] [field XTN pad]
-set pinTap 0.5
-set y -4.3
-rect m1 [expr {$pinTap - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.115}] [expr {$y + 0.13}]
-via1 $pinTap $y h
-vbar m2 $pinTap $y [expr {$track(N3) + 0.25}]
-
-set x [sd XTN 1]
-set yTn [expr {$tapNb + 1.0}]
-set yTp [expr {$tapPb + 1.5}]
-vbar m2 $x [expr {$vddBottom - 1.0}] $yTn
-via1 $x $yTn
-via1 $x $yTp
-set pinTapOut $x
-
-#------------------------------------------------------------------------------
-# Dummies
-#------------------------------------------------------------------------------
-
-load llano_ring_stage_dummy
-device XDP pfet_01v8_lvt 4 0.35 2 bottom 0 $stagePb
-device XDN nfet_01v8     2 0.5  2 top    0 $stageNb
-dummy XDP $vddTop
-dummy XDN 0
-set stageDummyWidth [expr {[sd XDN 2] + 0.145}]
-
-load llano_ring_tap_dummy
-device XDTN nfet_01v8 2 0.3 1 bottom 0 $tapNb
-device XDTP pfet_01v8 3 0.3 1 top    0 $tapPb
-dummy XDTN 0
-dummy XDTP $vddBottom
-set tapDummyWidth [expr {[sd XDTN 1] + 0.145}]
+load llano_ring_dummy
+device XDSN nfet_01v8     2 0.5  2 top    0.3 $nsBottom
+device XDTN nfet_01v8     2 0.3  1 top    0.3 $nwBottom
+device XDTP pfet_01v8     3 0.3  1 bottom 0.3 $pwBottom
+device XDSP pfet_01v8_lvt 4 0.35 2 bottom 0.3 $psBottom
+foreach name {XDSN XDTN XDTP XDSP} { dummygate $name }
+toline XDSN [every 2] $vssLine $vssLine
+toline XDSP [every 2] $vddLine $vddLine
+toline XDTN [every 1] [expr {$nwBottom + 0.5}] $vssLine
+toline XDTP [every 1] [expr {$pwBottom + 2.5}] $vddLine
+set dummyWidth [expr {[rightEdge XDSN] + 0.8}]
 
 #------------------------------------------------------------------------------
 # Top cell: bias mirrors
 #------------------------------------------------------------------------------
+# NBIAS runs on metal1 from the mirror's drains down past the NMOS diode to
+# the bottom starvers' gate row.
 
 load llano_ring
-device XPDIODE  pfet_01v8_lvt 4 0.35 29 bottom 1.0 $stagePb
-device XPMIRROR pfet_01v8_lvt 4 0.35 4  bottom [expr {[sd XPDIODE 29] + 0.945}] $stagePb
-device XNDIODE  nfet_01v8     2 0.5  4  top    [field XPMIRROR x] $stageNb
+device XPDIODE  pfet_01v8_lvt 4 0.35 29 top 1.0 $psBottom
+device XPMIRROR pfet_01v8_lvt 4 0.35 4  top [expr {[rightEdge XPDIODE] + 0.8}] $psBottom
+device XNDIODE  nfet_01v8     2 0.5  4  top [field XPMIRROR x] $nsBottom
 
-torail XPDIODE [evens 29] $vddTop
-torail XPMIRROR [evens 4] $vddTop
-torail XNDIODE [evens 4] 0
-gatebar XPDIODE XPDIODE
-gatebar XPMIRROR XPMIRROR
+gatebar XPDIODE XPMIRROR
 gatebar XNDIODE XNDIODE
+toline XPDIODE  [evens 29] $vddLine $vddLine
+toline XPMIRROR [evens 4]  $vddLine $vddLine
+toline XNDIODE  [evens 4]  $vssLine $vssLine
 
-set y [expr {$stagePb + 2.5}]
+set y [expr {$psBottom + 3.4}]
 strap XPDIODE [odds 29] $y
-set x [sd XPDIODE 1]
-vbar m2 $x [expr {$track(IRING) - 0.25}] $y
-via1 $x [field XPDIODE pad] h
-via2 $x $track(IRING)
+vbar m2 [sd XPDIODE 1] $y [field XPDIODE pad]
+via1 [sd XPDIODE 1] [field XPDIODE pad] h
 
-set y [expr {$stagePb + 1.0}]
-strap XPMIRROR [odds 4] $y
-set x [sd XPMIRROR 1]
-vbar m2 $x [expr {$track(NBIAS) - 0.25}] $y
-via2 $x $track(NBIAS)
-set x [sd XPMIRROR 2]
-vbar m2 $x [expr {$track(IRING) - 0.25}] [field XPMIRROR pad]
-via1 $x [field XPMIRROR pad] h
-via2 $x $track(IRING)
-
-set y [expr {$stageNb + 1.0}]
+set y [expr {$nsBottom + 1.6}]
 strap XNDIODE [odds 4] $y
-set x [sd XNDIODE 3]
-vbar m2 $x $y [expr {$track(NBIAS) + 0.25}]
-via1 $x [field XNDIODE pad] h
-via2 $x $track(NBIAS)
+vbar m2 [sd XNDIODE 3] $y [field XNDIODE pad]
+via1 [sd XNDIODE 3] [field XNDIODE pad] h
+
+set xNbias [expr {[rightEdge XNDIODE] + 0.5}]
+torail XPMIRROR [odds 4] $pStrap
+hbar m1 $pStrap [sd XPMIRROR 1] $xNbias 0.15
+vbar m1 $xNbias [expr {[field XNS pad] - 0.115}] [expr {$pStrap + 0.15}] 0.15
+rect m1 [gate XNDIODE 3] [expr {[field XNDIODE pad] - 0.115}] $xNbias [expr {[field XNDIODE pad] + 0.115}]
 
 #------------------------------------------------------------------------------
 # Top cell: rows
 #------------------------------------------------------------------------------
 
-set left  [expr {$first - $pitch + [sd XKN 1] + 0.145 - $stageDummyWidth}]
-set right [expr {$first + 3 * $pitch + 1.2}]
-foreach cell {llano_ring_stage_dummy llano_ring_tap_dummy} {
-    getcell $cell child 0 0 parent [format %.3fum $left] 0
-    getcell $cell child 0 0 parent [format %.3fum $right] 0
-}
+set left   [expr {$xNbias + 0.5}]
+set first  [expr {$left + $dummyWidth}]
+set last   [expr {$first + 3 * $pitch}]
+set ringLeft  0.0
+set ringRight [expr {$last + $dummyWidth + 0.5}]
 
+getcell llano_ring_dummy child 0 0 parent [format %.3fum $left] 0
+getcell llano_ring_dummy child 0 0 parent [format %.3fum $last] 0
 for {set k 0} {$k < 3} {incr k} {
     set x [expr {$first + $k * $pitch}]
     getcell llano_ring_stage child 0 0 parent [format %.3fum $x] 0
-    getcell llano_ring_tap   child 0 0 parent [format %.3fum $x] 0
-    via2 [expr {$x + $pinIring}] $track(IRING)
-    via2 [expr {$x + $pinNbias}] $track(NBIAS)
-    via2 [expr {$x + $pinIn}]    $track([lindex $stageIn $k])
-    via2 [expr {$x + $pinOut}]   $track([lindex $stageOut $k])
-    via2 [expr {$x + $pinTap}]   $track([lindex $tapNode $k])
+    via2 [expr {$x + $pinIn}]  $track([lindex $stageIn $k])
+    via2 [expr {$x + $pinOut}] $track([lindex $stageOut $k])
 
-    set port [lindex $tapPort $k]
-    set x [expr {$x + $pinTapOut}]
-    set y [expr {$vddBottom - 0.8}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
-    tag $port metal2 $x $y
+    set y [expr {$pwBottom - 0.6}]
+    rect m2 [expr {$x + $pinTap - 0.14}] [expr {$y - 0.2}] [expr {$x + $pinTap + 0.14}] [expr {$y + 0.2}]
+    tag [lindex $tapPort $k] metal2 [expr {$x + $pinTap}] $y
 }
 
 #------------------------------------------------------------------------------
-# Top cell: tracks, rings, supply straps
+# Top cell: tracks, bias rows, supplies
 #------------------------------------------------------------------------------
 
+set trackStart [expr {$first + min($pinIn, $pinOut) - 0.2}]
+set trackEnd   [expr {$first + 2 * $pitch + max($pinIn, $pinOut) + 0.2}]
 foreach net {N1 N2 N3} {
-    hbar m3 $track($net) [expr {$first - 0.2}] $trackEnd 0.17
-    tag $net metal3 [expr {$first + 0.5 * $pitch}] $track($net)
-}
-foreach net {IRING NBIAS} {
-    hbar m3 $track($net) [sd XPDIODE 0] $trackEnd 0.17
-    tag $net metal3 [sd XPDIODE 0] $track($net)
+    hbar m3 $track($net) $trackStart $trackEnd 0.17
+    tag $net metal3 [expr {$first + $pitch}] $track($net)
 }
 
-rect nwell [expr {$ringLeft - 0.385}] [expr {$stagePb - 1.385}] [expr {$ringRight + 0.385}] [expr {$vddTop + 0.385}]
-rect nwell [expr {$ringLeft - 0.385}] [expr {$vddBottom - 0.385}] [expr {$ringRight + 0.385}] [expr {$tapPt + 1.385}]
-ring $ringLeft [expr {$stagePb - 1.0}] $ringRight $vddTop nsd nsc {left right top}
-ring $ringLeft 0 $ringRight [expr {$stageNt + 1.0}] psd psc {left right bottom}
-ring $ringLeft [expr {$tapNb - 1.0}] $ringRight 0 psd psc {left right top}
-ring $ringLeft $vddBottom $ringRight [expr {$tapPt + 1.0}] nsd nsc {left right bottom}
+set y [field XPS pad]
+rect m1 [gate XPDIODE 0] [expr {$y - 0.115}] [expr {$last - $pitch + [gate XPS 9]}] [expr {$y + 0.115}]
+tag IRING metal1 [gate XPDIODE 0] $y
+set y [field XNS pad]
+rect m1 [expr {$xNbias - 0.15}] [expr {$y - 0.115}] [expr {$last - $pitch + [gate XNS 9]}] [expr {$y + 0.115}]
+tag NBIAS metal1 $xNbias $y
 
+rect nwell [expr {$ringLeft - 0.385}] [expr {$pwBottom - 1.385}] [expr {$ringRight + 0.385}] [expr {$vddRail + 0.385}]
+ring $ringLeft [expr {$pwBottom - 1.0}] $ringRight $vddRail nsd nsc {left right top}
+ring $ringLeft $vssRail $ringRight $nRingTop psd psc {left right bottom}
+
+hbar m2 $vddLine $ringLeft $ringRight
+hbar m2 $vssLine $ringLeft $ringRight
 foreach x [list $ringLeft $ringRight] {
-    vbar m2 $x $vddBottom $vddTop
-    via1 $x [expr {$vddTop - 1.0}]
-    via1 $x [expr {$vddBottom + 1.0}]
-}
-foreach y $shields {
-    hbar m3 $y $ringLeft $ringRight 0.17
-    via2 $ringLeft $y
-    via2 $ringRight $y
+    via1 $x $vddLine
+    via1 $x $vssLine
 }
 
-tag VDD metal1 [expr {$ringLeft + 5.0}] [expr {$vddTop + 0.14}]
-tag VSS metal1 [expr {$ringLeft + 5.0}] 0.14
+tag VDD metal1 [expr {$ringLeft + 5.0}] $vddRail
+tag VSS metal1 [expr {$ringLeft + 5.0}] $vssRail
 
 #------------------------------------------------------------------------------
 # Output
