@@ -11,7 +11,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/llano_*
 
 export TMPDIR ?= /tmp
 
-.PHONY: all modulator bench unit layout signoff pending plots test clean trim-runs trim-table crossings
+.PHONY: all modulator bench unit layout signoff pending plots layout-png test clean trim-runs trim-table crossings
 
 # whole modulator at one corner
 all: modulator
@@ -66,12 +66,17 @@ trim-table:
 
 # each bench of the modulator once at every crossing
 crossings: layout
-	$(SIGNOFF) sim corners/crossings.toml modulator bias startup prescaler \
+	$(SIGNOFF) sim corners/crossings.toml modulator bias startup prescaler $(if $(JOBS),-j $(JOBS)) \
 		--corner $(CROSSINGS) --out build/signoff/crossings
 
-# plot data and PNGs from the last signoff run
+# plot data and PNGs from the last signoff run; gnuplot is not installed by .ci/run
 plots:
+	@command -v gnuplot >/dev/null || { echo "make plots needs gnuplot: apt-get install gnuplot-nox"; exit 1; }
 	$(TCLSH) doc/plots/plots.tcl
+
+# pictures of the drawn blocks, needs the klayout module of $PYTHON_EXE
+layout-png: layout
+	$(PYTHON_EXE) doc/plots/layouts.py $(patsubst build/layout/%.gds,%,$(LAYOUTS))
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ set trim [dict get $calibration trim]
 set trimShift [expr {abs([static_carrier session $code 31 0.0] - [static_carrier session $code 0 0.0]) / 1e6}]
 
 #------------------------------------------------------------------------------
-# Nine static levels at the searched code
+# Nine static levels at the calibrated code and trim
 #------------------------------------------------------------------------------
 
 set levels $::llano::bench::levels

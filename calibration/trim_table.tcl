@@ -117,9 +117,11 @@ proc read_runs {} {
 }
 
 # Geometric mean of the ratio laws, and a line scale = a + b D through the
-# runs, each scale referred to the mean law at TRIM 16.
+# runs, each scale referred to the mean law at TRIM 16. The line is the one
+# whose worst error, in ratio, is least over the runs that the trim can bring
+# to the target; a run past either end of the trim places no threshold.
 proc fit {data} {
-    global trims
+    global trims target
     set law {}
     for {set trim 0} {$trim < $trims} {incr trim} {
         set total 0.0
@@ -129,14 +131,28 @@ proc fit {data} {
         lappend law [expr {exp($total / [dict size $data])}]
     }
 
+    set points {}
+    set outside {}
+    dict for {corner run} $data {
+        set ratios [dict get $run ratios]
+        set scale [dict get $run scale]
+        if {$scale * [lindex $ratios 0] < $target || $scale * [lindex $ratios end] > $target} {
+            lappend outside $corner
+            continue
+        }
+        lappend points [dict get $run sum] [expr {$scale * [lindex $ratios 16] / [lindex $law 16]}]
+    }
+    if {[llength $points] < 6} {
+        error "fewer than three runs lie within the trim's reach"
+    }
+
+    # least squares as the start
     set n 0
     set sx 0.0
     set sy 0.0
     set sxx 0.0
     set sxy 0.0
-    dict for {corner run} $data {
-        set x [dict get $run sum]
-        set y [expr {[dict get $run scale] * [lindex [dict get $run ratios] 16] / [lindex $law 16]}]
+    foreach {x y} $points {
         incr n
         set sx [expr {$sx + $x}]
         set sy [expr {$sy + $y}]
@@ -145,7 +161,29 @@ proc fit {data} {
     }
     set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
     set offset [expr {($sy - $slope * $sx) / $n}]
-    return [dict create law $law offset $offset slope $slope]
+
+    # least worst error on a grid around it
+    set best inf
+    for {set step 0} {$step <= 100} {incr step} {
+        set b [expr {$slope * (0.5 + 0.01 * $step)}]
+        for {set shift -800} {$shift <= 800} {incr shift 5} {
+            set a [expr {$offset + $shift}]
+            set worst 0.0
+            foreach {x y} $points {
+                set predicted [expr {$a + $b * $x}]
+                if {$predicted <= 0} {
+                    set worst inf
+                    break
+                }
+                set worst [expr {max($worst, abs(log($predicted / $y)))}]
+            }
+            if {$worst < $best} {
+                set best $worst
+                set result [dict create law $law offset $a slope $b outside $outside worst $worst]
+            }
+        }
+    }
+    return $result
 }
 
 # Threshold T lies where the predicted deviations at TRIM T - 1 and T sit
@@ -178,6 +216,9 @@ proc write_table {} {
     puts $channel [format "# Deviation target %.0f MHz; scale = %.4f + %.6f D MHz per unit ratio." \
         $target [dict get $model offset] [dict get $model slope]]
     puts $channel "# TRIM is the number of thresholds that the summed difference D reaches."
+    puts $channel [format "# Worst fitted error %.1f %%; runs past the trim's reach: %s." \
+        [expr {100.0 * (exp([dict get $model worst]) - 1.0)}] \
+        [expr {[llength [dict get $model outside]] ? [join [dict get $model outside] {, }] : "none"}]]
     puts $channel [join $limits \n]
     close $channel
     puts "wrote $table"

@@ -88,9 +88,10 @@ reading of the plan; none of them was simulated before it was entered.
      - Rows that the specification holds on extracted layout are judged on schematics, so a phase imbalance from
        routing would pass.
      - serious
-     - Not built yet: once the ring, tripler and driver are drawn, the modulator and carrier benches must simulate
-       their extracted netlists and fail when one is missing.
-     - pending (drawn blocks)
+     - The ring, tripler and driver are drawn in Magic Tcl. The modulator, carrier and trimfit benches simulate
+       their capacitance extractions and stop when a drawn block arrives as its schematic.
+     - bench tests ``extracted-good``, ``extracted-schematic``, ``extracted-missing``; ``ring``, ``tripler`` and
+       ``driver`` configurations (DRC, LVS, extraction, one row each)
    * - 13
      - A search started at power-up counts before the ring runs and keeps a wrong MSB, 64 MHz off.
      - serious

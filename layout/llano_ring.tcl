@@ -335,18 +335,18 @@ set dummyWidth [expr {[rightEdge XDSN] + 0.8}]
 # the bottom starvers' gate row.
 
 load llano_ring
-device XPDIODE  pfet_01v8_lvt 4 0.35 29 top 1.0 $psBottom
+device XPDIODE  pfet_01v8_lvt 4 0.35 21 top 1.0 $psBottom
 device XPMIRROR pfet_01v8_lvt 4 0.35 4  top [expr {[rightEdge XPDIODE] + 0.8}] $psBottom
 device XNDIODE  nfet_01v8     2 0.5  4  top [field XPMIRROR x] $nsBottom
 
 gatebar XPDIODE XPMIRROR
 gatebar XNDIODE XNDIODE
-toline XPDIODE  [evens 29] $vddLine $vddLine
+toline XPDIODE  [evens 21] $vddLine $vddLine
 toline XPMIRROR [evens 4]  $vddLine $vddLine
 toline XNDIODE  [evens 4]  $vssLine $vssLine
 
 set y [expr {$psBottom + 3.4}]
-strap XPDIODE [odds 29] $y
+strap XPDIODE [odds 21] $y
 vbar m2 [sd XPDIODE 1] $y [field XPDIODE pad]
 via1 [sd XPDIODE 1] [field XPDIODE pad] h
 

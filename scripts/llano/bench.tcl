@@ -27,7 +27,7 @@ namespace eval ::llano::bench {
     variable kickNode   xmod.xring.n1
 
     # drawn blocks, simulated only as extracted layout
-    variable drawn      {llano_tripler llano_driver}
+    variable drawn      {llano_ring llano_tripler llano_driver}
 }
 
 proc ::llano::bench::write_file {path text} {

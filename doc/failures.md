@@ -115,7 +115,45 @@ that are not kept in the project), at the corner given.
   is now four units of each device, which halves its sigma. (Both runs: `signoff sim ... carrier` in scratch copies
   of the schematics before the ring was drawn.)
 
-## 5 Testbench slips
+## 5 Layout
+
+- **Ring nodes six times the estimate.** The first ring layout put about 24 fF of wiring on each ring node against
+  the 4 fF estimate, and the extracted ring needed about 2 mA at tt for 1.333 GHz, past the DAC's full scale of
+  about 1.83 mA (ring bench and scratch sweeps of the extracted netlist). Long metal2 pins across an 8.8 um channel
+  between the NMOS and PMOS rows, a 17 um tap-input wire, a 49 um stage row and VDD shields made it up. The second
+  layout draws each stage as a column with its tap inside and the switch drains facing the node channel: 11.8 to
+  12.4 fF a node and 1.62 mA at tt (1.78 mA at ss_cold, 1.59 mA at ff_hot). About 4.3 fF of each node is coupling
+  to the other nodes, and about 1.5 fF is the substrate load of the 19 um track that keeps the wrap-around equal.
+  Spacing the tracks from 1.2 to 2.0 um or moving them to metal1 changed less than 0.1 fF.
+- **Recentring.** The ring's diode XPDIODE went from 29 to 21 units, so each starver carries 10/21 of IRING. At
+  20 units the trim-table runs searched codes near 203 (tt), 339 (ss_cold) and 122 (ff_hot), under the 128 of the
+  code window at a locked corner; 21 units move every code up by about 5 %. The ss_hot crossing then needs the
+  DAC's top code, because the ring's current spread over the crossings (about 2.1 : 1 in N) is wider than the
+  window (1.89 : 1). At ss_cold and N = 767 IRING stays at 0.76 V and the DAC units keep 0.28 V over saturation
+  (block run on the extracted ring with 20 units).
+- **Phase skew from the node tracks.** With the three node tracks side by side, the middle node coupled to two
+  neighbours switching the other way (6.4 fF each) and the outer ones to one. Each node runs between VDD shields,
+  which holds the ring bench's phase error to 0.3 to 1.3 ps. Spacing with quiet IRING and NBIAS neighbours instead
+  raised it to 6.2 ps.
+- **Tripler spur from PD.** The first tripler extraction gave 26.6 dB at ss_cold (tripler bench), because PD
+  carried about 1.8 fF less wiring than b2 and c2, which also drive the replicas of the prescaler's input. The three
+  second stages now take equal metal3 runs, and PD leaves at the block's left edge: 38.0 dB at ss_cold. Any route
+  from PD to the prescaler above the block adds load to chain A alone; each fF moved the tripler spur by about
+  4 dB at tt.
+- **Unequal phase tracks in the tripler.** The middle of the three tracks a3, b3, c3 coupled to both neighbours
+  and track C sat nearest the TRIPI drain bars. VSS shields between and outside the tracks fixed it.
+- **Rule slips.** Via1 columns on the generators' 0.23 um source and drain strips broke the via.5a end enclosure
+  (driver, 72 errors; ring); the metal1 is widened to 0.26 um around each column and run 0.03 um past it. Unused
+  outer gate pads of single-finger tripler devices fell under the metal1 minimum area; they grow by 0.07 um. Two-cut
+  via1 boxes 0.6 um tall lacked end enclosure and are 0.64 um. Separate n-wells of each PMOS in the ring's stage
+  cell broke the well spacing; one well covers the stage. The driver's OUT label sat over a via array and was taken
+  to the via layer; it sits on bare metal1.
+- **Generator finger layout.** The kit's generator alternates the gate contacts of multi-finger l = 0.15 devices,
+  so the ring's NMOS switches (w=6) are drawn as three single fingers and its PMOS switches (w=16) as four fingers;
+  LVS merges them. Short contact stubs over the source and drain strips disconnected devices, because the
+  generator's drain setting covers the even columns and its source setting the odd ones; the script maps them.
+
+## 6 Testbench slips
 
 - `uic` without `.ic v(vdd)` steps the supply at t=0 (a 140 mA spike), which is not a held supply.
 - In an ngspice `let`, `>` redirects output; comparisons use `gt`.
