@@ -81,7 +81,7 @@ set dacStep [expr {$centre * ($currentHigh - $currentLow) / $currentLow}]
 
 # V-to-I law over the nine levels at the calibrated trim
 set imFile [file join $dir vtoi.txt]
-::llano::spice::command blocks "[trim_params $trim]\ndc vsub 0.2 0.6 0.05\nwrdata $imFile i(Vmv)"
+::llano::spice::command blocks "[trim_params $trim]\nreset\ndc vsub 0.2 0.6 0.05\nwrdata $imFile i(Vmv)"
 set law [read_columns $imFile]
 set vtoiCurrents [dict get $law i(Vmv)]
 set vtoiSpan [expr {[lindex $vtoiCurrents end] - [lindex $vtoiCurrents 0]}]
