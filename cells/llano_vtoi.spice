@@ -36,9 +36,9 @@ XRDEG7  DEG6    TRIMS4  VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
 * leaves the zero-subcarrier carrier where the search put it. Each segment is
 * 2^k RU/4 plus the 40 ohm of its switch, so the steps stay binary when the
 * switch is on; the switches sit next to SOURCER, where the swing is least.
-XRT4    TRIMS4  TRIMS3  VSS     sky130_fd_pr__res_high_po_2p85 l=22.17                                                 $ 8 steps of RU/4 plus Ron
-XRT3    TRIMS3  TRIMS2  VSS     sky130_fd_pr__res_high_po_2p85 l=10.69                                                 $ 4 steps plus Ron
-XRT2    TRIMS2  TRIMS1  VSS     sky130_fd_pr__res_high_po_2p85 l=4.95                                                  $ 2 steps plus Ron
+XRT4    TRIMS4  TRIMS3  VSS     sky130_fd_pr__res_high_po_2p85 l=22.17                                                 $ 16 steps of RU/4 plus Ron
+XRT3    TRIMS3  TRIMS2  VSS     sky130_fd_pr__res_high_po_2p85 l=10.69                                                 $ 8 steps plus Ron
+XRT2    TRIMS2  TRIMS1  VSS     sky130_fd_pr__res_high_po_2p85 l=4.95                                                  $ 4 steps plus Ron
 XRT1    TRIMS1  TRIMS0  VSS     sky130_fd_pr__res_high_po_2p85 l=2.08                                                  $ 2 steps plus Ron
 XRT0    TRIMS0  SOURCER VSS     sky130_fd_pr__res_high_po_2p85 l=0.64                                                  $ 1 step plus Ron
 XST4    TRIMS4  TRIM4   TRIMS3  TRIMS4  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well

@@ -124,8 +124,8 @@ runs at every corner and crossing. Every finding below was taken into the design
      - A trim aimed at 500 MHz of static deviation leaves too little room for the UNIT pole, which takes 2 to 3 %
        off the dynamic deviation; at ff_hot a 4-bit trim picks 479 MHz static, 469 MHz dynamic.
      - serious
-     - The table aims at 525 MHz static. Five bits switch binary RDEG segments over s = 0.88 to 1.51 in steps of
-       1.6 to 2.5 %.
+     - The table aims at 525 MHz static. Five bits switch binary RDEG segments over s = 0.90 to 1.54 (tt) in steps
+       of 1.2 to 2.6 %; half a step stays within 1.3 %.
      - ``deviation`` row at every corner; ``deviation_mismatch`` row; the per-run check printed by the trim-table
        generator (``make trim-table``); ``make crossings``; ``bandwidth`` and ``ripple`` rows with the model
    * - T2

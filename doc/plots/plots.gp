@@ -9,7 +9,7 @@ set grid
 
 # tuning law
 set output here . "/tuning.png"
-set title "Carrier against VSUB, schematic, searched code (plots.tcl)"
+set title "Carrier against VSUB, extracted ring, tripler and driver, calibrated code and trim (plots.tcl)"
 set xlabel "VSUB (V)"
 set ylabel "carrier (MHz)"
 set key top left
