@@ -167,3 +167,8 @@ that are not kept in the project), at the corner given.
 - ngspice control commands name devices in lower case: `dc Vsub` is refused where `dc vsub` runs.
 - The bias phase margin first read 311.7 deg with the Miller capacitor misplaced, because the loop phase rose
   towards +180 deg. The margin is 180 deg less the magnitude of the phase wrapped into -180..180 deg.
+- `alterparam` takes effect only at the next `reset`. The modulator bench first swept the V-to-I law after setting
+  the calibrated TRIM without one, so it printed the law at TRIM 0; the sweep now resets first.
+- With the extracted ring every 10 ns trial takes 13 to 15 s and the startup bench about 24 minutes a corner, and
+  the modulator bench's 10-minute limit stopped all three corners. The benches' limits are now 40 (modulator),
+  25 (carrier) and 45 (startup) minutes.
