@@ -1,0 +1,242 @@
+//------------------------------------------------------------------------------
+// llano_modulator_model.sv  real-number model of the modulator
+//------------------------------------------------------------------------------
+
+`timescale 1ns / 1fs
+
+module llano_modulator_model #(
+    parameter PARAMETERS = "model.txt"
+) (
+    input  real        vref,
+    input  real        vsub,
+    input  logic [8:0] code,
+    input  logic [4:0] trim,
+    input  logic       run,
+    output logic       pre,
+    output real        carrier_hz,
+    output real        phase_cycles
+);
+
+    // time step and baseband reference
+    localparam real STEP_NS      = 1.0 / 2.048;
+    localparam real REFERENCE_HZ = 4.0e9;
+    localparam int  UNITS        = 256;
+    localparam int  TRIMS        = 32;
+    localparam int  MAX_POINTS   = 64;
+
+    //--------------------------------------------------------------------------
+    // Block parameters of one corner
+    //--------------------------------------------------------------------------
+
+    real md;                                    // UNIT diode, units
+    real ru;                                    // VREF / IU, ohm
+    real ring_current [MAX_POINTS];             // F table, A
+    real ring_hz      [MAX_POINTS];
+    int  ring_points;
+    real pole_code    [MAX_POINTS];             // modulation pole against code
+    real pole_hz      [MAX_POINTS];
+    int  pole_points;
+    real im_offset    [MAX_POINTS];             // IM(v) at each TRIM, v = VSUB - VREF
+    real im_amps      [TRIMS][MAX_POINTS];
+    int  im_points;
+    real log_current  [MAX_POINTS];             // F table in log-log
+    real log_hz       [MAX_POINTS];
+    real log_slope    [MAX_POINTS];
+
+    initial begin : load
+        int               file;
+        int               status;
+        int               line_number;
+        int               index;
+        int               point;
+        reg [8*256 - 1:0] line;
+        reg [8*8 - 1:0]   key;
+        real   first;
+        real   second;
+        real   third;
+
+        md          = 0.0;
+        ru          = 0.0;
+        ring_points = 0;
+        pole_points = 0;
+        im_points   = 0;
+        line_number = 0;
+
+        file = $fopen(PARAMETERS, "r");
+        if (file == 0) $fatal(1, "model parameters %s are missing", PARAMETERS);
+
+        while (!$feof(file)) begin
+            line = 0;
+            status = $fgets(line, file);
+            line_number++;
+            key = 0;
+            if (status == 0 || $sscanf(line, "%s", key) != 1 || key == "#") continue;
+            case (key)
+                "md": begin
+                    if ($sscanf(line, "%s %f", key, first) != 2) $fatal(1, "%s:%0d: bad md", PARAMETERS, line_number);
+                    md = first;
+                end
+                "ru": begin
+                    if ($sscanf(line, "%s %f", key, first) != 2) $fatal(1, "%s:%0d: bad ru", PARAMETERS, line_number);
+                    ru = first;
+                end
+                "ring": begin
+                    if ($sscanf(line, "%s %f %f", key, first, second) != 3 || ring_points == MAX_POINTS)
+                        $fatal(1, "%s:%0d: bad ring point", PARAMETERS, line_number);
+                    ring_current[ring_points] = first;
+                    ring_hz[ring_points]      = second;
+                    ring_points++;
+                end
+                "pole": begin
+                    if ($sscanf(line, "%s %f %f", key, first, second) != 3 || pole_points == MAX_POINTS)
+                        $fatal(1, "%s:%0d: bad pole point", PARAMETERS, line_number);
+                    pole_code[pole_points] = first;
+                    pole_hz[pole_points]   = second;
+                    pole_points++;
+                end
+                "im": begin
+                    if ($sscanf(line, "%s %d %f %f", key, index, first, second) != 4 || index < 0 || index >= TRIMS)
+                        $fatal(1, "%s:%0d: bad im point", PARAMETERS, line_number);
+                    point = 0;
+                    while (point < im_points && im_offset[point] != first) point++;
+                    if (point == im_points) begin
+                        if (index != 0 || im_points == MAX_POINTS)
+                            $fatal(1, "%s:%0d: im offset %g not on the TRIM 0 grid", PARAMETERS, line_number, first);
+                        im_offset[point] = first;
+                        im_points++;
+                    end
+                    im_amps[index][point] = second;
+                end
+                default: $fatal(1, "%s:%0d: unknown key '%s'", PARAMETERS, line_number, key);
+            endcase
+        end
+        $fclose(file);
+
+        if (md <= 0.0 || ru <= 0.0 || ring_points < 4 || pole_points < 1 || im_points < 4)
+            $fatal(1, "model parameters %s are incomplete", PARAMETERS);
+        for (int k = 1; k < ring_points; k++)
+            if (ring_current[k] <= ring_current[k - 1] || ring_hz[k] <= ring_hz[k - 1])
+                $fatal(1, "ring table of %s does not rise", PARAMETERS);
+        for (int k = 1; k < im_points; k++)
+            if (im_offset[k] <= im_offset[k - 1]) $fatal(1, "im offsets of %s do not rise", PARAMETERS);
+
+        // slopes of F in log-log
+        for (int k = 0; k < ring_points; k++) begin
+            log_current[k] = $ln(ring_current[k]);
+            log_hz[k]      = $ln(ring_hz[k]);
+        end
+        for (int k = 1; k < ring_points - 1; k++)
+            log_slope[k] = (log_hz[k + 1] - log_hz[k - 1]) / (log_current[k + 1] - log_current[k - 1]);
+
+        // end slopes mirrored about the end secants
+        log_slope[0] = 2.0 * (log_hz[1] - log_hz[0]) / (log_current[1] - log_current[0]) - log_slope[1];
+        log_slope[ring_points - 1] = 2.0 * (log_hz[ring_points - 1] - log_hz[ring_points - 2])
+                                   / (log_current[ring_points - 1] - log_current[ring_points - 2])
+                                   - log_slope[ring_points - 2];
+    end
+
+    //--------------------------------------------------------------------------
+    // Ring frequency F(I), cubic Hermite in log-log between table points
+    //--------------------------------------------------------------------------
+
+    function automatic real ring_frequency(input real current);
+        real x;
+        real h;
+        real t;
+        int  k;
+        int  last;
+        if (current <= 0.0) return 0.0;
+        x = $ln(current);
+        last = ring_points - 1;
+
+        // straight on beyond the table
+        if (x <= log_current[0])
+            return $exp(log_hz[0] + log_slope[0] * (x - log_current[0]));
+        if (x >= log_current[last])
+            return $exp(log_hz[last] + log_slope[last] * (x - log_current[last]));
+
+        k = 0;
+        while (x > log_current[k + 1]) k++;
+        h = log_current[k + 1] - log_current[k];
+        t = (x - log_current[k]) / h;
+        return $exp((2*t*t*t - 3*t*t + 1) * log_hz[k] + (t*t*t - 2*t*t + t) * h * log_slope[k]
+                  + (-2*t*t*t + 3*t*t) * log_hz[k + 1] + (t*t*t - t*t) * h * log_slope[k + 1]);
+    endfunction
+
+    //--------------------------------------------------------------------------
+    // V-to-I output IM(v) at a TRIM, and the modulation pole at a code
+    //--------------------------------------------------------------------------
+
+    function automatic real modulation_current(input int setting, input real offset);
+        int k;
+        k = 0;
+        while (k < im_points - 2 && offset > im_offset[k + 1]) k++;
+        return im_amps[setting][k] + (im_amps[setting][k + 1] - im_amps[setting][k])
+             * (offset - im_offset[k]) / (im_offset[k + 1] - im_offset[k]);
+    endfunction
+
+    function automatic real pole_at(input int value);
+        int k;
+        if (pole_points == 1 || value <= pole_code[0]) return pole_hz[0];
+        k = 0;
+        while (k < pole_points - 2 && value > pole_code[k + 1]) k++;
+        if (value >= pole_code[pole_points - 1]) return pole_hz[pole_points - 1];
+        return pole_hz[k] + (pole_hz[k + 1] - pole_hz[k]) * (value - pole_code[k]) / (pole_code[k + 1] - pole_code[k]);
+    endfunction
+
+    //--------------------------------------------------------------------------
+    // Carrier fc = 3 F(N (IU + IM) / MD), IM through one pole
+    //--------------------------------------------------------------------------
+
+    real    im_filtered;
+    real    ring_cycles;
+    real    baseband;
+    logic   pre_state;
+
+    initial begin
+        pre          = 1'b0;
+        pre_state    = 1'b0;
+        carrier_hz   = 0.0;
+        phase_cycles = 0.0;
+        im_filtered  = 0.0;
+        ring_cycles  = 0.0;
+        baseband     = 0.0;
+    end
+
+    always #(STEP_NS) begin : step
+        real unit_current;
+        real target;
+        real n;
+        real ring;
+        real decay;
+        real previous;
+        int  setting;
+
+        // unknown control bits stop the ring
+        if ($isunknown(code) || $isunknown(trim) || run !== 1'b1) begin
+            ring = 0.0;
+        end else begin
+            setting = trim;
+            n = UNITS + code;
+            unit_current = vref / ru;
+            target = modulation_current(setting, vsub - vref);
+            decay = $exp(-2.0 * 3.14159265358979 * pole_at(code) * STEP_NS * 1e-9);
+            im_filtered = target + (im_filtered - target) * decay;
+            ring = ring_frequency(n * (unit_current + im_filtered) / md);
+        end
+
+        // PRE toggles every 8 ring periods, placed within the step
+        previous = ring_cycles;
+        ring_cycles = ring_cycles + ring * STEP_NS * 1e-9;
+        if ($floor(ring_cycles / 8.0) > $floor(previous / 8.0)) begin
+            pre_state = ~pre_state;
+            pre <= #((8.0 * $floor(ring_cycles / 8.0) - previous) / ring * 1e9) pre_state;
+        end
+
+        // baseband phase against 4.0 GHz, kept small to hold precision
+        baseband = baseband + (3.0 * ring - REFERENCE_HZ) * STEP_NS * 1e-9;
+        carrier_hz = 3.0 * ring;
+        phase_cycles = baseband;
+    end
+
+endmodule
