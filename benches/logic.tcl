@@ -1,0 +1,75 @@
+#!/usr/bin/env tclsh
+#------------------------------------------------------------------------------
+# logic.tcl  self-checking testbench of the calibration logic
+#------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root scripts]
+package require llano::logic
+
+# scripted PRE
+set cases {
+    law pre_late
+    nearer_1330_1337 nearer_1337_1330 nearer_1327_1335 nearer_1335_1327
+    saturation pre_stopped pre_dies reset_midway
+    code_511 code_0 code_b_negative code_b_lowest
+    trim_under_rising trim_under_falling trim_at_rising trim_at_falling trim_lowest trim_highest
+    pairs_flat pairs_reversed
+}
+
+if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+    puts stderr "SIGNOFF_DIR is not set"
+    exit 1
+}
+set dir [file normalize $::env(SIGNOFF_DIR)]
+set include [file join $dir include]
+file mkdir $include
+
+# Runs a tool, keeps its output in a log, and stops the bench when it fails.
+proc run_logged {log args} {
+    set status [catch {exec {*}$args 2>@1} output]
+    set channel [open $log w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        puts stderr "[file tail [lindex $args 0]] failed, see $log"
+        puts stderr $output
+        exit 1
+    }
+    return $output
+}
+
+#------------------------------------------------------------------------------
+# Build
+#------------------------------------------------------------------------------
+
+run_logged [file join $dir trim_table.log] [info nameofexecutable] \
+    [file join $root calibration trim_table.tcl] svh [file join $include llano_trim_table.svh]
+
+set image [file join $dir logic.vvp]
+run_logged [file join $dir compile.log] iverilog -g2012 -I $include -o $image \
+    [file join $root benches logic_tb.sv] [file join $root logic llano_calibration.sv]
+
+#------------------------------------------------------------------------------
+# Cases, one simulation each from the unknown start
+#------------------------------------------------------------------------------
+
+set failures 0
+set unknown 0
+foreach case $cases {
+    set output [run_logged [file join $dir $case.log] vvp -n $image +case=$case]
+    if {[catch {::llano::logic::case_result $case $output} result]} {
+        puts stderr $result
+        exit 1
+    }
+    incr failures [dict get $result failures]
+    incr unknown [dict get $result unknown]
+    set verdict [expr {[dict get $result failures] + [dict get $result unknown] ? "fail" : "pass"}]
+    puts [format "%-22s %s" $case $verdict]
+    foreach line [dict get $result failed] {
+        puts "    $line"
+    }
+}
+
+puts "failures = $failures"
+puts "unknown_outputs = $unknown"
