@@ -73,6 +73,33 @@ its schematic. The three ring stages with their taps, and the three predriver ch
 orientation with a dummy at each end, each ring node runs on its own full-length track between VDD shields, and the
 tripler's phase tracks cross all six stacks between VSS shields. Pictures are in doc/plots (`make layout-png`).
 
+### 1.3 Calibration logic
+
+llano_calibration (logic/llano_calibration.sv) runs the sequence of section 1.1 on sky130_fd_sc_hd. Its ports are
+listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | input | REF, 32 MHz |
+| rst_n | input | active-low reset, asserted asynchronously and released through two flops in each clock domain |
+| pre | input | PRE from the prescaler, up to about 106 MHz |
+| code[8:0] | output | 0 from reset, the trial code of each count, then the searched CODE |
+| trim[4:0] | output | 16 from reset until it is set |
+| done | output | asserted once CODE is held and TRIM is set |
+| fault | output | asserted with done when a CODEB lies below 0, a count is 0 or D is 0 or less; TRIM then stays at 16 |
+
+After reset the logic waits 128 REF cycles (4 us) for bias and ring. Each count drives its code, waits 16 REF
+cycles and opens a gate for exactly 512 REF cycles. The 12-bit counter runs on PRE, saturates at 4095 and restarts
+at the first PRE cycle of an open gate. The gate enters the PRE domain through two flops, and its next copy returns
+to REF through two more as the acknowledge. The count bus is read only after the acknowledge has fallen. A count
+whose acknowledge did not rise within the window, or has not fallen 32 REF cycles after it, reads 0, so a stopped
+PRE ends the calibration with fault asserted. With PRE running a calibration takes about 14 540 REF cycles
+(0.45 ms), and never more than about 15 330 (0.48 ms).
+
+The thresholds come from calibration/trim_table.txt. `tclsh calibration/trim_table.tcl svh OUTPUT` writes them
+into llano_trim_table.svh in a build or run folder, and the logic is compiled with `-I` on that folder, so no copy
+of the table is committed.
+
 ## 2 Results
 
 "Extracted" below means the ring, tripler and driver as capacitance extractions of their layouts with the bias,
@@ -99,7 +126,11 @@ CI run of section 2.6, which gave the same figures; the bias and startup figures
 | Bias start-up from the supply ramp | 2 us at most | 1.006 | 1.006 | 1.006 | extracted | startup |
 | Ring start-up, lowest code | 2 us at most | 0.880 | 0.873 | 0.877 | extracted | startup |
 | Model agreement, bandwidth, ripple, calibrated centre | see the limits | not built | | | | model |
-| Logic bench, reset, flow slack and violations | see the limits | not built | | | | logic, flow |
+| Logic bench, failed checks | 0 | 0 | | | RTL | logic |
+| Logic reset, unknown outputs | 0 | 0 | | | RTL | logic |
+| Flow slack and violations | see the limits | not built | | | | flow |
+
+The two logic rows come from `signoff sim signoff/modulator.toml logic` on this revision's sources (section 2.7).
 
 ### 2.2 Project rows
 
@@ -208,6 +239,38 @@ run, at about 24 minutes a corner on the extracted ring; the modulator bench tak
 The tuning law at the three corners and the output lines at the typical corner are plotted in doc/plots
 (`make plots`, from a modulator run folder).
 
+### 2.7 Calibration logic
+
+The logic bench (benches/logic.tcl) compiles benches/logic_tb.sv with the logic in Icarus 13 and runs each case as
+a simulation of its own, from the unknown start. Every case asserts reset, checks that code, trim, done and fault
+are known from then on, and checks the final code, TRIM and fault, TRIM at 16 until done, the number and codes of
+the counts, each count against its PRE, and the outputs held for 200 REF cycles after done. In these cases PRE
+comes from a scripted source whose period is exactly 16 us over the wanted count, so that the count is exact at any
+phase of the window, and which takes up a new code 300 ns late. Its base law is 883 + 3 CODE / 2 counts, which the
+search ends at CODE 300. The cases and their results from the run of section 2.1 are listed below.
+
+| Case | What it holds | Result |
+|---|---|---|
+| law | the base law, CODE 300, D = 832 | pass |
+| pre_late | PRE starting 2 us after reset is released | pass |
+| nearer_1330_1337, nearer_1335_1327 | counts at CODE and CODE + 1 that keep CODE | pass |
+| nearer_1337_1330, nearer_1327_1335 | the same counts that keep CODE + 1 | pass |
+| saturation | 5000 PRE cycles at the first trial, read as 4095, bit 8 dropped | pass |
+| pre_stopped | no PRE at all: CODE 511, fault, TRIM 16 | pass |
+| pre_dies | PRE stopping in the second pair count and never acknowledging: fault, TRIM 16 | pass |
+| reset_midway | reset asserted in the sixth count, then a whole calibration | pass |
+| code_511, code_0 | the search at either end; at 0 CODEB is -32 and flagged | pass |
+| code_b_negative, code_b_lowest | CODE 33 (CODEB -4, flagged) and CODE 40 (CODEB 3, not flagged) | pass |
+| trim_under_rising, trim_under_falling | D one under the threshold of TRIM 21, differences rising and falling | pass |
+| trim_at_rising, trim_at_falling | D at that threshold | pass |
+| trim_lowest, trim_highest | D one under the first threshold (TRIM 0) and at the last (TRIM 31) | pass |
+| pairs_flat, pairs_reversed | D of 0 and of -8, both flagged | pass |
+
+The bench printed failures = 0 and unknown_outputs = 0. The searches at tt, ss_cold and ff_hot through the
+real-number model are not in the bench yet, because the model is not built. The planted fault fault_logic keeps a
+search bit only while the count is below 1333. Applied with `patch -p1` to a copy, it failed the four nearer cases
+(failures = 4).
+
 ## 3 Use
 
 The make targets are listed below.
@@ -235,6 +298,7 @@ image.
 | SKY130A kit under $PDK_ROOT | device models, device generators and sky130_fd_sc_hd__dfxtp_1 for the PRE load |
 | Magic, netgen, KLayout | layout scripts, and the DRC, LVS and extraction that signoff runs |
 | Tcl 8.6 with tcltest | benches, measurement, calibration, trim table and tests |
+| Icarus Verilog 13 (iverilog, vvp) | the logic bench and the tests of the trim-table include |
 | GNU make, patch, coreutils | the Makefile and the planted faults |
 | gnuplot | `make plots` only; it is not installed by .ci/run and must be installed by hand (gnuplot-nox) |
 | $PYTHON_EXE with the klayout module | `make layout-png` only |
@@ -250,6 +314,6 @@ mult but multiplies current only by m.
 ## 6 Pending
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
-`make test` prints it. In short: the real-number model with its rows, the calibration logic with its bench and
-flow, two of the four planted faults (model and logic), and the datasheet. The misses at the crossings are listed
+`make test` prints it. In short: the real-number model with its rows, the flow of the calibration logic, the logic
+bench's searches through the model, the planted model fault, and the datasheet. The misses at the crossings are listed
 there too.

@@ -172,3 +172,15 @@ that are not kept in the project), at the corner given.
 - With the extracted ring every 10 ns trial takes 13 to 15 s and the startup bench about 24 minutes a corner, and
   the modulator bench's 10-minute limit stopped all three corners. The benches' limits are now 40 (modulator),
   25 (carrier) and 45 (startup) minutes.
+
+## 7 Calibration logic
+
+- **Case picked by a string `case`.** In Icarus 13 a `case` on a string variable fails at run time
+  (`%cmp/u operand width mismatch`) and runs its first item, so every case of the logic testbench ran the same
+  case. The testbench picks its case with `if` and `==`.
+- **Short settling not seen.** The first scripted PRE took up a new code at once, so logic that opened its gate two
+  REF cycles after the code still passed every case (a copy of the logic with that change, run through the logic
+  bench). The scripted PRE now takes up a code 300 ns late, as the DAC and ring would settle, and the same copy
+  fails every count.
+- **Reversed pairs scripted forwards.** The pairs_reversed case first scripted each A count one above its B count,
+  so D was +8 and the logic rightly set TRIM 0 without a fault. The case now scripts A one below B (D = -8).
