@@ -11,7 +11,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/llano_*
 
 export TMPDIR ?= /tmp
 
-.PHONY: all modulator bench unit layout signoff pending plots layout-png test clean trim-runs trim-table crossings
+.PHONY: all modulator bench unit layout signoff pending plots layout-png test clean trim-runs trim-table crossings drift
 
 # whole modulator at one corner
 all: modulator
@@ -68,6 +68,11 @@ trim-table:
 crossings: layout
 	$(SIGNOFF) sim corners/crossings.toml modulator bias startup prescaler $(if $(JOBS),-j $(JOBS)) \
 		--corner $(CROSSINGS) --out build/signoff/crossings
+
+# carrier at the tt calibration's code over supply and temperature
+drift: layout
+	$(SIGNOFF) sim corners/drift.toml drift $(if $(JOBS),-j $(JOBS)) \
+		--corner tt,tt_low_vdd,tt_high_vdd,tt_cold,tt_hot --out build/signoff/drift
 
 # plot data and PNGs from the last signoff run; gnuplot is not installed by .ci/run
 plots:

@@ -13,25 +13,19 @@ set settings [setup]
 set dir [dict get $settings dir]
 
 #------------------------------------------------------------------------------
-# Block simulations
+# Block simulations, then calibration by the logic around the model
 #------------------------------------------------------------------------------
 
 set deck [block_deck [file join $dir blocks.sp] "LLANO-TRIPLER block simulations for the model"]
 set blocks [open_session $deck [file join $dir blocks.log]]
-set deck [::llano::model::vtoi_deck [file join $dir vtoi.sp] "LLANO-TRIPLER V-to-I law for the model"]
-set vtoi [open_session $deck [file join $dir vtoi.log]]
-set parameters [::llano::model::parameters blocks vtoi [file join $dir model.txt] [dict get $settings corner]]
+set run [::llano::model::corner_run blocks $settings]
 ::llano::spice::close blocks
-::llano::spice::close vtoi
 
 #------------------------------------------------------------------------------
-# Calibration by the logic, static levels and the triangle's spectrum
+# Spectrum of the 1 MHz triangle and the static levels
 #------------------------------------------------------------------------------
 
-set phases [file join $dir phases.txt]
-set image [::llano::model::compile $dir [dict get $settings root] $parameters $phases]
-set run [::llano::model::simulate $image [file join $dir model_tb.log]]
-
+set phases [dict get $run phases]
 set spectrum [::llano::spectrum::spectrum [::llano::spectrum::read_phases $phases 16384] 2.048e9]
 set band [::llano::spectrum::measure $spectrum]
 ::llano::spectrum::write_spectrum $spectrum [file join $dir spectrum.txt]

@@ -5,6 +5,7 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
 package require llano::bench
+package require llano::model
 namespace import ::llano::bench::*
 namespace import ::llano::measure::*
 
@@ -12,15 +13,21 @@ set settings [setup]
 set dir [dict get $settings dir]
 
 #------------------------------------------------------------------------------
-# Calibration of CODE and TRIM on the whole circuit
+# Calibration by the logic around the model, from block simulations
+#------------------------------------------------------------------------------
+
+set deck [block_deck [file join $dir blocks.sp] "LLANO-TRIPLER block simulations"]
+set blocks [open_session $deck [file join $dir blocks.log]]
+set model [::llano::model::corner_run blocks $settings]
+set code [dict get $model code]
+set trim [dict get $model trim]
+
+#------------------------------------------------------------------------------
+# Whole modulator on transistors at the model's CODE and TRIM
 #------------------------------------------------------------------------------
 
 set deck [modulator_deck [file join $dir modulator.sp] "LLANO-TRIPLER whole modulator"]
 set session [open_session $deck [file join $dir modulator.log]]
-
-set calibration [calibrate_code session [trim_table]]
-set code [dict get $calibration code]
-set trim [dict get $calibration trim]
 
 # zero-subcarrier carrier at both ends of the trim
 set trimShift [expr {abs([static_carrier session $code 31 0.0] - [static_carrier session $code 0 0.0]) / 1e6}]
@@ -64,15 +71,19 @@ foreach level $levels {
 
 set offsets {}
 foreach level $levels { lappend offsets [expr {$level - 0.40}] }
+
+# model against transistors at -200, -100, 0, +100 and +200 mV
+set modelError 0.0
+foreach index {0 2 4 6 8} {
+    set difference [expr {abs([dict get $model level${index}_hz] / 1e6 - [lindex $carriers $index])}]
+    set modelError [expr {max($modelError, $difference)}]
+}
 set centre [lindex $carriers [expr {[llength $levels] / 2}]]
 set deviation [expr {[lindex $carriers end] - [lindex $carriers 0]}]
 
 #------------------------------------------------------------------------------
 # Block simulations: unit current, V-to-I, UNIT pole, gamma, DAC step
 #------------------------------------------------------------------------------
-
-set deck [block_deck [file join $dir blocks.sp] "LLANO-TRIPLER block simulations"]
-set blocks [open_session $deck [file join $dir blocks.log]]
 
 set currentLow [ring_current blocks $code]
 set unitCurrent [::llano::spice::value blocks "i(Vmb)"]
@@ -115,8 +126,9 @@ figure power_mw          $supplyPower %.3f
 figure gamma             $gamma %.4f
 figure code              $code %d
 figure trim              $trim %d
-figure trim_sum          [dict get $calibration sum] %d
-figure trim_flag         [dict get $calibration flag] %d
+figure trim_flag         [dict get $model fault] %d
+figure model_error_mhz   $modelError %.2f
+figure model_centre_mhz  [expr {[dict get $model centre_hz] / 1e6}] %.2f
 figure trim_shift_mhz    $trimShift %.3f
 figure dac_step_mhz      $dacStepMhz %.2f
 figure unit_pole_mhz     [expr {$pole / 1e6}] %.2f

@@ -8,7 +8,7 @@ package require llano::measure
 package provide llano::model 1.0
 
 namespace eval ::llano::model {
-    namespace export vtoi_deck parameters compile simulate
+    namespace export vtoi_deck parameters compile simulate corner_run
 
     # F table codes, cubic in log-log between them, and modulation pole codes
     variable ringCodes  {0 64 128 192 256 320 384 448 511}
@@ -47,8 +47,8 @@ proc ::llano::model::vtoi_deck {path title} {
 # in the block deck session and the V-to-I law in the V-to-I deck session,
 # and writes the model's parameter file. Returns the path.
 proc ::llano::model::parameters {sessionName vtoiName path corner} {
-    upvar #0 $sessionName session
-    upvar #0 $vtoiName vtoi
+    upvar 1 $sessionName session
+    upvar 1 $vtoiName vtoi
     variable ringCodes
     variable poleCodes
     variable units
@@ -163,4 +163,22 @@ proc ::llano::model::simulate {image log} {
         }
     }
     return $figures
+}
+
+# Block parameters, then the model with the calibration logic, at the corner
+# of a command testbench. The block deck session stays open for the caller.
+# Returns the model run's figures with the paths of its parameter and phase
+# files.
+proc ::llano::model::corner_run {sessionName settings} {
+    upvar 1 $sessionName blocks
+    set dir [dict get $settings dir]
+    set deck [vtoi_deck [file join $dir vtoi.sp] "LLANO-TRIPLER V-to-I law for the model"]
+    set vtoi [::llano::bench::open_session $deck [file join $dir vtoi.log]]
+    set parameters [parameters blocks vtoi [file join $dir model.txt] [dict get $settings corner]]
+    ::llano::spice::close vtoi
+
+    set phases [file join $dir phases.txt]
+    set image [compile $dir [dict get $settings root] $parameters $phases]
+    set run [simulate $image [file join $dir model_tb.log]]
+    return [dict merge $run [dict create parameters $parameters phases $phases]]
 }
