@@ -8,7 +8,7 @@ package require llano::measure
 package provide llano::model 1.0
 
 namespace eval ::llano::model {
-    namespace export vtoi_deck parameters compile simulate corner_run
+    namespace export vtoi_deck parameters compile simulate read_figures corner_run
 
     # F table codes, cubic in log-log between them, and modulation pole codes
     variable ringCodes  {0 64 128 192 256 320 384 448 511}
@@ -134,11 +134,26 @@ proc ::llano::model::compile {dir root parameters phases} {
     return $image
 }
 
-# Runs a compiled model testbench and returns its figures as a dict. A fatal
-# message, a missing figure or a line that is not a figure is an error.
+# Runs a compiled model testbench and returns its figures as a dict.
 proc ::llano::model::simulate {image log} {
     if {[catch {exec vvp -n $image >& $log} message]} {
-        error "vvp run of $image failed: $message"
+        set channel [open $log r]
+        set text [string trim [read $channel]]
+        close $channel
+        error "vvp run of $image failed: $message\n$text"
+    }
+    set names {code trim fault calibration_us centre_hz samples}
+    for {set level 0} {$level < 9} {incr level} {
+        lappend names level${level}_hz
+    }
+    return [read_figures $log $names]
+}
+
+# Reads the figures that a model testbench printed as NAME = number. A
+# fatal message, a missing figure or any other line is an error.
+proc ::llano::model::read_figures {log names} {
+    if {![file readable $log]} {
+        error "model log $log is missing"
     }
     set channel [open $log r]
     set text [read $channel]
@@ -150,16 +165,12 @@ proc ::llano::model::simulate {image log} {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
             dict set figures $name $value
         } elseif {![regexp {^\S+:\d+: \$finish called} $line]} {
-            error "model run: unexpected line '$line'"
+            error "model log $log: unexpected line '$line'"
         }
-    }
-    set names {code trim fault calibration_us centre_hz samples}
-    for {set level 0} {$level < 9} {incr level} {
-        lappend names level${level}_hz
     }
     foreach name $names {
         if {![dict exists $figures $name]} {
-            error "model run printed no $name"
+            error "model log $log holds no $name"
         }
     }
     return $figures
