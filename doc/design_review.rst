@@ -25,8 +25,8 @@ reading of the plan; none of them was simulated before it was entered.
      - Gamma measured per corner before RDEG was fixed; lvt ring switches. The measured spread (gamma 0.521 to
        0.689 at the locked corners, 0.468 to 0.713 at the crossings) exceeds the budget, so the five-bit
        deviation trim of finding T1 was built.
-     - modulator bench prints ``gamma``, ``trim`` and ``trim_sum`` at every corner; ``deviation`` row;
-       ``make crossings``
+     - modulator bench prints ``gamma`` and ``trim`` at every corner, the carrier bench ``trim_sum`` in every
+       sample; ``deviation`` row; ``make crossings``
    * - 2
      - UNIT has no workable voltage with a PMOS DAC; the V-to-I pair drain on UNIT reverses at ff_hot and its tail
        loses headroom at ss_cold.
@@ -45,12 +45,16 @@ reading of the plan; none of them was simulated before it was entered.
      - The search truncates: keeping a bit while count < 1334 ends up to a whole step plus a count low.
      - serious
      - The search ends with the nearer of CODE and CODE + 1 to 1333.3 counts.
-     - search tests with counts in both orders (1330/1337, 1327/1335); ``function_typical`` row
+     - search tests with counts in both orders (1330/1337, 1327/1335); logic bench cases ``nearer_1330_1337``,
+       ``nearer_1335_1327``, ``nearer_1337_1330`` and ``nearer_1327_1335``; planted fault ``fault_logic``;
+       ``calibrated_centre`` row (model with the logic) and ``function_typical`` row
    * - 5
      - A fixed ripple window of fc +- 200 MHz fails a modulator that meets every other row.
      - serious
      - Ripple over the central 80 % of the measured -10 dB span; 10 MHz smoothing kernel.
-     - model spectrum tests and ``ripple`` row, with the model (not built yet)
+     - spectrum tests ``tone-width``, ``band-flat``, ``band-tilt-rising``, ``band-tilt-falling``,
+       ``band-outermost-low`` and ``band-outermost-high``; ``bandwidth`` and ``ripple`` rows (model bench at every
+       corner); planted fault ``rdeg_segment_bypassed``
    * - 6
      - The bias has an all-off state that a fast supply ramp hides.
      - serious
@@ -61,7 +65,8 @@ reading of the plan; none of them was simulated before it was entered.
      - An 11-bit counter wraps at a first count above 2047.
      - minor
      - 12-bit counter saturating at 4095; a stopped PRE counts 0.
-     - search tests ``count-saturates`` and ``count-stopped``; logic bench (not built yet)
+     - search tests ``count-saturates`` and ``count-stopped``; logic bench cases ``saturation``,
+       ``pre_stopped`` and ``pre_dies``; ``flow_setup`` and ``flow_hold`` rows (PRE at 4.5 ns)
    * - 8
      - The startup deck and fault reruns were priced too cheaply.
      - serious
@@ -95,9 +100,8 @@ reading of the plan; none of them was simulated before it was entered.
    * - 13
      - A search started at power-up counts before the ring runs and keeps a wrong MSB, 64 MHz off.
      - serious
-     - Not built yet: the calibration logic must wait at least 128 REF cycles (4 us) after reset before its first
-       count.
-     - pending (logic bench case with PRE starting 2 us after the supply ramp)
+     - The calibration logic waits 128 REF cycles (4 us) after reset before its first count.
+     - logic bench case ``pre_late`` (PRE starting 2 us after reset is released) and ``reset_midway``
    * - 14
      - The reserve deviation trim counts at CODE + 64, which wraps or clamps above code 447.
      - serious
@@ -143,7 +147,8 @@ runs at every corner and crossing. Every finding below was taken into the design
      - Eight alternating pairs are counted and the thresholds are set on their summed difference. The benches
        open the k-th window k/8 of a PRE cycle late, so the sum resolves an eighth of a count.
      - search tests ``phase-eighths``, ``trim-threshold-rising``, ``trim-threshold-falling``,
-       ``trim-threshold-counts``; logic bench case at a threshold (logic not built yet)
+       ``trim-threshold-counts``; logic bench cases ``trim_under_rising``, ``trim_under_falling``,
+       ``trim_at_rising`` and ``trim_at_falling``
    * - T4
      - A second search departs from the specification's single search, and a mirror-finger trim scales the sink
        offset, moving the carrier by 25.7 MHz at ss_hot.
@@ -155,6 +160,7 @@ runs at every corner and crossing. Every finding below was taken into the design
        REF and PRE not declared asynchronous; nonlinearity near 1.5 to 2 % at ss_hot with a high trim scale.
      - minor
      - Five bits; a CODEB below 0, a count of 0 or a summed difference of 0 or less is flagged and leaves TRIM at
-       16. REF and PRE are to be asynchronous clocks in the flow.
+       16. REF and PRE are asynchronous clocks in the flow.
      - search tests ``calibrate-low-code``, ``calibrate-flat``, ``calibrate-stopped``, ``pair-sum-order``;
-       ``trim_valid`` row; ``nonlinearity`` and its stretch row in ``make crossings``; flow rows (not built yet)
+       logic bench cases ``code_b_negative``, ``code_0``, ``pairs_flat`` and ``pairs_reversed``; ``trim_valid``
+       row; ``nonlinearity`` and its stretch row in ``make crossings``; ``flow_setup`` and ``flow_hold`` rows

@@ -44,15 +44,17 @@ The top cell's ports are listed below, in their order.
 
 ### 1.1 Calibration
 
-Calibration runs at zero subcarrier. The benches' Tcl search (scripts/llano/search.tcl) follows the sequence below
-with the arithmetic of the calibration logic. A count is the number of PRE cycles in 512 REF cycles of 32 MHz,
-fc / 3 MHz, saturating at 4095.
+Calibration runs at zero subcarrier, in the sequence below. A count is the number of PRE cycles in 512 REF cycles
+of 32 MHz, fc / 3 MHz, saturating at 4095. The modulator and model benches calibrate through the real-number model
+with the calibration logic in Icarus (section 1.4), and the modulator bench then holds the transistors at the CODE
+and TRIM that the logic picked. The carrier bench's mismatch samples and the trimfit bench keep a Tcl copy of the
+sequence on transistors (scripts/llano/search.tcl), because the model does not see a sample's own mismatch.
 
 1. One successive-approximation search of CODE, MSB first, keeping a bit while the count is at most 1333, then the
    nearer of CODE and CODE + 1 to 1333.3 counts.
 2. Eight alternating pairs of counts at CODEA (CODE with its three low bits cleared) and CODEB = CODEA - (256 +
-   CODEA) / 8, whose currents are exactly 8 : 7. The benches open the k-th window k/8 of a PRE cycle late, as an
-   asynchronous window falls, so the summed difference D resolves an eighth of a count.
+   CODEA) / 8, whose currents are exactly 8 : 7. The Tcl search opens the k-th window k/8 of a PRE cycle late, as
+   an asynchronous window falls, so the summed difference D resolves an eighth of a count.
 3. TRIM is the number of thresholds of calibration/trim_table.txt that D reaches. A CODEB below 0, a count of 0
    or a D of 0 or less is flagged and leaves TRIM at 16.
 4. CODE is held and TRIM is set.
@@ -99,6 +101,29 @@ PRE ends the calibration with fault asserted. With PRE running a calibration tak
 The thresholds come from calibration/trim_table.txt. `tclsh calibration/trim_table.tcl svh OUTPUT` writes them
 into llano_trim_table.svh in a build or run folder, and the logic is compiled with `-I` on that folder, so no copy
 of the table is committed.
+
+### 1.4 Real-number model
+
+model/llano_modulator_model.sv computes fc = 3 F(N (IU + IM(v)) / MD) once a step of 1 / 2.048 GHz, with IM(v)
+taken from the table of the applied TRIM and passed through one pole, and F interpolated as a cubic in log-log
+between table points. PRE toggles every 8 ring periods at the interpolated crossing time, and the phase is written
+against 4.0 GHz, so the testbench samples it directly as complex baseband. The table below lists the parameters, which
+scripts/llano/model.tcl writes from block simulations at the corner being judged, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, on every run of the model and modulator benches. Nothing is kept between benches.
+
+| Parameter | Block simulation |
+|---|---|
+| MD, RU = VREF / IU | operating point of bias, V-to-I and DAC, TRIM 0, VSUB = VREF |
+| F at codes 0, 64, ..., 448, 511 | 10 ns transient of the block deck (extracted ring, tripler and driver), current N (IU + IM(0)) / MD |
+| Pole against code | AC from VSUB to the ring current at codes 0, 128, 256, 384 and 511 |
+| IM(v) at each TRIM | DC sweep of VSUB from 0.20 to 0.60 V in 25 mV steps, V-to-I output plus the change of IU |
+
+benches/model_tb.sv connects the model to llano_calibration, releases reset at 0.1 us and starts the ring at 1 us,
+waits for done, prints CODE, TRIM, fault and the carrier, steps VSUB through nine static levels, then records 16384
+baseband samples of a 1 MHz full-scale triangle after two settling periods. scripts/llano/spectrum.tcl takes the
+periodogram, smooths it by a Gaussian of 10 MHz full width at half maximum, and reads the outermost -10 dB points and
+the ripple over the central 80 % of that span. On the extracted parameters the interpolation of F between its nine
+points errs by at most 0.12 MHz of carrier at tt (checked against a 17-point table).
 
 ## 2 Results
 

@@ -184,3 +184,16 @@ that are not kept in the project), at the corner given.
   fails every count.
 - **Reversed pairs scripted forwards.** The pairs_reversed case first scripted each A count one above its B count,
   so D was +8 and the logic rightly set TRIM 0 without a fault. The case now scripts A one below B (D = -8).
+
+## 8 Real-number model
+
+- **Model deviation 2.8 % high.** The first model read 547 MHz of static deviation at tt against 532 MHz on
+  transistors, and missed the carrier at -200 mV by 8.1 MHz. Its IM table held the V-to-I output alone, while IU
+  itself falls by 2.4 uA from -200 mV to +200 mV, because the bias mirror's output conductance sees the UNIT voltage
+  move. The table now holds IM plus that change of IU, and the model error at tt is 3.09 MHz (modulator bench).
+- **V-to-I sweeps in the block deck.** Sweeping VSUB at 32 trims with the ring, tripler and driver in the deck took
+  more than five minutes a corner. The sweeps run in a deck of the bias, V-to-I and DAC alone, with the DAC output
+  held at VDD, in about a minute.
+- **Icarus keywords and strings.** `before` and `sequence` are keywords of SystemVerilog and broke the first
+  compile, and Icarus 13 has no `getc` and fails at run time on indexing a string variable. Lines are read into a
+  byte vector, and a comment is told by its first token.
