@@ -20,7 +20,6 @@ module llano_calibration (
     localparam int WINDOW_CYCLES = 512;
     localparam int STOP_CYCLES   = 32;
     localparam int COUNT_TARGET  = 1333;
-    localparam int COUNT_FULL    = 4095;
     localparam int TRIM_MIDDLE   = 16;
     localparam int PAIR_COUNTS   = 16;
 
@@ -54,21 +53,52 @@ module llano_calibration (
     // (bit 2), which is also the acknowledge back to REF. The count restarts
     // at 1 on the first cycle of an open gate, so it holds the number of PRE
     // edges within the window, and it stays frozen while the gate is shut.
+    // The counter is three nibbles, each carry and the stop at 4095 being a
+    // flop set one cycle ahead, so that no long carry or compare lies in the
+    // 4.5 ns PRE cycle. low_top and middle_top are set while their nibble is
+    // 15.
     logic        gate;
     logic [2:0]  gate_chain;
+    logic [3:0]  count_low;
+    logic [3:0]  count_middle;
+    logic [3:0]  count_high;
+    logic        low_top;
+    logic        middle_top;
+    logic        count_full;
     logic [11:0] pre_count;
 
     always_ff @(posedge pre or negedge pre_rst_n)
         if (!pre_rst_n) begin
-            gate_chain <= '0;
-            pre_count  <= '0;
+            gate_chain   <= '0;
+            count_low    <= '0;
+            count_middle <= '0;
+            count_high   <= '0;
+            low_top      <= 1'b0;
+            middle_top   <= 1'b0;
+            count_full   <= 1'b0;
         end else begin
             gate_chain <= {gate_chain[1:0], gate};
-            if (gate_chain[1] && !gate_chain[2])
-                pre_count <= 12'd1;
-            else if (gate_chain[1] && pre_count != 12'(COUNT_FULL))
-                pre_count <= pre_count + 12'd1;
+            if (gate_chain[1] && !gate_chain[2]) begin
+                count_low    <= 4'd1;
+                count_middle <= '0;
+                count_high   <= '0;
+                low_top      <= 1'b0;
+                middle_top   <= 1'b0;
+                count_full   <= 1'b0;
+            end else if (gate_chain[1] && !count_full) begin
+                count_low <= count_low + 4'd1;
+                low_top   <= (count_low == 4'he);
+                if (low_top) begin
+                    count_middle <= count_middle + 4'd1;
+                    middle_top   <= (count_middle == 4'he);
+                end
+                if (low_top && middle_top)
+                    count_high <= count_high + 4'd1;
+                count_full <= (count_low == 4'he) && middle_top && (count_high == 4'hf);
+            end
         end
+
+    assign pre_count = {count_high, count_middle, count_low};
 
     //--------------------------------------------------------------------------
     // Count window

@@ -90,7 +90,8 @@ listed below.
 
 After reset the logic waits 128 REF cycles (4 us) for bias and ring. Each count drives its code, waits 16 REF
 cycles and opens a gate for exactly 512 REF cycles. The 12-bit counter runs on PRE, saturates at 4095 and restarts
-at the first PRE cycle of an open gate. The gate enters the PRE domain through two flops, and its next copy returns
+at the first PRE cycle of an open gate. It is built of three nibbles whose carries and stop are flops set a cycle
+ahead, for the 4.5 ns PRE cycle. The gate enters the PRE domain through two flops, and its next copy returns
 to REF through two more as the acknowledge. The count bus is read only after the acknowledge has fallen. A count
 whose acknowledge did not rise within the window, or has not fallen 32 REF cycles after it, reads 0, so a stopped
 PRE ends the calibration with fault asserted. With PRE running a calibration takes about 14 540 REF cycles

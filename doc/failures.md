@@ -175,6 +175,10 @@ that are not kept in the project), at the corner given.
 
 ## 7 Calibration logic
 
+- **Little slack in the PRE counter.** The first counter, one 12-bit incrementer held by a compare with 4095, kept
+  0.55 ns of setup slack in the 4.5 ns PRE cycle (yosys with read_slang and abc, then OpenSTA, on the
+  ss_100C_1v60 Liberty with ideal clocks and no wires). The counter is now three nibbles whose carries and stop at
+  4095 are flops set a cycle ahead, which kept 1.54 ns in the same check.
 - **Case picked by a string `case`.** In Icarus 13 a `case` on a string variable fails at run time
   (`%cmp/u operand width mismatch`) and runs its first item, so every case of the logic testbench ran the same
   case. The testbench picks its case with `if` and `==`.
