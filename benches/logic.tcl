@@ -7,6 +7,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root scripts]
 package require llano::logic
 
+# real-number model, one compiled image a corner
+set corners {tt ss_cold ff_hot}
+
 # scripted PRE
 set cases {
     law pre_late
@@ -46,9 +49,28 @@ proc run_logged {log args} {
 run_logged [file join $dir trim_table.log] [info nameofexecutable] \
     [file join $root calibration trim_table.tcl] svh [file join $include llano_trim_table.svh]
 
+set sources [list [file join $root benches logic_tb.sv] [file join $root logic llano_calibration.sv]]
 set image [file join $dir logic.vvp]
-run_logged [file join $dir compile.log] iverilog -g2012 -I $include -o $image \
-    [file join $root benches logic_tb.sv] [file join $root logic llano_calibration.sv]
+run_logged [file join $dir compile.log] iverilog -g2012 -I $include -o $image {*}$sources
+set runs {}
+foreach case $cases {
+    lappend runs $case $image
+}
+
+# Each corner's parameters come from the block simulations of the model
+# testbench at that corner, kept in tests/cases.
+foreach corner $corners {
+    set parameters [file join $root tests cases model_$corner.txt]
+    if {![file readable $parameters]} {
+        puts stderr "model parameters $parameters are missing"
+        exit 1
+    }
+    set cornerImage [file join $dir logic_$corner.vvp]
+    run_logged [file join $dir compile_$corner.log] iverilog -g2012 -I $include \
+        "-DLLANO_CORNER=\"$corner\"" "-DLLANO_MODEL=\"$parameters\"" -o $cornerImage \
+        {*}$sources [file join $root model llano_modulator_model.sv]
+    lappend runs corner_$corner $cornerImage
+}
 
 #------------------------------------------------------------------------------
 # Cases, one simulation each from the unknown start
@@ -56,7 +78,7 @@ run_logged [file join $dir compile.log] iverilog -g2012 -I $include -o $image \
 
 set failures 0
 set unknown 0
-foreach case $cases {
+foreach {case image} $runs {
     set output [run_logged [file join $dir $case.log] vvp -n $image +case=$case]
     if {[catch {::llano::logic::case_result $case $output} result]} {
         puts stderr $result

@@ -18,6 +18,9 @@ module logic_tb;
     localparam int  PAIR_START    = 11;
     localparam int  BASE_COUNT    = 1200;
     localparam real SETTLE_NS     = 300.0;
+    localparam real PROBE_NS      = 100.0;
+    localparam real COUNT_HZ      = 3.0e6;
+    localparam real CENTRE_HZ     = 4.0e9;
 
     //--------------------------------------------------------------------------
     // Device under test
@@ -32,8 +35,6 @@ module logic_tb;
     logic       done;
     logic       fault;
 
-    assign pre = pre_scripted;
-
     llano_calibration dut (
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
@@ -45,6 +46,63 @@ module logic_tb;
     );
 
     always #(REF_HALF_NS) ref_clk = ~ref_clk;
+
+    //--------------------------------------------------------------------------
+    // Real-number model
+    //--------------------------------------------------------------------------
+
+`ifdef LLANO_MODEL
+    // The plant drives PRE from the calibration's own code. The probe, a
+    // second copy, steps through every code at TRIM 16 for the carrier that
+    // each count should see, and then stops to save run time. LLANO_MODEL
+    // names the parameter file of the corner LLANO_CORNER.
+
+    logic       ring_run = 1'b0;
+    logic       probe_run = 1'b1;
+    logic       pre_model;
+    logic       pre_probe;
+    logic [8:0] probe_code = '0;
+    real        plant_carrier;
+    real        plant_phase;
+    real        probe_carrier;
+    real        probe_phase;
+    real        carrier_of [0:511];
+
+    llano_modulator_model #(.PARAMETERS(`LLANO_MODEL)) plant (
+        .vref         (0.40),
+        .vsub         (0.40),
+        .code         (code),
+        .trim         (trim),
+        .run          (ring_run),
+        .pre          (pre_model),
+        .carrier_hz   (plant_carrier),
+        .phase_cycles (plant_phase)
+    );
+
+    llano_modulator_model #(.PARAMETERS(`LLANO_MODEL)) probe (
+        .vref         (0.40),
+        .vsub         (0.40),
+        .code         (probe_code),
+        .trim         (5'(TRIM_MIDDLE)),
+        .run          (probe_run),
+        .pre          (pre_probe),
+        .carrier_hz   (probe_carrier),
+        .phase_cycles (probe_phase)
+    );
+
+    initial begin : sweep
+        for (int value = 0; value < 512; value++) begin
+            probe_code = 9'(value);
+            #(PROBE_NS);
+            carrier_of[value] = probe_carrier;
+        end
+        probe_run = 1'b0;
+    end
+
+    assign pre = pre_model;
+`else
+    assign pre = pre_scripted;
+`endif
 
     //--------------------------------------------------------------------------
     // Case settings
@@ -107,6 +165,12 @@ module logic_tb;
         for (int index = 0; index < MAX_WINDOWS; index++)
             override[index] = -1;
 
+`ifdef LLANO_MODEL
+        // only the corner that LLANO_CORNER names, with no scripted PRE
+        law_offset = 0;
+        law_rise   = 0;
+        known      = (name == {"corner_", `LLANO_CORNER});
+`else
         if (name == "law") begin
         end else if (name == "pre_late") begin
             pre_delay_ns = 2000.0;
@@ -211,6 +275,7 @@ module logic_tb;
         end else begin
             known = 1'b0;
         end
+`endif
     endtask
 
     //--------------------------------------------------------------------------
@@ -357,11 +422,75 @@ module logic_tb;
               $sformatf("code=%0d trim=%0d done=%b fault=%b", code, trim, done, fault));
     endtask
 
+    function automatic real magnitude(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
+    // A scripted count is exact. The model's PRE runs at its own phase, so
+    // its count is the floor of fc / 3 MHz or one more.
+    task automatic count_range(input int index, output int lowest, output int highest);
+`ifdef LLANO_MODEL
+        lowest  = int'($floor(carrier_of[window_code[index]] / COUNT_HZ));
+        highest = lowest + 1;
+`else
+        lowest  = window_target[index];
+        highest = window_target[index];
+`endif
+        if (lowest > COUNT_FULL)
+            lowest = COUNT_FULL;
+        if (highest > COUNT_FULL)
+            highest = COUNT_FULL;
+    endtask
+
+`ifdef LLANO_MODEL
+    // The code must be the model's best, or its neighbour when that lies
+    // within one count (3 MHz) of the best. TRIM must follow the D of the
+    // logic's own pair counts, and that D must lie within 16 (two counts a
+    // pair) of eight times the model's difference.
+    task automatic check_model_results;
+        int  best = 0;
+        real best_error = 1.0e30;
+        real code_error;
+        int  code_a;
+        int  code_b;
+        int  difference = 0;
+        real ideal;
+        for (int value = 0; value < 512; value++)
+            if (magnitude(carrier_of[value] - CENTRE_HZ) < best_error) begin
+                best       = value;
+                best_error = magnitude(carrier_of[value] - CENTRE_HZ);
+            end
+        if ($isunknown(code)) begin
+            check("code", 1'b0, $sformatf("code=%b best=%0d", code, best));
+            check("trim", 1'b0, "no code");
+            return;
+        end
+        code_error = magnitude(carrier_of[code] - CENTRE_HZ);
+        check("code", code == best || ((code == best + 1 || code + 1 == best) && code_error <= best_error + COUNT_HZ),
+              $sformatf("code=%0d best=%0d error_mhz=%0.3f best_error_mhz=%0.3f", code, best,
+                        code_error / 1.0e6, best_error / 1.0e6));
+        expect_code = code;
+
+        code_a = code & ~7;
+        code_b = code_a - (256 + code_a) / 8;
+        for (int k = 0; k < 16; k++)
+            if (measured_windows >= 16)
+                difference += (k % 2 ? -1 : 1) * window_count[measured_windows - 16 + k];
+        ideal = 8.0 * (carrier_of[code_a] - carrier_of[code_b]) / COUNT_HZ;
+        expect_difference = difference;
+        check("trim", trim === 5'(trim_of(difference)) && magnitude(difference - ideal) < 16.0,
+              $sformatf("trim=%0d expected=%0d difference=%0d model_difference=%0.2f", trim, trim_of(difference),
+                        difference, ideal));
+    endtask
+`endif
+
     task automatic check_windows;
         int code_a = expect_code & ~7;
         int code_b = code_a - (256 + code_a) / 8;
         bit sequence_right = (window == expect_windows) && (measured_windows == expect_windows);
         bit counts_right = 1'b1;
+        int lowest;
+        int highest;
         if (expect_windows > PAIR_START && sequence_right)
             for (int k = 0; k < 16; k++)
                 if (window_code[expect_windows - 16 + k] != ((k % 2) ? code_b : code_a))
@@ -369,14 +498,16 @@ module logic_tb;
         check("windows", sequence_right,
               $sformatf("windows=%0d measured=%0d expected=%0d code_a=%0d code_b=%0d",
                         window, measured_windows, expect_windows, code_a, code_b));
-        for (int k = 0; k < measured_windows && k < MAX_WINDOWS; k++)
-            if (window_count[k] != ((window_target[k] > COUNT_FULL) ? COUNT_FULL : window_target[k])) begin
+        for (int k = 0; k < measured_windows && k < MAX_WINDOWS; k++) begin
+            count_range(k, lowest, highest);
+            if (window_count[k] < lowest || window_count[k] > highest) begin
                 counts_right = 1'b0;
-                $display("check %s count_%0d fail code=%0d scripted=%0d counted=%0d", name, k,
-                         window_code[k], window_target[k], window_count[k]);
+                $display("check %s count_%0d fail code=%0d expected=%0d..%0d counted=%0d", name, k,
+                         window_code[k], lowest, highest, window_count[k]);
                 checks++;
                 failures++;
             end
+        end
         check("counts", counts_right, $sformatf("windows=%0d", measured_windows));
     endtask
 
@@ -421,6 +552,9 @@ module logic_tb;
         check_reset_values();
         #99.999;
         rst_n = 1'b1;
+`ifdef LLANO_MODEL
+        ring_run = 1'b1;
+`endif
 
         if (pre_delay_ns > 0.0) begin
             #(pre_delay_ns);
@@ -442,9 +576,13 @@ module logic_tb;
 
         wait_done(cycles);
         check("done", done === 1'b1, $sformatf("cycles=%0d bound=%0d", cycles, DONE_BOUND));
+`ifdef LLANO_MODEL
+        check_model_results();
+`else
         check("code", code === 9'(expect_code), $sformatf("code=%0d expected=%0d", code, expect_code));
         check("trim", trim === 5'(expect_trim),
               $sformatf("trim=%0d expected=%0d difference=%0d", trim, expect_trim, expect_difference));
+`endif
         check("fault", fault === expect_fault, $sformatf("fault=%b expected=%b", fault, expect_fault));
         check("trim_middle", !trim_moved, "TRIM 16 until done");
         check_windows();

@@ -245,13 +245,23 @@ The tuning law at the three corners and the output lines at the typical corner a
 The logic bench (benches/logic.tcl) compiles benches/logic_tb.sv with the logic in Icarus 13 and runs each case as
 a simulation of its own, from the unknown start. Every case asserts reset, checks that code, trim, done and fault
 are known from then on, and checks the final code, TRIM and fault, TRIM at 16 until done, the number and codes of
-the counts, each count against its PRE, and the outputs held for 200 REF cycles after done. In these cases PRE
-comes from a scripted source whose period is exactly 16 us over the wanted count, so that the count is exact at any
-phase of the window, and which takes up a new code 300 ns late. Its base law is 883 + 3 CODE / 2 counts, which the
-search ends at CODE 300. The cases and their results from the run of section 2.1 are listed below.
+the counts, each count against its PRE, and the outputs held for 200 REF cycles after done.
+
+In the three corner cases PRE comes from the real-number model, whose parameters at tt, ss_cold and ff_hot are in
+tests/cases/model_*.txt. They were copied from the model.txt that `signoff sim signoff/modulator.toml model` wrote
+at each corner on this revision's sources, and must be renewed when a block changes. A second copy of the model
+steps through every code for the carrier of each code. The code must be the one nearest 4.0 GHz, or its neighbour
+within one count, each count must be the floor of fc / 3 MHz or one more, and TRIM must follow the D of the logic's
+own counts, which must lie within 16 of eight times the model's difference.
+
+In the other cases PRE comes from a scripted source whose period is exactly 16 us over the wanted count, so that
+the count is exact at any phase of the window, and which takes up a new code 300 ns late. Its base law is
+883 + 3 CODE / 2 counts, which the search ends at CODE 300. The cases and their results from the run of section
+2.1 are listed below.
 
 | Case | What it holds | Result |
 |---|---|---|
+| corner_tt, corner_ss_cold, corner_ff_hot | the model's search: CODE 225, 368 and 141 (the best codes), D 826, 722 and 913 against 823.6, 720.5 and 913.2, TRIM 14, 8 and 20 | pass |
 | law | the base law, CODE 300, D = 832 | pass |
 | pre_late | PRE starting 2 us after reset is released | pass |
 | nearer_1330_1337, nearer_1335_1327 | counts at CODE and CODE + 1 that keep CODE | pass |
@@ -267,10 +277,9 @@ search ends at CODE 300. The cases and their results from the run of section 2.1
 | trim_lowest, trim_highest | D one under the first threshold (TRIM 0) and at the last (TRIM 31) | pass |
 | pairs_flat, pairs_reversed | D of 0 and of -8, both flagged | pass |
 
-The bench printed failures = 0 and unknown_outputs = 0. The searches at tt, ss_cold and ff_hot through the
-real-number model are not in the bench yet, because the model is not built. The planted fault fault_logic keeps a
-search bit only while the count is below 1333. Applied with `patch -p1` to a copy, it failed the four nearer cases
-(failures = 4).
+The bench printed failures = 0 and unknown_outputs = 0, and took 4 min 44 s on one core, of which the corner cases
+took about 80 s each. The planted fault fault_logic keeps a search bit only while the count is below 1333. Applied
+with `patch -p1` to a copy, it failed the four nearer cases (failures = 4).
 
 ## 3 Use
 
@@ -315,6 +324,5 @@ mult but multiplies current only by m.
 ## 6 Pending
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
-`make test` prints it. In short: the real-number model with its rows, the flow of the calibration logic, the logic
-bench's searches through the model, the planted model fault, and the datasheet. The misses at the crossings are listed
-there too.
+`make test` prints it. In short: the real-number model with its rows, the flow of the calibration logic, the planted
+model fault, and the datasheet. The misses at the crossings are listed there too.
