@@ -8,6 +8,8 @@ calibration code scales the centre frequency and the deviation alike. The fracti
 of the degeneration RDEG to RU, both res_high_po, and by the tuning exponent gamma of the ring, which a five-bit trim
 of RDEG absorbs at calibration.
 
+The datasheet is doc/datasheet.md.
+
 ## 1 Design
 
 The signal path is shown below. The DAC sinks N (IU + IM) / MD from a current-starved ring at one third of the
@@ -134,9 +136,11 @@ ngspice 45 with junction areas and estimated wire loads.
 
 ### 2.1 Locked rows
 
-The table below holds the locked rows of the specification. The figures come from `signoff sim
-signoff/modulator.toml modulator` and `carrier` of 2026-12-20 on this revision's sources and from the clean-clone
-CI run of section 2.6, which gave the same figures; the bias and startup figures come from the CI run.
+The table below holds the locked rows of the specification. The modulator and model figures come from `signoff sim
+signoff/modulator.toml modulator` and `model` of 2026-12-21, one corner a run, on this revision's sources. The
+modulator bench now takes CODE and TRIM from the model's calibration, which picked the codes and trims that the
+transistor search of 2026-12-20 had picked, so every transistor figure is unchanged. The carrier, bias and startup
+figures come from the clean-clone CI run of section 2.6.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -151,7 +155,10 @@ CI run of section 2.6, which gave the same figures; the bias and startup figures
 | Bias loop phase margin | 60 deg at least | 76.1 | 79.8 | 72.5 | extracted | bias |
 | Bias start-up from the supply ramp | 2 us at most | 1.006 | 1.006 | 1.006 | extracted | startup |
 | Ring start-up, lowest code | 2 us at most | 0.880 | 0.873 | 0.877 | extracted | startup |
-| Model agreement, bandwidth, ripple, calibrated centre | see the limits | not built | | | | model |
+| Model against transistors, largest of five levels | 10 MHz at most | 3.09 | 3.05 | 3.20 | model and extracted | modulator |
+| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | 543.5 | 556.4 | 522.9 | model | model |
+| In-band ripple | 3 dB at most | 0.82 | 0.94 | 0.64 | model | model |
+| Calibrated centre, model with the logic | 3970 to 4030 MHz | 3999.5 | 3999.2 | 3999.3 | model | model |
 | Logic bench, failed checks | 0 | 0 | | | RTL | logic |
 | Logic reset, unknown outputs | 0 | 0 | | | RTL | logic |
 | Flow slack and violations | see the limits | not built | | | | flow |
@@ -168,7 +175,7 @@ runs. The three drawn blocks' rows come from their own configurations in the CI 
 | Searched code of the 4.0 GHz point | 128 to 470 | 225 | 368 | 141 | modulator |
 | UNIT pole at code 511 | 25 MHz at least | 32.9 | 32.4 | 33.2 | modulator |
 | Carrier moved by the trim from 0 to 31 | 5 MHz at most | 0.000 | 0.000 | 0.000 | modulator |
-| Trim counts flagged | 0 | 0 | 0 | 0 | modulator |
+| Fault flag of the logic around the model (trim_valid) | 0 | 0 | 0 | 0 | modulator |
 | Deviation, ten mismatch samples | 440 to 560 MHz | 522.9 to 538.0 | | | carrier |
 | Carrier moved by the trim, ten samples | 5 MHz at most | 1.07 | | | carrier |
 | DAC carry step at 4.0 GHz, ten samples | 15.6 MHz at most | 13.4 | | | carrier |
@@ -185,7 +192,7 @@ The modulator bench also prints the figures below, which no row holds.
 |---|---|---|---|
 | gamma at the searched code | 0.588 | 0.512 | 0.658 |
 | TRIM | 14 | 8 | 20 |
-| Summed difference D | 824 | 720 | 912 |
+| Summed difference D of the logic (logic bench corner cases) | 826 | 722 | 913 |
 | IU into UNIT (uA) | 610.6 | 537.9 | 702.8 |
 | IM,pp / IU at the calibrated TRIM | 0.238 | 0.272 | 0.209 |
 | V-to-I nonlinearity at the calibrated TRIM (%) | 0.037 | 0.035 | 0.123 |
@@ -306,6 +313,31 @@ The bench printed failures = 0 and unknown_outputs = 0, and took 4 min 44 s on o
 took about 80 s each. The planted fault fault_logic keeps a search bit only while the count is below 1333. Applied
 with `patch -p1` to a copy, it failed the four nearer cases (failures = 4).
 
+### 2.8 Model
+
+The model bench (benches/model.tcl) gave the figures below on 2026-12-21 (`signoff sim signoff/modulator.toml model`,
+one corner a run, extracted ring, tripler and driver in the block simulations). Calibration by the logic around the
+model took 454.5 us from the release of reset at every corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CODE, TRIM | 225, 14 | 368, 8 | 141, 20 |
+| Calibrated centre (MHz) | 3999.5 | 3999.2 | 3999.3 |
+| -10 dB band, offset from 4.0 GHz (MHz) | -283.9 to 259.6 | -293.8 to 262.6 | -270.6 to 252.4 |
+| Bandwidth (MHz) | 543.5 | 556.4 | 522.9 |
+| Ripple (dB) | 0.82 | 0.94 | 0.64 |
+| Static deviation (MHz) | 538.1 | 550.7 | 516.9 |
+| Nonlinearity, nine levels (%) | 1.45 | 1.83 | 1.06 |
+
+The model's static deviation lies 1.1 % above the transistors' at each corner, and the modulator bench's model error
+is 3.09, 3.05 and 3.20 MHz. The planted fault rdeg_segment_bypassed starts the second RDEG segment at the sources
+node, so RDEG is one RU short. On a patched copy the model bench read 586.4 MHz of bandwidth at tt (580.4 MHz of
+static deviation), against the 570 MHz limit. The trim does not see the fault, because it measures gamma.
+
+`make drift` (corners/drift.toml) holds the tt calibration (CODE 225, TRIM 14) at 1.7 and 1.9 V and at -20 and
+85 C. The carrier moves by about 1045 MHz/V and -4.06 MHz/C, and the datasheet lists the figures with the power of
+each block.
+
 ## 3 Use
 
 The make targets are listed below.
@@ -319,6 +351,7 @@ The make targets are listed below.
 | `make test` | the tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
 | `make trim-runs`, `make trim-table` | the trim-table runs at the corners and crossings, and the fit (outside CI) |
 | `make crossings` | the modulator, bias, startup and prescaler benches at the eight crossings (outside CI) |
+| `make drift` | carrier, deviation and block power at the tt calibration held over supply and temperature (outside CI) |
 | `make plots`, `make layout-png` | the plots and layout pictures in doc/plots |
 
 ## 4 Tools
@@ -349,5 +382,5 @@ mult but multiplies current only by m.
 ## 6 Pending
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
-`make test` prints it. In short: the real-number model with its rows, the flow of the calibration logic, the planted
-model fault, and the datasheet. The misses at the crossings are listed there too.
+`make test` prints it. The misses at the crossings are listed there. The nonlinearity stretch row (1.5 %) is missed
+at tt (1.501 %) and ss_cold (1.88 %); it is printed and gates nothing.
