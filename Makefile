@@ -11,7 +11,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/llano_*
 
 export TMPDIR ?= /tmp
 
-.PHONY: all modulator bench unit layout signoff pending plots layout-png test clean trim-runs trim-table crossings
+.PHONY: all modulator bench unit layout flow signoff pending plots layout-png test clean trim-runs trim-table crossings
 
 # whole modulator at one corner
 all: modulator
@@ -49,6 +49,13 @@ pending:
 	@cat signoff/pending
 
 test: unit signoff pending
+
+#------------------------------------------------------------------------------
+# OpenROAD flow of the calibration logic, into build/flow
+#------------------------------------------------------------------------------
+
+flow:
+	$(TCLSH) flow/flow.tcl build/flow
 
 #------------------------------------------------------------------------------
 # Runs outside CI: trim table and crossed corners

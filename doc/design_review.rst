@@ -157,4 +157,5 @@ runs at every corner and crossing. Every finding below was taken into the design
      - Five bits; a CODEB below 0, a count of 0 or a summed difference of 0 or less is flagged and leaves TRIM at
        16. REF and PRE are to be asynchronous clocks in the flow.
      - search tests ``calibrate-low-code``, ``calibrate-flat``, ``calibrate-stopped``, ``pair-sum-order``;
-       ``trim_valid`` row; ``nonlinearity`` and its stretch row in ``make crossings``; flow rows (not built yet)
+       ``trim_valid`` row; ``nonlinearity`` and its stretch row in ``make crossings``; ``flow_setup`` and
+       ``flow_hold`` rows

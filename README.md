@@ -128,9 +128,13 @@ CI run of section 2.6, which gave the same figures; the bias and startup figures
 | Model agreement, bandwidth, ripple, calibrated centre | see the limits | not built | | | | model |
 | Logic bench, failed checks | 0 | 0 | | | RTL | logic |
 | Logic reset, unknown outputs | 0 | 0 | | | RTL | logic |
-| Flow slack and violations | see the limits | not built | | | | flow |
+| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.467 | | | routed layout | flow |
+| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.099 | | | routed layout | flow |
+| Flow routing and antenna violations | 0 | 0 | | | routed layout | flow |
 
-The two logic rows come from `signoff sim signoff/modulator.toml logic` on this revision's sources (section 2.7).
+The two logic rows come from `signoff sim signoff/modulator.toml logic` on this revision's sources (section 2.7),
+and the three flow rows from `signoff sim signoff/modulator.toml flow` (section 2.8). Both benches run once, with
+no analog corner; the flow times its own two Liberty corners.
 
 ### 2.2 Project rows
 
@@ -271,6 +275,49 @@ real-number model are not in the bench yet, because the model is not built. The 
 search bit only while the count is below 1333. Applied with `patch -p1` to a copy, it failed the four nearer cases
 (failures = 4).
 
+### 2.8 Flow of the calibration logic
+
+flow/flow.tcl takes logic/llano_calibration.sv through the kit's stock OpenROAD flow (OpenROAD-flow-scripts at
+$FLOW_HOME, platform sky130hd) to a routed and filled layout, in the work folder named on its command line. It writes
+the trim-table include there first, and synthesis reads the RTL with read_slang. The flow's settings are in
+flow/config.mk and its constraints in flow/llano_calibration.sdc, which holds the values below.
+
+| Constraint | Value |
+|---|---|
+| REF on ref_clk | 31.25 ns |
+| PRE on pre | 4.5 ns |
+| REF and PRE | asynchronous clock groups |
+| Clock uncertainty | 0.1 ns |
+| rst_n | not timed; asserted asynchronously and released by the logic's reset flops |
+| Outputs | 6.0 ns (max) and 0 ns (min) against REF, 20 fF load |
+| Inputs | driven by sky130_fd_sc_hd__buf_2 |
+| Max transition | 0.75 ns |
+| Derate | 0.95 early, 1.05 late |
+
+Placement, repair and routing see two Liberty corners, sky130_fd_sc_hd__ss_100C_1v60 (slow) and
+sky130_fd_sc_hd__ff_n40C_1v95 (fast). The kit has no ss or ff view at 1.8 V, and these two lie just outside the
+specification's 1.7 to 1.9 V and -20 to 85 C, on the slow and the fast side. Synthesis maps to the typical view.
+Setup and hold are repaired to 0.1 ns past zero, and the platform's adder map is left out (doc/failures.md,
+section 8). The core is 146.7 um by 144.2 um at 40 % utilisation.
+
+After the flow, flow/timing.tcl reads the final database with both Liberty views, the committed SDC and the
+parasitics that OpenRCX extracted from the routed layout, and writes the worst setup and hold slack over both
+corners. The flow bench (benches/flow.tcl) reads that report, counts the markers of the detailed router's DRC report
+and the nets of the final antenna check, and prints their sum as violations. A failed step, or a report that is
+missing or unread, stops the bench with an error. The run of section 2.1 gave the figures below.
+
+| Figure | Value | Where |
+|---|---|---|
+| setup_slack_ns | 0.4667 | slow corner, the PRE counter's increment (pre_count[0] to pre_count[7]) |
+| hold_slack_ns | 0.0986 | fast corner, removal of the REF-domain reset at the sequence state |
+| violations | 0 | 0 DRC markers after four routing iterations, 0 antenna nets |
+
+Synthesis gives 1054 cells, 128 of them flops. The flow takes 7.4 to 8.5 minutes on 3 cores of this machine
+(NUM_CORES = 3), against the plan's 5 minutes. About 4 minutes of it go to detailed routing, whose first iteration
+leaves about 390 markers, and about 1.5 minutes to the pin access of global routing. The detailed router reuses
+that pin access, which saves about a minute. A placement density of 0.45 routed no faster, and area-driven
+synthesis gave 1260 cells and a slower route.
+
 ## 3 Use
 
 The make targets are listed below.
@@ -281,6 +328,7 @@ The make targets are listed below.
 | `make bench BENCH=startup CORNER=ss_cold` | one bench at one corner |
 | `make unit` | the tests of the measurement, search, calibration and bench code |
 | `make layout` | the GDS of the drawn blocks, from layout/*.tcl |
+| `make flow` | the OpenROAD flow of the calibration logic, into build/flow |
 | `make test` | the tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
 | `make trim-runs`, `make trim-table` | the trim-table runs at the corners and crossings, and the fit (outside CI) |
 | `make crossings` | the modulator, bias, startup and prescaler benches at the eight crossings (outside CI) |
@@ -299,6 +347,7 @@ image.
 | Magic, netgen, KLayout | layout scripts, and the DRC, LVS and extraction that signoff runs |
 | Tcl 8.6 with tcltest | benches, measurement, calibration, trim table and tests |
 | Icarus Verilog 13 (iverilog, vvp) | the logic bench and the tests of the trim-table include |
+| OpenROAD-flow-scripts at $FLOW_HOME, with OpenROAD and Yosys (read_slang built in) | the flow bench and `make flow` |
 | GNU make, patch, coreutils | the Makefile and the planted faults |
 | gnuplot | `make plots` only; it is not installed by .ci/run and must be installed by hand (gnuplot-nox) |
 | $PYTHON_EXE with the klayout module | `make layout-png` only |
@@ -314,6 +363,5 @@ mult but multiplies current only by m.
 ## 6 Pending
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
-`make test` prints it. In short: the real-number model with its rows, the flow of the calibration logic, the logic
-bench's searches through the model, the planted model fault, and the datasheet. The misses at the crossings are listed
-there too.
+`make test` prints it. In short: the real-number model with its rows, the logic bench's searches through the model,
+the planted model fault, and the datasheet. The misses at the crossings are listed there too.
