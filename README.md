@@ -129,8 +129,8 @@ CI run of section 2.6, which gave the same figures; the bias and startup figures
 | Model agreement, bandwidth, ripple, calibrated centre | see the limits | not built | | | | model |
 | Logic bench, failed checks | 0 | 0 | | | RTL | logic |
 | Logic reset, unknown outputs | 0 | 0 | | | RTL | logic |
-| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.467 | | | routed layout | flow |
-| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.099 | | | routed layout | flow |
+| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 1.2975 | | | routed layout | flow |
+| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.1056 | | | routed layout | flow |
 | Flow routing and antenna violations | 0 | 0 | | | routed layout | flow |
 
 The two logic rows come from `signoff sim signoff/modulator.toml logic` on this revision's sources (section 2.7),
@@ -308,7 +308,7 @@ Placement, repair and routing see two Liberty corners, sky130_fd_sc_hd__ss_100C_
 sky130_fd_sc_hd__ff_n40C_1v95 (fast). The kit has no ss or ff view at 1.8 V, and these two lie just outside the
 specification's 1.7 to 1.9 V and -20 to 85 C, on the slow and the fast side. Synthesis maps to the typical view.
 Setup and hold are repaired to 0.1 ns past zero, and the platform's adder map is left out (doc/failures.md,
-section 8). The core is 146.7 um by 144.2 um at 40 % utilisation.
+section 8). The core is 151.8 um by 149.6 um at 40 % utilisation.
 
 After the flow, flow/timing.tcl reads the final database with both Liberty views, the committed SDC and the
 parasitics that OpenRCX extracted from the routed layout, and writes the worst setup and hold slack over both
@@ -318,15 +318,16 @@ missing or unread, stops the bench with an error. The run of section 2.1 gave th
 
 | Figure | Value | Where |
 |---|---|---|
-| setup_slack_ns | 0.4667 | slow corner, the PRE counter's increment (pre_count[0] to pre_count[7]) |
-| hold_slack_ns | 0.0986 | fast corner, removal of the REF-domain reset at the sequence state |
-| violations | 0 | 0 DRC markers after four routing iterations, 0 antenna nets |
+| setup_slack_ns | 1.2975 | slow corner, the PRE counter's stop flag into its middle nibble (count_full to count_middle[3]) |
+| hold_slack_ns | 0.1056 | fast corner, the PRE reset flops (pre_reset_chain[0] to pre_reset_chain[1]) |
+| violations | 0 | 0 DRC markers after five routing iterations, 0 antenna nets |
 
-Synthesis gives 1054 cells, 128 of them flops. The flow takes 7.4 to 8.5 minutes on 3 cores of this machine
-(NUM_CORES = 3), against the plan's 5 minutes. About 4 minutes of it go to detailed routing, whose first iteration
-leaves about 390 markers, and about 1.5 minutes to the pin access of global routing. The detailed router reuses
-that pin access, which saves about a minute. A placement density of 0.45 routed no faster, and area-driven
-synthesis gave 1260 cells and a slower route.
+Synthesis gives 1167 cells, 131 of them flops. The flow took 8.5 minutes in that run on 3 cores of this machine
+(NUM_CORES = 3), and 7.4 to 8.5 minutes over the runs made, against the plan's 5 minutes. About 4 to 5 minutes go
+to detailed routing, whose first iteration leaves 653 markers, and about 1.5 minutes to the pin access of global
+routing. The detailed router reuses that pin access, which saves about a minute. On the logic's first counter, a
+placement density of 0.45 routed no faster, and area-driven synthesis gave 1260 cells against 1054 and a slower
+route.
 
 ## 3 Use
 

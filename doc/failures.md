@@ -191,11 +191,12 @@ that are not kept in the project), at the corner given.
 
 ## 8 Flow of the calibration logic
 
-- **PRE counter too slow with the platform's adders.** With the sky130hd adder map, synthesis built the 12-bit PRE
-  counter as a ripple of half adders, and the routed layout missed setup by 0.683 ns at the slow corner
-  (ss_100C_1v60 with the 5 % derate), because a carry took about 0.29 ns a bit. Repair could not close it. The
-  flow leaves the adder map out (ADDER_MAP_FILE empty), abc builds the increment, and setup holds with 0.467 ns.
+- **PRE counter too slow with the platform's adders.** With the sky130hd adder map, synthesis built the first PRE
+  counter (one 12-bit incrementer, section 7) as a ripple of half adders, and the routed layout missed setup by
+  0.683 ns at the slow corner (ss_100C_1v60 with the 5 % derate), because a carry took about 0.29 ns a bit. Repair
+  could not close it. The flow leaves the adder map out (ADDER_MAP_FILE empty) and abc builds the increment, which
+  gave 0.467 ns of setup slack on that counter and 1.2975 ns on the counter of three nibbles.
 - **Run time over the budget.** The detailed router first found the pin access points again after global routing
   had found them, which took about a minute. It now reuses them (-no_pin_access). The flow still takes 7.4 to 8.5
-  minutes on 3 cores against the plan's 5, about 4 of them in four routing iterations, so the flow bench has 20
+  minutes on 3 cores against the plan's 5, about 4 of them in five routing iterations, so the flow bench has 20
   minutes.
