@@ -172,6 +172,10 @@ that are not kept in the project), at the corner given.
 - With the extracted ring every 10 ns trial takes 13 to 15 s and the startup bench about 24 minutes a corner, and
   the modulator bench's 10-minute limit stopped all three corners. The benches' limits are now 40 (modulator),
   25 (carrier) and 45 (startup) minutes.
+- With the model, logic and flow benches added, the first clean-clone CI run took 63 minutes. The benches ran in
+  the order of the configuration, so the three start-up decks began 14 minutes in and ran 32 to 38 minutes beside
+  the flow's three threads, near their 45-minute limit. The benches are now listed longest first and the start-up
+  limit is 60 minutes.
 
 ## 7 Calibration logic
 
