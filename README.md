@@ -268,13 +268,28 @@ window. The planted layout fault ring_tap_swap (PB and PC labels exchanged) is c
 
 ### 2.6 Run time
 
-`bash .ci/run` on a clean clone of this revision, tests and every configuration included, took 40 min 56 s on
-8 cores (203 CPU-minutes) and ended with the tests at 82 passed, 0 failed, the ring, tripler and driver at SIGNOFF
-PASS and the modulator at SIGNOFF OPEN (every failing item on signoff/pending). The startup bench is the longest
-run, at about 24 minutes a corner on the extracted ring; the modulator bench takes 15 to 20 minutes a corner.
+`bash .ci/run` on a clean clone of fa33d3b (tests and every configuration) took 63 min 3 s on 8 cores, from
+04:29 to 05:32 on 2026-12-21, and exited 0. The tests ended at 154 passed, 0 failed, and all four configurations
+ended at SIGNOFF PASS: the modulator with 34 of 34 spec items and 3 of 3 planted faults (miller_on_mirror,
+fault_logic, rdeg_segment_bypassed), and the ring, tripler and driver with DRC, LVS, extraction and their rows. The
+carrier, bias and startup figures of sections 2.1 to 2.3 come from that run, whose modulator and model figures
+equal those of section 2.1. The benches ran in the configuration's order, so the start-up decks began 14 minutes in
+and ran 32 to 38 minutes beside the flow, past the 60 minutes that CI must fit. The start-up limit is now 60
+minutes. A second run on a clean clone of d993513, whose configuration lists the benches longest first, took
+67 min 0 s (the first 37 minutes beside the release check below) from 06:15 and exited 0 with the same verdicts and figures. signoff did not start the benches in the listed
+order, so CI still takes longer than 60 minutes.
 
-The tuning law at the three corners and the output lines at the typical corner are plotted in doc/plots
-(`make plots`, from a modulator run folder).
+The plan's CPU budget is exceeded by the new benches: the model bench takes about 5.5 minutes a corner (plan 3),
+the logic bench about 5 minutes (plan 1) and the flow bench 8.5 to 9.5 minutes on 3 threads (plan 5).
+
+The release check, `signoff run signoff/modulator.toml --release`, was run once, in the clean clone of fa33d3b
+after its CI run, from 05:34 to 06:51 on 2026-12-21 (the last 35 minutes beside the second CI run). Its last line
+was SIGNOFF PASS modulator, with 34 of 34 spec items and 3 of 3 planted faults passed, and it exited 0. It gave the
+same figures as the CI run. The stretch row (1.5 % nonlinearity, missed at tt and ss_cold) gates nothing, and the
+crossing misses on signoff/pending are the project's own rows, outside the locked corners.
+
+The tuning law at the three corners, the output lines at the typical corner and the model's spectrum are plotted in
+doc/plots (`make plots`, from the modulator and model run folders).
 
 ### 2.7 Calibration logic
 

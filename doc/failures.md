@@ -174,8 +174,9 @@ that are not kept in the project), at the corner given.
   25 (carrier) and 45 (startup) minutes.
 - With the model, logic and flow benches added, the first clean-clone CI run took 63 minutes. The benches ran in
   the order of the configuration, so the three start-up decks began 14 minutes in and ran 32 to 38 minutes beside
-  the flow's three threads, near their 45-minute limit. The benches are now listed longest first and the start-up
-  limit is 60 minutes.
+  the flow's three threads, near their 45-minute limit. The start-up limit is now 60 minutes. Listing the benches
+  longest first did not change the order in which signoff started them, and the second run took 67 minutes, so CI
+  stays over its 60-minute bound.
 
 ## 7 Calibration logic
 
