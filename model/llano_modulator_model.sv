@@ -10,7 +10,10 @@ module llano_modulator_model #(
     input  real        vref,
     input  real        vsub,
     input  logic [8:0] code,
-    input  logic [4:0] trim,
+    input  logic [5:0] trim,
+    input  logic       range,
+    input  logic       calup,
+    input  logic       caldn,
     input  logic       run,
     output logic       pre,
     output real        carrier_hz,
@@ -21,7 +24,7 @@ module llano_modulator_model #(
     localparam real STEP_NS      = 1.0 / 2.048;
     localparam real REFERENCE_HZ = 4.0e9;
     localparam int  UNITS        = 256;
-    localparam int  TRIMS        = 32;
+    localparam int  TRIMS        = 64;
     localparam int  MAX_POINTS   = 64;
 
     //--------------------------------------------------------------------------
@@ -30,6 +33,9 @@ module llano_modulator_model #(
 
     real md;                                    // UNIT diode, units
     real ru;                                    // VREF / IU, ohm
+    real vlo;                                   // reference levels of the bias, V
+    real vhi;
+    real range_factor;                          // ring current per unit at RANGE 1
     real ring_current [MAX_POINTS];             // F table, A
     real ring_hz      [MAX_POINTS];
     int  ring_points;
@@ -38,6 +44,7 @@ module llano_modulator_model #(
     int  pole_points;
     real im_offset    [MAX_POINTS];             // IM(v) at each TRIM, v = VSUB - VREF
     real im_amps      [TRIMS][MAX_POINTS];
+    int  im_count     [TRIMS];
     int  im_points;
     real log_current  [MAX_POINTS];             // F table in log-log
     real log_hz       [MAX_POINTS];
@@ -55,11 +62,15 @@ module llano_modulator_model #(
         real   second;
         real   third;
 
-        md          = 0.0;
-        ru          = 0.0;
+        md           = 0.0;
+        ru           = 0.0;
+        vlo          = 0.0;
+        vhi          = 0.0;
+        range_factor = 0.0;
         ring_points = 0;
         pole_points = 0;
         im_points   = 0;
+        foreach (im_count[k]) im_count[k] = 0;
         line_number = 0;
 
         file = $fopen(PARAMETERS, "r");
@@ -79,6 +90,18 @@ module llano_modulator_model #(
                 "ru": begin
                     if ($sscanf(line, "%s %f", key, first) != 2) $fatal(1, "%s:%0d: bad ru", PARAMETERS, line_number);
                     ru = first;
+                end
+                "vlo": begin
+                    if ($sscanf(line, "%s %f", key, first) != 2) $fatal(1, "%s:%0d: bad vlo", PARAMETERS, line_number);
+                    vlo = first;
+                end
+                "vhi": begin
+                    if ($sscanf(line, "%s %f", key, first) != 2) $fatal(1, "%s:%0d: bad vhi", PARAMETERS, line_number);
+                    vhi = first;
+                end
+                "range": begin
+                    if ($sscanf(line, "%s %f", key, first) != 2) $fatal(1, "%s:%0d: bad range", PARAMETERS, line_number);
+                    range_factor = first;
                 end
                 "ring": begin
                     if ($sscanf(line, "%s %f %f", key, first, second) != 3 || ring_points == MAX_POINTS)
@@ -106,14 +129,19 @@ module llano_modulator_model #(
                         im_points++;
                     end
                     im_amps[index][point] = second;
+                    im_count[index]++;
                 end
                 default: $fatal(1, "%s:%0d: unknown key '%s'", PARAMETERS, line_number, key);
             endcase
         end
         $fclose(file);
 
-        if (md <= 0.0 || ru <= 0.0 || ring_points < 4 || pole_points < 1 || im_points < 4)
+        if (md <= 0.0 || ru <= 0.0 || ring_points < 4 || pole_points < 1 || im_points < 4
+            || vlo <= 0.0 || vhi <= vlo || range_factor <= 0.0)
             $fatal(1, "model parameters %s are incomplete", PARAMETERS);
+        foreach (im_count[k])
+            if (im_count[k] != im_points) $fatal(1, "model parameters %s hold %0d im points at TRIM %0d, not %0d",
+                                                 PARAMETERS, im_count[k], k, im_points);
         for (int k = 1; k < ring_points; k++)
             if (ring_current[k] <= ring_current[k - 1] || ring_hz[k] <= ring_hz[k - 1])
                 $fatal(1, "ring table of %s does not rise", PARAMETERS);
@@ -185,7 +213,7 @@ module llano_modulator_model #(
     endfunction
 
     //--------------------------------------------------------------------------
-    // Carrier fc = 3 F(N (IU + IM) / MD), IM through one pole
+    // Carrier fc = 3 F(k N (IU + IM) / MD), IM through one pole, k at RANGE 1
     //--------------------------------------------------------------------------
 
     real    im_filtered;
@@ -210,19 +238,25 @@ module llano_modulator_model #(
         real ring;
         real decay;
         real previous;
+        real reference;
         int  setting;
 
         // unknown control bits stop the ring
-        if ($isunknown(code) || $isunknown(trim) || run !== 1'b1) begin
+        if ($isunknown(code) || $isunknown(trim) || $isunknown({range, calup, caldn}) || run !== 1'b1) begin
             ring = 0.0;
         end else begin
+            // CALUP and CALDN put VLO or VHI on the pair's reference gate
+            if (calup && !caldn)      reference = vlo;
+            else if (caldn && !calup) reference = vhi;
+            else                      reference = vref;
+
             setting = trim;
             n = UNITS + code;
             unit_current = vref / ru;
-            target = modulation_current(setting, vsub - vref);
+            target = modulation_current(setting, vsub - reference);
             decay = $exp(-2.0 * 3.14159265358979 * pole_at(code) * STEP_NS * 1e-9);
             im_filtered = target + (im_filtered - target) * decay;
-            ring = ring_frequency(n * (unit_current + im_filtered) / md);
+            ring = ring_frequency((range ? range_factor : 1.0) * n * (unit_current + im_filtered) / md);
         end
 
         // PRE toggles every 8 ring periods, placed within the step

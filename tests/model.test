@@ -23,7 +23,8 @@ proc probe {parameters} {
         close $channel
         error "probe run failed: $text"
     }
-    ::llano::model::read_figures $log {stopped_hz code0_hz code256_hz code256_high_hz code256_high_trim31_hz}
+    ::llano::model::read_figures $log {stopped_hz code0_hz code256_hz code256_high_hz code256_high_trim63_hz \
+        code256_calup_hz code256_both_hz code256_caldn_hz code256_range_hz}
 }
 
 proc near {value expected} {
@@ -45,8 +46,24 @@ test carrier-subcarrier {+200 mV adds 0.1 mA to IU} -body {
     near [dict get $known code256_high_hz] [expr {3e9 * sqrt(2.2)}]
 } -result 1
 
-test carrier-trim {TRIM 31 scales IM by 0.69 in this table} -body {
-    near [dict get $known code256_high_trim31_hz] [expr {3e9 * sqrt(2.0 * 1.069)}]
+test carrier-trim {TRIM 63 scales IM by 0.37 in this table} -body {
+    near [dict get $known code256_high_trim63_hz] [expr {3e9 * sqrt(2.0 * 1.037)}]
+} -result 1
+
+test carrier-calup {CALUP reads as +200 mV with VLO at 0.2 V} -body {
+    near [dict get $known code256_calup_hz] [expr {3e9 * sqrt(2.2)}]
+} -result 1
+
+test carrier-caldn {CALDN reads as -200 mV with VHI at 0.6 V} -body {
+    near [dict get $known code256_caldn_hz] [expr {3e9 * sqrt(1.8)}]
+} -result 1
+
+test carrier-both {CALUP and CALDN together leave the gate at VREF} -body {
+    near [dict get $known code256_both_hz] [expr {3e9 * sqrt(2.0)}]
+} -result 1
+
+test carrier-range {RANGE 1 multiplies the ring current by 1.3} -body {
+    near [dict get $known code256_range_hz] [expr {3e9 * sqrt(2.0 * 1.3)}]
 } -result 1
 
 test pre-divides {PRE runs at the carrier over 48} -body {
@@ -65,6 +82,32 @@ test parameters-missing {a missing parameter file stops the model} -body {
 test parameters-garbled {a garbled table line stops the model} -body {
     probe [file join $cases model_garbled.txt]
 } -returnCodes error -match glob -result {*bad ring point*}
+
+test parameters-short-trim {an im table that stops at TRIM 31 stops the model} -body {
+    set source [open [file join $cases model_power_law.txt] r]
+    set short [file join $::work model_short.txt]
+    set channel [open $short w]
+    foreach line [split [read $source] \n] {
+        if {[regexp {^im\s+(\d+)} $line -> trim] && $trim > 31} continue
+        puts $channel $line
+    }
+    close $channel
+    close $source
+    probe $short
+} -returnCodes error -match glob -result {*0 im points at TRIM 32*}
+
+test parameters-no-levels {a table without vlo and vhi stops the model} -body {
+    set source [open [file join $cases model_power_law.txt] r]
+    set short [file join $::work model_no_levels.txt]
+    set channel [open $short w]
+    foreach line [split [read $source] \n] {
+        if {[regexp {^v(lo|hi)\s} $line]} continue
+        puts $channel $line
+    }
+    close $channel
+    close $source
+    probe $short
+} -returnCodes error -match glob -result {*incomplete*}
 
 #------------------------------------------------------------------------------
 # Figures of a model log

@@ -11,7 +11,10 @@ module model_probe_tb #(
     real        vref;
     real        vsub;
     logic [8:0] code;
-    logic [4:0] trim;
+    logic [5:0] trim;
+    logic       range;
+    logic       calup;
+    logic       caldn;
     logic       run;
     logic       pre;
     real        carrier_hz;
@@ -21,7 +24,7 @@ module model_probe_tb #(
     real        last_edge;
 
     llano_modulator_model #(.PARAMETERS(PARAMETERS)) model (
-        .vref, .vsub, .code, .trim, .run, .pre, .carrier_hz, .phase_cycles
+        .vref, .vsub, .code, .trim, .range, .calup, .caldn, .run, .pre, .carrier_hz, .phase_cycles
     );
 
     always @(posedge pre) begin
@@ -41,7 +44,10 @@ module model_probe_tb #(
         vref  = 0.40;
         vsub  = 0.40;
         code  = 9'd0;
-        trim  = 5'd0;
+        trim  = 6'd0;
+        range = 1'b0;
+        calup = 1'b0;
+        caldn = 1'b0;
         run   = 1'b0;
         edges = 0;
 
@@ -56,8 +62,22 @@ module model_probe_tb #(
         vsub = 0.60;
         report("code256_high");
 
-        trim = 5'd31;
-        report("code256_high_trim31");
+        trim = 6'd63;
+        report("code256_high_trim63");
+
+        // reference gate switched with VSUB back at VREF
+        vsub = 0.40;
+        trim = 6'd0;
+        calup = 1'b1;
+        report("code256_calup");
+        caldn = 1'b1;
+        report("code256_both");
+        calup = 1'b0;
+        report("code256_caldn");
+        caldn = 1'b0;
+
+        range = 1'b1;
+        report("code256_range");
         $finish;
     end
 
