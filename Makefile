@@ -11,16 +11,16 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/llano_*
 
 export TMPDIR ?= /tmp
 
-.PHONY: all modulator bench unit layout flow signoff pending plots layout-png test clean trim-runs trim-table crossings drift
+.PHONY: all modulator bench unit layout flow signoff pending plots layout-png test clean crossings drift
 
 # whole modulator at one corner
 all: modulator
 
-modulator:
+modulator: layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator --corner $(CORNER)
 
 # any bench at one corner, e.g. make bench BENCH=startup CORNER=ff_hot
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
 
 # measurement and search tests
@@ -58,18 +58,10 @@ flow:
 	$(TCLSH) flow/flow.tcl build/flow
 
 #------------------------------------------------------------------------------
-# Runs outside CI: trim table and crossed corners
+# Runs outside CI: crossed corners and drift
 #------------------------------------------------------------------------------
 
 CROSSINGS := ss_hot,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_high_passives,ss_cold_low_passives,sf,fs
-
-# trim counts and deviation at the locked corners and the crossings
-trim-runs: layout
-	$(SIGNOFF) sim corners/crossings.toml trimfit --out build/signoff/trimfit
-	$(TCLSH) calibration/trim_table.tcl collect build/signoff/trimfit/spec/trimfit
-
-trim-table:
-	$(TCLSH) calibration/trim_table.tcl fit
 
 # each bench of the modulator once at every crossing
 crossings: layout

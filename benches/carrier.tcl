@@ -6,7 +6,6 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
 package require llano::bench
 namespace import ::llano::bench::*
-namespace import ::llano::measure::*
 
 set settings [setup]
 set dir [dict get $settings dir]
@@ -15,8 +14,9 @@ set dir [dict get $settings dir]
 set deck [modulator_deck [file join $dir carrier.sp] "LLANO-TRIPLER carrier, one sample"]
 set session [open_session $deck [file join $dir carrier.log]]
 
-set calibration [calibrate_code session [trim_table]]
+set calibration [calibrate session]
 set code [dict get $calibration code]
+set range [dict get $calibration range]
 set trim [dict get $calibration trim]
 
 #------------------------------------------------------------------------------
@@ -27,50 +27,56 @@ set trim [dict get $calibration trim]
 # which holds while gamma is alike at both frequencies.
 set steps {}
 foreach carry {63 127 255} {
-    set low [carrier_at session $carry]
-    set high [carrier_at session [expr {$carry + 1}]]
-    set step [expr {4000.0 * ($high / $low - 1.0)}]
-    dict set steps $carry $step
+    set low [carrier_at session $carry $range]
+    set high [carrier_at session [expr {$carry + 1}] $range]
+    dict set steps $carry [expr {4000.0 * ($high / $low - 1.0)}]
 }
-
-#------------------------------------------------------------------------------
-# Trim ends and static deviation
-#------------------------------------------------------------------------------
 
 # zero-subcarrier carrier at both ends of the trim
-set trimShift [expr {abs([static_carrier session $code 31 0.0] - [static_carrier session $code 0 0.0]) / 1e6}]
+set trimShift [expr {abs([static_carrier session $code $range 63 0.0] - [static_carrier session $code $range 0 0.0]) / 1e6}]
 
-set deviations {}
-foreach setting [list $trim 16] {
-    set high [static_carrier session $code $setting 0.2]
-    set low [static_carrier session $code $setting -0.2]
-    lappend deviations [expr {($high - $low) / 1e6}]
+#------------------------------------------------------------------------------
+# Carrier, spur and output power at -200 mV, 0 and +200 mV
+#------------------------------------------------------------------------------
+
+set results {}
+foreach offset {-0.2 0.0 0.2} {
+    set waveFile [file join $dir carrier_[expr {round($offset * 1000)}].txt]
+    ::llano::spice::command session [join [list \
+        [code_params $code] \
+        [trim_params $trim] \
+        [mode_params $range] \
+        "alterparam shift=$offset" \
+        "reset" \
+        "tran 2p 25n 0 5p" \
+        "wrdata $waveFile v(load) v(xmod.pa) i(vdd)" \
+    ] \n]
+    dict set results $offset [level_figures [::llano::measure::read_columns $waveFile] 5e-9 25e-9]
 }
-
-#------------------------------------------------------------------------------
-# Carrier at the middle level
-#------------------------------------------------------------------------------
-
-set waveFile [file join $dir carrier.txt]
-::llano::spice::command session [join [list \
-    [code_params $code] \
-    [trim_params $trim] \
-    "reset" \
-    "tran 2p 25n 0 5p" \
-    "wrdata $waveFile v(load) v(xmod.pa) i(vdd)" \
-] \n]
 ::llano::spice::close session
-set result [level_figures [read_columns $waveFile] 5e-9 25e-9]
 
-figure centre_mhz        [expr {[dict get $result carrier_hz] / 1e6}] %.2f
-figure spur_db           [dict get $result spur_db] %.2f
-figure carrier_dbm       [dict get $result dbm] %.2f
+set spurs {}
+set powers {}
+foreach offset [dict keys $results] {
+    lappend spurs [dict get $results $offset spur_db]
+    lappend powers [dict get $results $offset dbm]
+}
+set deviation [expr {([dict get $results 0.2 carrier_hz] - [dict get $results -0.2 carrier_hz]) / 1e6}]
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+figure centre_mhz        [expr {[dict get $results 0.0 carrier_hz] / 1e6}] %.2f
+figure deviation_mhz     $deviation %.2f
+figure spur_db           [tcl::mathfunc::min {*}$spurs] %.2f
+figure spur_centre_db    [dict get $results 0.0 spur_db] %.2f
+figure carrier_dbm       [tcl::mathfunc::min {*}$powers] %.2f
 figure code              $code %d
+figure range             $range %d
 figure trim              $trim %d
-figure trim_sum          [dict get $calibration sum] %d
+figure fault             [dict get $calibration fault] %d
 figure trim_shift_mhz    $trimShift %.3f
-figure deviation_mhz     [lindex $deviations 0] %.2f
-figure deviation_middle_trim_mhz [lindex $deviations 1] %.2f
 foreach carry {63 127 255} {
     figure dac_step_${carry}_mhz [dict get $steps $carry] %.2f
 }

@@ -8,10 +8,11 @@ package require llano::bench
 package require llano::measure
 namespace import ::llano::bench::*
 
-if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]] || ![string is integer -strict [lindex $argv 1]]} {
-    error "usage: drift.tcl CODE TRIM"
+if {[llength $argv] != 3 || ![string is integer -strict [lindex $argv 0]] || ![string is integer -strict [lindex $argv 1]]
+        || [lindex $argv 2] ni {0 1}} {
+    error "usage: drift.tcl CODE TRIM RANGE"
 }
-lassign $argv code trim
+lassign $argv code trim range
 
 set settings [setup]
 set dir [dict get $settings dir]
@@ -20,9 +21,9 @@ set deck [modulator_deck [file join $dir drift.sp] "LLANO-TRIPLER carrier at a h
 set session [open_session $deck [file join $dir drift.log]]
 
 # zero subcarrier and both ends of the swing
-set centre [static_carrier session $code $trim 0.0]
-set high [static_carrier session $code $trim 0.2]
-set low [static_carrier session $code $trim -0.2]
+set centre [static_carrier session $code $range $trim 0.0]
+set high [static_carrier session $code $range $trim 0.2]
+set low [static_carrier session $code $range $trim -0.2]
 ::llano::spice::close session
 
 #------------------------------------------------------------------------------
@@ -30,10 +31,10 @@ set low [static_carrier session $code $trim -0.2]
 #------------------------------------------------------------------------------
 
 set blocks {
-    bias  {Xbias  vdd_bias 0 vref unit pbias llano_bias}
-    vtoi  {Xvtoi  vdd_vtoi 0 vsub vref pbias trim4 trim3 trim2 trim1 trim0 unit llano_vtoi}
+    bias  {Xbias  vdd_bias 0 vref unit pbias vlo vhi llano_bias}
+    vtoi  {Xvtoi  vdd_vtoi 0 vsub vref vlo vhi calup caldn pbias trim5 trim4 trim3 trim2 trim1 trim0 unit llano_vtoi}
     dac   {Xdac   vdd_dac 0 unit code8 code7 code6 code5 code4 code3 code2 code1 code0 iring llano_dac}
-    ring  {Xring  vdd_ring 0 iring pa pb pc llano_ring}
+    ring  {Xring  vdd_ring 0 range iring pa pb pc llano_ring}
     trip  {Xtrip  vdd_trip 0 pa pb pc pd tripi llano_tripler}
     drv   {Xdrv   vdd_drv 0 tripi out llano_driver}
     pre   {Xpre   vdd_pre 0 pd pre llano_prescaler}
@@ -48,7 +49,7 @@ lappend lines ".ic v(xring.n1)=0" ".end"
 set deck [write_file [file join $dir power.sp] "[join $lines \n]\n"]
 set session [open_session $deck [file join $dir power.log]]
 set file [file join $dir power.txt]
-::llano::spice::command session [join [list [code_params $code] [trim_params $trim] "reset" \
+::llano::spice::command session [join [list [code_params $code] [trim_params $trim] [mode_params $range] "reset" \
     "tran 2p 30n 0 5p" "wrdata $file v(pa) [join $meters { }]"] \n]
 ::llano::spice::close session
 

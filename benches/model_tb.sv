@@ -27,18 +27,21 @@ module model_tb #(
     logic       run;
     logic       pre;
     logic [8:0] code;
-    logic [4:0] trim;
+    logic [5:0] trim;
+    logic       range;
+    logic       calup;
+    logic       caldn;
     logic       done;
     logic       fault;
     real        carrier_hz;
     real        phase_cycles;
 
     llano_modulator_model #(.PARAMETERS(PARAMETERS)) model (
-        .vref, .vsub, .code, .trim, .run, .pre, .carrier_hz, .phase_cycles
+        .vref, .vsub, .code, .trim, .range, .calup, .caldn, .run, .pre, .carrier_hz, .phase_cycles
     );
 
     llano_calibration calibration (
-        .ref_clk, .rst_n, .pre, .code, .trim, .done, .fault
+        .ref_clk, .rst_n, .pre, .code, .trim, .range, .calup, .caldn, .done, .fault
     );
 
     initial ref_clk = 1'b0;
@@ -73,6 +76,7 @@ module model_tb #(
         if (done !== 1'b1) $fatal(1, "calibration gave no done in %0d REF cycles", DONE_CYCLES);
         $display("code = %0d", code);
         $display("trim = %0d", trim);
+        $display("range = %0d", range);
         $display("fault = %0d", fault);
         $display("calibration_us = %.3f", $realtime / 1000.0);
 

@@ -21,16 +21,26 @@ set blocks [open_session $deck [file join $dir blocks.log]]
 set model [::llano::model::corner_run blocks $settings]
 set code [dict get $model code]
 set trim [dict get $model trim]
+set range [dict get $model range]
 
 #------------------------------------------------------------------------------
-# Whole modulator on transistors at the model's CODE and TRIM
+# Whole modulator on transistors at the model's CODE, TRIM and RANGE
 #------------------------------------------------------------------------------
 
 set deck [modulator_deck [file join $dir modulator.sp] "LLANO-TRIPLER whole modulator"]
 set session [open_session $deck [file join $dir modulator.log]]
 
 # zero-subcarrier carrier at both ends of the trim
-set trimShift [expr {abs([static_carrier session $code 31 0.0] - [static_carrier session $code 0 0.0]) / 1e6}]
+set trimShift [expr {abs([static_carrier session $code $range 63 0.0] - [static_carrier session $code $range 0 0.0]) / 1e6}]
+
+# deviation read through the reference gate against a real full-scale input
+set staticHigh [static_carrier session $code $range $trim 0.2]
+set staticLow [static_carrier session $code $range $trim -0.2]
+set calibrationHigh [static_carrier session $code $range $trim 0.0 up]
+set calibrationLow [static_carrier session $code $range $trim 0.0 down]
+set staticDeviation [expr {($staticHigh - $staticLow) / 1e6}]
+set calibrationDeviation [expr {($calibrationHigh - $calibrationLow) / 1e6}]
+set calibrationError [expr {100.0 * ($calibrationDeviation / $staticDeviation - 1.0)}]
 
 #------------------------------------------------------------------------------
 # Nine static levels at the calibrated code and trim
@@ -45,6 +55,7 @@ set waveFile [file join $dir levels.txt]
 ::llano::spice::command session [join [list \
     [code_params $code] \
     [trim_params $trim] \
+    [mode_params $range] \
     "alterparam span=1" \
     "reset" \
     "tran 2p [format %g $stop] 0 5p" \
@@ -85,9 +96,9 @@ set deviation [expr {[lindex $carriers end] - [lindex $carriers 0]}]
 # Block simulations: unit current, V-to-I, UNIT pole, gamma, DAC step
 #------------------------------------------------------------------------------
 
-set currentLow [ring_current blocks $code]
+set currentLow [ring_current blocks $code $range]
 set unitCurrent [::llano::spice::value blocks "i(Vmb)"]
-set currentHigh [ring_current blocks [expr {min($code + 1, 511)}]]
+set currentHigh [ring_current blocks [expr {min($code + 1, 511)}] $range]
 set dacStep [expr {$centre * ($currentHigh - $currentLow) / $currentLow}]
 
 # V-to-I law over the nine levels at the calibrated trim
@@ -98,12 +109,12 @@ set vtoiCurrents [dict get $law i(Vmv)]
 set vtoiSpan [expr {[lindex $vtoiCurrents end] - [lindex $vtoiCurrents 0]}]
 set vtoiNonlinearity [nonlinearity_pct [dict get $law v-sweep] $vtoiCurrents [expr {abs($vtoiSpan)}]]
 
-set gamma [block_gamma blocks $code]
+set gamma [block_gamma blocks $code $range]
 set dacStepMhz [expr {$gamma * $dacStep}]
 
 # UNIT pole at code 511
 set poleFile [file join $dir pole.txt]
-::llano::spice::command blocks "[code_params 511]\nreset\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
+::llano::spice::command blocks "[code_params 511]\n[mode_params 0]\nreset\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
 set response [read_columns $poleFile]
 set gain [dict get $response mag(i(Vmr))]
 set edges [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
@@ -126,6 +137,10 @@ figure power_mw          $supplyPower %.3f
 figure gamma             $gamma %.4f
 figure code              $code %d
 figure trim              $trim %d
+figure range             $range %d
+figure static_deviation_mhz $staticDeviation %.2f
+figure calibration_deviation_mhz $calibrationDeviation %.2f
+figure cal_error_pct     $calibrationError %.3f
 figure trim_flag         [dict get $model fault] %d
 figure model_error_mhz   $modelError %.2f
 figure model_centre_mhz  [expr {[dict get $model centre_hz] / 1e6}] %.2f

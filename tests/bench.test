@@ -51,9 +51,21 @@ test code-bits {code 266 sets bits 8, 3 and 1} -body {
     string map {\n " "} [::llano::bench::code_params 266]
 } -result {alterparam c8=1 alterparam c7=0 alterparam c6=0 alterparam c5=0 alterparam c4=0 alterparam c3=1 alterparam c2=0 alterparam c1=1 alterparam c0=0}
 
-test trim-bits {trim 22 sets bits 4, 2 and 1} -body {
-    string map {\n " "} [::llano::bench::trim_params 22]
-} -result {alterparam t4=1 alterparam t3=0 alterparam t2=1 alterparam t1=1 alterparam t0=0}
+test trim-bits {trim 38 sets bits 5, 2 and 1} -body {
+    string map {\n " "} [::llano::bench::trim_params 38]
+} -result {alterparam t5=1 alterparam t4=0 alterparam t3=0 alterparam t2=1 alterparam t1=1 alterparam t0=0}
+
+test mode-up {CALUP at RANGE 1} -body {
+    string map {\n " "} [::llano::bench::mode_params 1 up]
+} -result {alterparam rg=1 alterparam cu=1 alterparam cd=0}
+
+test mode-down {CALDN at RANGE 0} -body {
+    string map {\n " "} [::llano::bench::mode_params 0 down]
+} -result {alterparam rg=0 alterparam cu=0 alterparam cd=1}
+
+test mode-garbled {an unknown reference setting fails} -body {
+    ::llano::bench::mode_params 0 both
+} -returnCodes error -match glob -result {*not ref, up or down*}
 
 #------------------------------------------------------------------------------
 # Extracted netlists of the drawn blocks

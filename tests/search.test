@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# search.test  count arithmetic and code search
+# search.test  count arithmetic, code search and deviation trim
 #------------------------------------------------------------------------------
 
 package require tcltest 2
@@ -106,208 +106,190 @@ test search-failure {a failed carrier run fails the search} -body {
 } -returnCodes error -result {simulation failed}
 
 #------------------------------------------------------------------------------
-# Trim counts
+# Range
 #------------------------------------------------------------------------------
 
-set cases [file join [file dirname [file normalize [info script]]] cases]
+test range-below {a count of 1332 at code 462 sets RANGE} -body {
+    decide_range 1332
+} -result 1
 
-# thresholds 650, 660 .. 950
-proc ramp_table {} {
-    set thresholds {}
-    for {set index 1} {$index <= 31} {incr index} {
-        lappend thresholds [expr {640 + 10 * $index}]
-    }
-    return $thresholds
+test range-at {a count of 1333 keeps RANGE low} -body {
+    list [decide_range 1333] [decide_range 1400]
+} -result {0 0}
+
+test range-garbled {a garbled count fails} -body {
+    decide_range 13x3
+} -returnCodes error -match glob -result {*not a count*}
+
+#------------------------------------------------------------------------------
+# Trim sums
+#------------------------------------------------------------------------------
+
+test sum-order {the differences add whichever pair holds more} -body {
+    list [trim_sum {1421 1246 1420 1246}] [trim_sum {1420 1246 1421 1246}]
+} -result {{349 0} {349 0}}
+
+test sum-reversed {a reversed slope sums below zero} -body {
+    trim_sum {1246 1421 1246 1420}
+} -result {-349 0}
+
+test sum-zero {a zero count is flagged} -body {
+    trim_sum {0 1246 1421 1246}
+} -result {-1071 1}
+
+test sum-short {three counts fail} -body {
+    trim_sum {1421 1246 1421}
+} -returnCodes error -match glob -result {*3 counts*}
+
+test sum-garbled {a count that is no count fails} -body {
+    trim_sum {1421 1246 14.5 1246}
+} -returnCodes error -match glob -result {*not a count*}
+
+test sum-over {a count past 4095 fails} -body {
+    trim_sum {4096 1246 1421 1246}
+} -returnCodes error -match glob -result {*not a count*}
+
+test trim-nearer {the nearer of TRIM and TRIM + 1 to 350, both orders} -body {
+    list [trim_nearer 20 353 348] [trim_nearer 20 352 347] [trim_nearer 20 351 349]
+} -result {21 20 20}
+
+#------------------------------------------------------------------------------
+# Trim search
+#------------------------------------------------------------------------------
+
+# sum at a trim of a deviation that falls by a share of the trim, in counts
+proc falling_sum {start share trim} {
+    list [expr {int(floor($start * (1.0 - $share * $trim)))}] 0
 }
 
-# eight pairs whose differences add up to sum, in the order A B A B ...
-proc pairs_of {sum {countB 1200}} {
-    set counts {}
-    set share [expr {$sum / 8}]
-    set rest [expr {$sum % 8}]
-    for {set k 0} {$k < 8} {incr k} {
-        lappend counts [expr {$countB + $share + ($k < $rest)}] $countB
-    }
-    return $counts
+proc table_sum {table trim} {
+    list [lindex $table $trim] 0
 }
 
-proc swap_pairs {counts} {
-    set swapped {}
-    foreach {countA countB} $counts {
-        lappend swapped $countB $countA
+# sums of one count a trim from a value at TRIM 0
+proc steps_from {start} {
+    set table {}
+    for {set trim 0} {$trim < 64} {incr trim} {
+        lappend table [expr {$start - $trim}]
     }
-    return $swapped
+    return $table
 }
 
-test pair-codes-64 {CODE 64 counts at 64 and 24} -body {
-    pair_codes 64
-} -result {64 24}
+test trim-keep-351 {351 keeps the bit, 349 drops it} -body {
+    # sums 382 - trim: TRIM 31 gives 351, TRIM 32 gives 350, TRIM 33 gives 349
+    set result [trim_search [list table_sum [steps_from 382]]]
+    list [dict get $result trim] [dict get $result fault]
+} -result {32 0}
 
-test pair-codes-470 {CODE 470 clears its low bits and counts at 464 and 374} -body {
-    pair_codes 470
-} -result {464 374}
+test trim-kept-at-350 {a sum of exactly 350 keeps its trim} -body {
+    dict get [trim_search [list table_sum [steps_from 360]]] trim
+} -result 10
 
-test pair-codes-ratio {NA : NB is 8 : 7 for every code} -body {
-    set bad {}
-    for {set code 40} {$code < 512} {incr code} {
-        lassign [pair_codes $code] codeA codeB
-        if {8 * (256 + $codeB) != 7 * (256 + $codeA)} {
-            lappend bad $code
+test trim-nearer-up {the last trial kept, TRIM + 1 nearer} -body {
+    # TRIM 21 at 352 and TRIM 22 at 349.5 rounded to 349: 349 is nearer than 352
+    set table [steps_from 373]
+    lset table 22 349
+    lset table 21 352
+    set result [trim_search [list table_sum $table]]
+    list [dict get $result trim] [dict keys [dict get $result sums]]
+} -result {22 {32 16 24 20 22 21}}
+
+test trim-nearer-down {the last trial dropped, TRIM nearer} -body {
+    # TRIM 20 at 353, TRIM 22 dropped at 340 and TRIM 21 at 345
+    set table [steps_from 373]
+    lset table 22 340
+    lset table 21 345
+    set result [trim_search [list table_sum $table]]
+    list [dict get $result trim] [dict keys [dict get $result sums]]
+} -result {20 {32 16 24 20 22 21}}
+
+test trim-law {a falling law ends at the trim nearest 350} -body {
+    set law {falling_sum 520.0 0.007}
+    set result [trim_search $law]
+    set best 0
+    for {set trim 0} {$trim < 64} {incr trim} {
+        if {abs([lindex [{*}$law $trim] 0] - 350) < abs([lindex [{*}$law $best] 0] - 350)} {
+            set best $trim
         }
     }
-    set bad
-} -result {}
+    list [dict get $result trim] $best [dict get $result fault]
+} -result {46 46 0}
 
-test pair-codes-low {CODE 20 puts CODEB below 0} -body {
-    lindex [pair_codes 20] 1
-} -result -18
-
-test pair-sum-known {eight pairs add up their differences} -body {
-    pair_sum [pairs_of 805]
-} -result {805 0}
-
-test pair-sum-order {pairs counted B first give the negative sum, flagged} -body {
-    pair_sum [swap_pairs [pairs_of 805]]
-} -result {-805 1}
-
-test pair-sum-zero {a difference of 0 is flagged} -body {
-    pair_sum [pairs_of 0]
-} -result {0 1}
-
-test pair-sum-stopped {a stopped PRE, all counts 0, is flagged} -body {
-    pair_sum [lrepeat 16 0]
-} -result {0 1}
-
-test pair-sum-missing {a missing count fails} -body {
-    pair_sum [lrange [pairs_of 805] 0 end-1]
-} -returnCodes error -match glob -result {15 counts where 16 were expected}
-
-test pair-sum-garbled {a garbled count fails} -body {
-    pair_sum [lreplace [pairs_of 805] 3 3 12o0]
-} -returnCodes error -match glob -result {count '12o0' is not a count}
-
-test pair-sum-range {a count past 4095 fails} -body {
-    pair_sum [lreplace [pairs_of 805] 0 0 4096]
-} -returnCodes error -match glob -result {count '4096' is not a count}
-
-test phase-eighths {eight phased counts resolve an eighth of a count} -body {
-    set results {}
-    foreach carrier {4.0002e9 4.0011e9 3.5004e9} {
-        set total 0
-        for {set k 0} {$k < 8} {incr k} {
-            incr total [count $carrier [expr {$k / 8.0}]]
-        }
-        lappend results $total [expr {int(floor(8 * $carrier / 3e6))}]
-    }
-    set results
-} -result {10667 10667 10669 10669 9334 9334}
-
-test phase-range {a phase of a whole cycle fails} -body {
-    count 4.0e9 1.0
-} -returnCodes error -match glob -result {*not within one cycle*}
-
-#------------------------------------------------------------------------------
-# Trim table
-#------------------------------------------------------------------------------
-
-test trim-low-end {a sum under the first threshold gives TRIM 0} -body {
-    list [trim_of 0 [ramp_table]] [trim_of 649 [ramp_table]] [trim_of 650 [ramp_table]]
-} -result {0 0 1}
-
-test trim-high-end {a sum at or over the last threshold gives TRIM 31} -body {
-    list [trim_of 949 [ramp_table]] [trim_of 950 [ramp_table]] [trim_of 4000 [ramp_table]]
-} -result {30 31 31}
-
-test trim-threshold-rising {an eighth of a count either side of 800, rising} -body {
-    list [trim_of 799 [ramp_table]] [trim_of 801 [ramp_table]]
-} -result {15 16}
-
-test trim-threshold-falling {the same sums, falling} -body {
-    list [trim_of 801 [ramp_table]] [trim_of 799 [ramp_table]]
-} -result {16 15}
-
-test trim-threshold-counts {the same sums from pair counts, A first and B first} -body {
-    set results {}
-    foreach sum {799 801} {
-        lappend results [trim_of [lindex [pair_sum [pairs_of $sum]] 0] [ramp_table]]
-        set reversed [swap_pairs [swap_pairs [pairs_of $sum 1150]]]
-        lappend results [trim_of [lindex [pair_sum $reversed] 0] [ramp_table]]
-    }
-    set results
-} -result {15 15 16 16}
-
-test table-good {a table of 31 rising thresholds is read} -body {
-    set thresholds [read_table [file join $cases trim_table_good.txt]]
-    list [llength $thresholds] [lindex $thresholds 0] [lindex $thresholds end]
-} -result {31 650 950}
-
-test table-missing {a missing table fails} -body {
-    read_table [file join $cases no_such_table.txt]
-} -returnCodes error -match glob -result {*missing*}
-
-test table-garbled {a garbled threshold fails} -body {
-    read_table [file join $cases trim_table_garbled.txt]
-} -returnCodes error -match glob -result {*is not a threshold*}
-
-test table-falling {a threshold that does not increase fails} -body {
-    read_table [file join $cases trim_table_falling.txt]
-} -returnCodes error -match glob -result {*does not increase*}
-
-test table-short {a table of 30 thresholds fails} -body {
-    read_table [file join $cases trim_table_short.txt]
-} -returnCodes error -match glob -result {*holds 30 thresholds, not 31*}
-
-#------------------------------------------------------------------------------
-# Calibration
-#------------------------------------------------------------------------------
-
-# carrier of a ring with tuning exponent gamma, 4.0 GHz near code 256
-proc gamma_law {gamma code} {
-    expr {4.0e9 * pow((256.0 + $code) / 512.0, $gamma)}
+proc counted_sum {trim} {
+    lappend ::sumTrims $trim
+    falling_sum 520.0 0.007 $trim
 }
 
-test calibrate-gamma {a higher gamma gives a higher sum and a higher TRIM} -body {
-    set low [calibrate {gamma_law 0.47} [ramp_table]]
-    set high [calibrate {gamma_law 0.71} [ramp_table]]
-    list [expr {[dict get $low sum] < [dict get $high sum]}] \
-        [expr {[dict get $low trim] < [dict get $high trim]}] [dict get $low flag] [dict get $high flag]
-} -result {1 1 0 0}
+test trim-count {six trials and one more sum, at TRIM when the last trial was dropped} -body {
+    set ::sumTrims {}
+    trim_search counted_sum
+    set ::sumTrims
+} -result {32 48 40 44 46 47 46}
 
-test calibrate-sum {the sum is floor(8 xA) - floor(8 xB) of the counts} -body {
-    set result [calibrate {gamma_law 0.6} [ramp_table]]
-    set xA [expr {[gamma_law 0.6 [dict get $result code_a]] / 3e6}]
-    set xB [expr {[gamma_law 0.6 [dict get $result code_b]] / 3e6}]
-    expr {[dict get $result sum] - (int(floor(8 * $xA)) - int(floor(8 * $xB)))}
-} -result 0
+test trim-count-kept {the sum at TRIM + 1 when the last trial was kept} -body {
+    set ::sumTrims {}
+    set table [steps_from 395]
+    trim_search [list apply {{table trim} {lappend ::sumTrims $trim; list [lindex $table $trim] 0}} $table]
+    set ::sumTrims
+} -result {32 48 40 44 46 45 46}
 
-test calibrate-code-470 {a slow ring searched near 470 counts at 464 and 374} -body {
-    set result [calibrate {power_law 3.359e9 0.5} [ramp_table]]
-    list [dict get $result code] [dict get $result code_a] [dict get $result code_b] [dict get $result flag]
-} -result {470 464 374 0}
+test trim-low-end {a deviation short of 350 at TRIM 0 keeps 0 and faults} -body {
+    set result [trim_search [list table_sum [steps_from 340]]]
+    list [dict get $result trim] [dict get $result fault]
+} -result {0 1}
 
-test calibrate-code-64 {a fast ring searched near 64 counts at 64 and 24} -body {
-    set result [calibrate {power_law 5.303e9 0.6} [ramp_table]]
-    list [dict get $result code] [dict get $result code_a] [dict get $result code_b] [dict get $result flag]
-} -result {64 64 24 0}
+test trim-high-end {a deviation over 350 at TRIM 63 keeps 63 and faults} -body {
+    set result [trim_search [list table_sum [steps_from 500]]]
+    list [dict get $result trim] [dict get $result fault]
+} -result {63 1}
 
-test calibrate-low-code {a CODEB below 0 is flagged and TRIM stays at 16} -body {
-    set result [calibrate {power_law 5.794e9 0.6} [ramp_table]]
-    list [expr {[dict get $result code] < 36}] [dict get $result flag] [dict get $result trim] [dict get $result counts]
-} -result {1 1 16 {}}
+test trim-zero-difference {no deviation at TRIM 0 faults with the middle trim} -body {
+    set result [trim_search [list table_sum [lrepeat 64 0]]]
+    list [dict get $result trim] [dict get $result fault]
+} -result {32 1}
 
-test calibrate-flat {a ring that does not tune is flagged and TRIM stays at 16} -body {
-    set result [calibrate {power_law 4.0e9 0.0} [ramp_table]]
-    list [dict get $result sum] [dict get $result flag] [dict get $result trim]
-} -result {0 1 16}
+test trim-zero-count {a zero count faults with the middle trim} -body {
+    set result [trim_search {apply {{trim} {list 400 [expr {$trim == 48}]}}}]
+    list [dict get $result trim] [dict get $result fault]
+} -result {32 1}
 
-test calibrate-stopped {a stopped PRE counts 0 everywhere, is flagged, and TRIM stays at 16} -body {
-    proc stopped {code} { return 0 }
-    set result [calibrate stopped [ramp_table]]
-    list [dict get $result code] [dict get $result flag] [dict get $result trim] [lsort -unique [dict get $result counts]]
-} -result {511 1 16 0}
+#------------------------------------------------------------------------------
+# Whole calibration
+#------------------------------------------------------------------------------
+
+# carrier of a modulator whose deviation is 600 MHz x (1 - trim / 100) and
+# whose ring current rises by 1.3 at RANGE 1; reference ref, up or down
+proc modulator {centre gamma code range trim reference} {
+    set base [expr {$centre * pow((256.0 + $code) * ($range ? 1.3 : 1.0) / 512.0, $gamma)}]
+    set half [expr {300e6 * (1.0 - $trim / 100.0) * $base / 4.0e9}]
+    switch -- $reference {
+        ref  { return $base }
+        up   { return [expr {$base + $half}] }
+        down { return [expr {$base - $half}] }
+    }
+    error "reference '$reference'"
+}
+
+test calibrate-typical {RANGE low, the code of 4.0 GHz and the trim of 525 MHz} -body {
+    set result [calibrate {modulator 4.0e9 0.6}]
+    list [dict get $result range] [dict get $result code] [dict get $result fault] \
+        [expr {abs(600.0 * (1.0 - [dict get $result trim] / 100.0) - 525.0) <= 4.0}]
+} -result {0 256 0 1}
+
+test calibrate-range {a slow law sets RANGE and searches at the high range} -body {
+    set result [calibrate {modulator 3.0e9 0.6}]
+    set code [dict get $result code]
+    list [dict get $result range] [expr {abs([modulator 3.0e9 0.6 $code 1 0 ref] - 4.0e9) < 8e6}] \
+        [dict get $result fault]
+} -result {1 1 0}
+
+test calibrate-stopped {a stopped ring ends at code 511, fault and the middle trim} -body {
+    set result [calibrate {apply {{code range trim reference} {return 0}}}]
+    list [dict get $result code] [dict get $result trim] [dict get $result fault]
+} -result {511 32 1}
 
 test calibrate-failure {a failed carrier run fails the calibration} -body {
-    calibrate {error "simulation failed"} [ramp_table]
+    calibrate {apply {{args} {error "simulation failed"}}}
 } -returnCodes error -result {simulation failed}
 
 cleanupTests

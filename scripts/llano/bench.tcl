@@ -9,9 +9,9 @@ package require llano::spice
 package provide llano::bench 1.0
 
 namespace eval ::llano::bench {
-    namespace export setup modulator_deck block_deck code_params trim_params write_file figure \
-        open_session ring_frequency carrier_at search_code calibrate_code level_figures \
-        static_carrier ring_current block_gamma trim_table
+    namespace export setup modulator_deck block_deck code_params trim_params mode_params write_file \
+        figure open_session ring_frequency carrier_at calibrate level_figures static_carrier \
+        ring_current block_gamma
     variable settings {}
     variable carriers {}
 
@@ -88,13 +88,28 @@ proc ::llano::bench::code_params {code} {
     return [join $lines \n]
 }
 
-# Trim bits as parameters t4 .. t0 for alterparam.
+# Trim bits as parameters t5 .. t0 for alterparam.
 proc ::llano::bench::trim_params {trim} {
     set lines {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
         lappend lines "alterparam t$bit=[expr {($trim >> $bit) & 1}]"
     }
     return [join $lines \n]
+}
+
+# RANGE and the reference gate (ref, up for CALUP, down for CALDN) for
+# alterparam.
+proc ::llano::bench::mode_params {range {reference ref}} {
+    if {$range ni {0 1}} {
+        error "range '$range' is not 0 or 1"
+    }
+    switch -- $reference {
+        ref     { lassign {0 0} up down }
+        up      { lassign {1 0} up down }
+        down    { lassign {0 1} up down }
+        default { error "reference '$reference' is not ref, up or down" }
+    }
+    return [join [list "alterparam rg=$range" "alterparam cu=$up" "alterparam cd=$down"] \n]
 }
 
 # VSUB stepped through the nine levels when span is 1, held at VREF when 0.
@@ -127,9 +142,10 @@ proc ::llano::bench::Stimulus {{staircase 1}} {
     for {set bit 8} {$bit >= 0} {incr bit -1} {
         lappend lines ".param c$bit=0"
     }
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
         lappend lines ".param t$bit=0"
     }
+    lappend lines ".param rg=0 cu=0 cd=0"
     lappend lines \
         "Vdd    vdd    0      {vdd}" \
         "Vref   vrefs  0      0.40" \
@@ -141,11 +157,18 @@ proc ::llano::bench::Stimulus {{staircase 1}} {
             "Vc$bit    cs$bit    0      {c$bit*vdd}" \
             "Rc$bit    cs$bit    code$bit  1k"
     }
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
         lappend lines \
             "Vt$bit    ts$bit    0      {t$bit*vdd}" \
             "Rt$bit    ts$bit    trim$bit  1k"
     }
+    lappend lines \
+        "Vrg    rgs    0      {rg*vdd}" \
+        "Rrg    rgs    range  1k" \
+        "Vcu    cus    0      {cu*vdd}" \
+        "Rcu    cus    calup  1k" \
+        "Vcd    cds    0      {cd*vdd}" \
+        "Rcd    cds    caldn  1k"
     lappend lines \
         "Cpad   out    0      150f" \
         "Cac    out    load   10p" \
@@ -174,7 +197,7 @@ proc ::llano::bench::modulator_deck {path title} {
         [Header $title] \
         ".include [file join $root cells llano_modulator.spice]" \
         [Stimulus] \
-        "Xmod   vdd 0 vref vsub code8 code7 code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 out pre llano_modulator" \
+        "Xmod   vdd 0 vref vsub code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 range calup caldn out pre llano_modulator" \
         ".ic v($kickNode)=0" \
         ".end" \
     ] \n]
@@ -189,14 +212,14 @@ proc ::llano::bench::block_deck {path title} {
     set text [join [list \
         [Header $title] \
         [Stimulus 0] \
-        "Xbias  vdd 0 vref unitb pbias llano_bias" \
+        "Xbias  vdd 0 vref unitb pbias vlo vhi llano_bias" \
         "Vmb    unitb  unit   0" \
-        "Xvtoi  vdd 0 vsub vref pbias trim4 trim3 trim2 trim1 trim0 unitv llano_vtoi" \
+        "Xvtoi  vdd 0 vsub vref vlo vhi calup caldn pbias trim5 trim4 trim3 trim2 trim1 trim0 unitv llano_vtoi" \
         "Vmv    unitv  unit   0" \
         "Iinj   0      unit   DC 0 AC 1" \
         "Xdac   vdd 0 unit code8 code7 code6 code5 code4 code3 code2 code1 code0 iringd llano_dac" \
         "Vmr    iringr iringd 0" \
-        "Xring  vdd 0 iringr pa pb pc llano_ring" \
+        "Xring  vdd 0 range iringr pa pb pc llano_ring" \
         "Xtrip  vdd 0 pa pb pc pd tripi llano_tripler" \
         "Xdrv   vdd 0 tripi out llano_driver" \
         "Xpre   vdd 0 pd pre llano_prescaler" \
@@ -230,68 +253,58 @@ proc ::llano::bench::ring_frequency {sessionName node name} {
     return [::llano::measure::frequency [dict get $waves time] [dict get $waves v($node)] $level $trialFrom]
 }
 
-# Carrier in Hz at a code, from a short run of the whole modulator. Codes
-# already run are not run again.
-proc ::llano::bench::carrier_at {sessionName code} {
+# Carrier in Hz at a code, range, trim and reference-gate setting, from a
+# short run of the whole modulator. Settings already run are not run again.
+proc ::llano::bench::carrier_at {sessionName code {range 0} {trim 32} {reference ref}} {
     upvar #0 $sessionName session
     variable carriers
-    if {![dict exists $carriers $code]} {
-        ::llano::spice::command session [code_params $code]
-        set ring [ring_frequency session xmod.pa trial_$code]
-        dict set carriers $code [expr {3.0 * $ring}]
+    set key [list $code $range $trim $reference]
+    if {![dict exists $carriers $key]} {
+        ::llano::spice::command session [join [list \
+            [code_params $code] [trim_params $trim] [mode_params $range $reference]] \n]
+        set ring [ring_frequency session xmod.pa trial_[join $key _]]
+        dict set carriers $key [expr {3.0 * $ring}]
     }
-    return [dict get $carriers $code]
+    return [dict get $carriers $key]
 }
 
 # Ring current at a code in the block deck, through its meter Vmr.
-proc ::llano::bench::ring_current {sessionName code} {
+proc ::llano::bench::ring_current {sessionName code {range 0}} {
     upvar #0 $sessionName session
-    ::llano::spice::command session "[code_params $code]\nreset\nop"
+    ::llano::spice::command session "[code_params $code]\n[mode_params $range]\nreset\nop"
     return [::llano::spice::value session "i(Vmr)"]
 }
 
 # Tuning exponent gamma = d ln F / d ln I of the ring in the block deck, from
 # codes 8 either side of a code.
-proc ::llano::bench::block_gamma {sessionName code} {
+proc ::llano::bench::block_gamma {sessionName code {range 0}} {
     upvar #0 $sessionName session
-    set lowCurrent [ring_current $sessionName [expr {max($code - 8, 0)}]]
+    set lowCurrent [ring_current $sessionName [expr {max($code - 8, 0)}] $range]
     set lowRing [ring_frequency session pa gamma_low]
-    set highCurrent [ring_current $sessionName [expr {min($code + 8, 511)}]]
+    set highCurrent [ring_current $sessionName [expr {min($code + 8, 511)}] $range]
     set highRing [ring_frequency session pa gamma_high]
     return [expr {log($highRing / $lowRing) / log($highCurrent / $lowCurrent)}]
 }
 
-# Carrier in Hz with VSUB held offset from VREF, at a code and trim, from a
-# short run of the whole modulator. The session is left at zero offset.
-proc ::llano::bench::static_carrier {sessionName code trim offset} {
+# Carrier in Hz with VSUB held offset from VREF, at a code, range, trim and
+# reference-gate setting, from a short run of the whole modulator. The
+# session is left at zero offset with the reference gate on VREF.
+proc ::llano::bench::static_carrier {sessionName code range trim offset {reference ref}} {
     upvar #0 $sessionName session
     ::llano::spice::command session [join [list \
-        [code_params $code] [trim_params $trim] "alterparam shift=[format %g $offset]"] \n]
+        [code_params $code] [trim_params $trim] [mode_params $range $reference] \
+        "alterparam shift=[format %g $offset]"] \n]
     set ring [ring_frequency session xmod.pa static]
-    ::llano::spice::command session "alterparam shift=0"
+    ::llano::spice::command session "alterparam shift=0\n[mode_params $range]"
     return [expr {3.0 * $ring}]
 }
 
-# Search of CODE on the whole modulator in one session, so a mismatch
-# sample sees its own DAC.
-proc ::llano::bench::search_code {sessionName} {
+# Whole calibration (RANGE, CODE, TRIM) on the modulator in one session, so
+# a mismatch sample sees its own DAC, ring and V-to-I.
+proc ::llano::bench::calibrate {sessionName} {
     variable carriers
     set carriers [dict create]
-    set result [::llano::search::run [list ::llano::bench::carrier_at $sessionName]]
-    return [dict get $result code]
-}
-
-# Calibration of CODE and TRIM on the whole modulator in one session.
-proc ::llano::bench::calibrate_code {sessionName thresholds} {
-    variable carriers
-    set carriers [dict create]
-    return [::llano::search::calibrate [list ::llano::bench::carrier_at $sessionName] $thresholds]
-}
-
-# Thresholds of the committed trim table.
-proc ::llano::bench::trim_table {} {
-    variable settings
-    return [::llano::search::read_table [file join [dict get $settings root] calibration trim_table.txt]]
+    return [::llano::search::calibrate [list ::llano::bench::carrier_at $sessionName]]
 }
 
 # Carrier, spur and output power over the whole ring periods of a window.

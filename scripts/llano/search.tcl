@@ -1,23 +1,24 @@
 #------------------------------------------------------------------------------
-# search.tcl  successive-approximation search of the DAC code
+# search.tcl  range decision, code search and deviation trim
 #------------------------------------------------------------------------------
 
 package require Tcl 8.6
 package provide llano::search 1.0
 
 namespace eval ::llano::search {
-    namespace export count nearer run pair_codes pair_sum trim_of read_table trim_counts calibrate
+    namespace export count nearer run decide_range trim_sum trim_nearer trim_search calibrate
 
     # count window and target
     variable countHz     3e6
     variable countTarget 1333
     variable countFull   4095
     variable codeBits    9
+    variable rangeCode   462
 
-    # deviation trim
-    variable trimBits    5
-    variable trimMiddle  16
-    variable pairs       8
+    # deviation trim, 525 MHz over two pairs of 3 MHz counts
+    variable trimBits    6
+    variable trimMiddle  32
+    variable trimTarget  350
 }
 
 # Count of prescaled cycles over 512 reference cycles of 32 MHz. PRE runs at
@@ -80,123 +81,139 @@ proc ::llano::search::run {carrierCommand} {
     return [dict create code $code trials $trials]
 }
 
+# RANGE from the count at code 462 with RANGE low: a count below 1333 means
+# that the low range cannot reach 4.0 GHz within the code window.
+proc ::llano::search::decide_range {value} {
+    variable countTarget
+    if {![string is integer -strict $value] || $value < 0} {
+        error "count '$value' is not a count"
+    }
+    return [expr {$value < $countTarget}]
+}
+
 #------------------------------------------------------------------------------
 # Deviation trim
 #------------------------------------------------------------------------------
 
-# Codes of the trim counts. CODEA clears the three low bits of CODE, so
-# NA = 256 + CODEA is a multiple of 8 and CODEB = CODEA - NA / 8 puts the two
-# currents exactly in the ratio 8 : 7. Returns {CODEA CODEB}, with CODEB
-# negative when the pair does not fit below CODE.
-proc ::llano::search::pair_codes {code} {
-    variable codeBits
-    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $codeBits)} {
-        error "code '$code' is not a DAC code"
-    }
-    set codeA [expr {$code & ~7}]
-    set codeB [expr {$codeA - (256 + $codeA) / 8}]
-    return [list $codeA $codeB]
-}
-
-# Sum of the differences of the alternating pairs {countA countB ...}. Returns
-# {sum flag}: flag is 1 when a count is 0 or the sum is 0 or less. A count that
-# is not a whole number from 0 to 4095 is an error.
-proc ::llano::search::pair_sum {counts} {
-    variable pairs
+# Summed difference of one trial's counts {up down up down}. Returns {sum
+# zero}: zero is 1 when a count is 0. A count that is not a whole number from
+# 0 to 4095 is an error.
+proc ::llano::search::trim_sum {counts} {
     variable countFull
-    if {[llength $counts] != 2 * $pairs} {
-        error "[llength $counts] counts where [expr {2 * $pairs}] were expected"
+    if {[llength $counts] != 4} {
+        error "[llength $counts] counts where 4 were expected"
     }
     set sum 0
-    set flag 0
-    foreach {countA countB} $counts {
-        foreach value [list $countA $countB] {
+    set zero 0
+    foreach {up down} $counts {
+        foreach value [list $up $down] {
             if {![string is integer -strict $value] || $value < 0 || $value > $countFull} {
                 error "count '$value' is not a count"
             }
             if {$value == 0} {
-                set flag 1
+                set zero 1
             }
         }
-        incr sum [expr {$countA - $countB}]
+        incr sum [expr {$up - $down}]
     }
-    if {$sum <= 0} {
-        set flag 1
-    }
-    return [list $sum $flag]
+    return [list $sum $zero]
 }
 
-# Reads the trim table: 31 increasing whole thresholds, one a line, after
-# comment lines that start with #.
-proc ::llano::search::read_table {path} {
-    variable trimBits
-    if {![file readable $path]} {
-        error "trim table $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set thresholds {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![string is integer -strict $line]} {
-            error "trim table $path line $number: '$line' is not a threshold"
-        }
-        if {[llength $thresholds] > 0 && $line <= [lindex $thresholds end]} {
-            error "trim table $path line $number: $line does not increase"
-        }
-        lappend thresholds $line
-    }
-    set expected [expr {(1 << $trimBits) - 1}]
-    if {[llength $thresholds] != $expected} {
-        error "trim table $path holds [llength $thresholds] thresholds, not $expected"
-    }
-    return $thresholds
-}
-
-# TRIM for a summed difference: the number of thresholds that the sum reaches.
-# A higher sum means a higher gamma, and a higher TRIM puts more of RDEG in.
-proc ::llano::search::trim_of {sum thresholds} {
-    set trim 0
-    foreach threshold $thresholds {
-        if {$sum >= $threshold} {
-            incr trim
-        }
+# Picks the trim of the two whose sum lies nearer 350; TRIM + 1 only when it
+# is strictly nearer.
+proc ::llano::search::trim_nearer {trim sumLow sumHigh} {
+    variable trimTarget
+    if {abs($sumHigh - $trimTarget) < abs($sumLow - $trimTarget)} {
+        return [expr {$trim + 1}]
     }
     return $trim
 }
 
-# Alternating pairs of counts at CODEA and CODEB below a searched CODE. The
-# k-th count of each code opens its window k/8 of a PRE cycle late, which is
-# how an asynchronous window falls over eight counts, so the sum resolves an
-# eighth of a count. A CODEB below 0 is flagged and counts nothing.
-proc ::llano::search::trim_counts {carrierCommand code} {
-    variable pairs
-    lassign [pair_codes $code] codeA codeB
-    set counts {}
-    set sum 0
-    set flag 1
-    if {$codeB >= 0} {
-        for {set k 0} {$k < $pairs} {incr k} {
-            set phase [expr {double($k) / $pairs}]
-            lappend counts [count [{*}$carrierCommand $codeA] $phase]
-            lappend counts [count [{*}$carrierCommand $codeB] $phase]
+# Successive approximation of TRIM, MSB first from 0, with a command that
+# returns {sum zero} at a trim. A higher TRIM lowers the deviation, so a bit
+# is kept while the sum is at least 350. One more sum, at whichever of TRIM
+# and TRIM + 1 the trials did not measure, decides the nearer. Returns a dict
+# with trim, fault and the sums measured, by trim.
+proc ::llano::search::trim_search {sumCommand} {
+    variable trimBits
+    variable trimMiddle
+    variable trimTarget
+    set top [expr {(1 << $trimBits) - 1}]
+    set sums [dict create]
+    set zero 0
+
+    set trim 0
+    for {set bit [expr {$trimBits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$trim | (1 << $bit)}]
+        lassign [{*}$sumCommand $trial] sum flag
+        dict set sums $trial $sum
+        set zero [expr {$zero || $flag}]
+        set kept [expr {$sum >= $trimTarget}]
+        if {$kept} {
+            set trim $trial
         }
-        lassign [pair_sum $counts] sum flag
     }
-    return [dict create sum $sum flag $flag code_a $codeA code_b $codeB counts $counts]
+
+    # the other side of the last trial, measured again if an earlier trial had it
+    set other [expr {$kept ? $trim + 1 : $trim}]
+    if {$other <= $top} {
+        lassign [{*}$sumCommand $other] sum flag
+        dict set sums $other $sum
+        set zero [expr {$zero || $flag}]
+    }
+    if {$trim < $top} {
+        set trim [trim_nearer $trim [dict get $sums $trim] [dict get $sums [expr {$trim + 1}]]]
+    }
+
+    # a zero count, or no deviation at TRIM 0, leaves the middle value
+    set fault 0
+    if {$zero || ([dict exists $sums 0] && [dict get $sums 0] <= 0)} {
+        return [dict create trim $trimMiddle fault 1 sums $sums]
+    }
+
+    # a target past either end of the reach keeps that end
+    set final [dict get $sums $trim]
+    if {($trim == 0 && $final < $trimTarget) || ($trim == $top && $final > $trimTarget)} {
+        set fault 1
+    }
+    return [dict create trim $trim fault $fault sums $sums]
 }
 
-# Whole calibration at zero subcarrier: the search of CODE, the pairs of
-# counts, and TRIM from the table, or its middle value when flagged.
-proc ::llano::search::calibrate {carrierCommand thresholds} {
+# Whole calibration at zero subcarrier with a command that returns the
+# carrier in Hz for {code range trim reference}, reference being ref, up
+# (CALUP) or down (CALDN). The k-th count of a trial opens its window k/4 of a
+# PRE cycle late, as an asynchronous window falls. Returns a dict with code,
+# range, trim, fault, the code trials and the trim sums.
+proc ::llano::search::calibrate {carrierCommand} {
+    variable rangeCode
     variable trimMiddle
-    set search [run $carrierCommand]
+
+    # RANGE, then CODE at that range
+    set first [count [{*}$carrierCommand $rangeCode 0 $trimMiddle ref]]
+    set range [decide_range $first]
+    set search [run [list ::llano::search::CodeCarrier $carrierCommand $range]]
     set code [dict get $search code]
-    set result [trim_counts $carrierCommand $code]
-    set trim [expr {[dict get $result flag] ? $trimMiddle : [trim_of [dict get $result sum] $thresholds]}]
-    return [dict merge $result [dict create code $code trim $trim trials [dict get $search trials]]]
+    set zero [expr {$first == 0 || 0 in [dict values [dict get $search trials]]}]
+
+    # TRIM on the reference-gate counts
+    set trim [trim_search [list ::llano::search::TrialSum $carrierCommand $code $range]]
+    set fault [expr {$zero || [dict get $trim fault]}]
+    set value [expr {$zero ? $trimMiddle : [dict get $trim trim]}]
+    return [dict create code $code range $range trim $value fault $fault \
+        trials [dict get $search trials] sums [dict get $trim sums] range_count $first]
+}
+
+proc ::llano::search::CodeCarrier {carrierCommand range code} {
+    variable trimMiddle
+    return [{*}$carrierCommand $code $range $trimMiddle ref]
+}
+
+proc ::llano::search::TrialSum {carrierCommand code range trim} {
+    set counts {}
+    set k 0
+    foreach reference {up down up down} {
+        lappend counts [count [{*}$carrierCommand $code $range $trim $reference] [expr {$k / 4.0}]]
+        incr k
+    }
+    return [trim_sum $counts]
 }
