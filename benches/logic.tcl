@@ -14,10 +14,11 @@ set corners {tt ss_cold ff_hot}
 set cases {
     law pre_late
     nearer_1330_1337 nearer_1337_1330 nearer_1327_1335 nearer_1335_1327
-    saturation pre_stopped pre_dies reset_midway
-    code_511 code_0 code_b_negative code_b_lowest
-    trim_under_rising trim_under_falling trim_at_rising trim_at_falling trim_lowest trim_highest
-    pairs_flat pairs_reversed
+    saturation pre_stopped pre_dies reset_code
+    code_511 code_0 range_1332 range_1333
+    trim_349_rising trim_349_falling trim_351_rising trim_351_falling
+    trim_nearer_tie trim_nearer_upper trim_nearer_kept
+    trim_end_0 trim_end_63 trim_flat trim_reversed pre_gap_calup reset_trim
 }
 
 if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
@@ -25,8 +26,6 @@ if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
     exit 1
 }
 set dir [file normalize $::env(SIGNOFF_DIR)]
-set include [file join $dir include]
-file mkdir $include
 
 # Runs a tool, keeps its output in a log, and stops the bench when it fails.
 proc run_logged {log args} {
@@ -46,12 +45,9 @@ proc run_logged {log args} {
 # Build
 #------------------------------------------------------------------------------
 
-run_logged [file join $dir trim_table.log] [info nameofexecutable] \
-    [file join $root calibration trim_table.tcl] svh [file join $include llano_trim_table.svh]
-
 set sources [list [file join $root benches logic_tb.sv] [file join $root logic llano_calibration.sv]]
 set image [file join $dir logic.vvp]
-run_logged [file join $dir compile.log] iverilog -g2012 -I $include -o $image {*}$sources
+run_logged [file join $dir compile.log] iverilog -g2012 -o $image {*}$sources
 set runs {}
 foreach case $cases {
     lappend runs $case $image
@@ -66,7 +62,7 @@ foreach corner $corners {
         exit 1
     }
     set cornerImage [file join $dir logic_$corner.vvp]
-    run_logged [file join $dir compile_$corner.log] iverilog -g2012 -I $include \
+    run_logged [file join $dir compile_$corner.log] iverilog -g2012 \
         "-DLLANO_CORNER=\"$corner\"" "-DLLANO_MODEL=\"$parameters\"" -o $cornerImage \
         {*}$sources [file join $root model llano_modulator_model.sv]
     lappend runs corner_$corner $cornerImage
@@ -76,10 +72,25 @@ foreach corner $corners {
 # Cases, one simulation each from the unknown start
 #------------------------------------------------------------------------------
 
+# A simulation that stops, such as the model refusing its parameters, fails
+# its case as one failed check and the remaining cases still run.
 set failures 0
 set unknown 0
 foreach {case image} $runs {
-    set output [run_logged [file join $dir $case.log] vvp -n $image +case=$case]
+    set log [file join $dir $case.log]
+    set status [catch {exec vvp -n $image +case=$case 2>@1} output]
+    set channel [open $log w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        incr failures
+        puts [format "%-22s %s" $case fail]
+        puts "    simulation stopped, see $log"
+        foreach line [lrange [split [string trim $output] \n] 0 4] {
+            puts "    $line"
+        }
+        continue
+    }
     if {[catch {::llano::logic::case_result $case $output} result]} {
         puts stderr $result
         exit 1

@@ -2,14 +2,13 @@
 # config.mk  OpenROAD flow settings of the calibration logic
 #------------------------------------------------------------------------------
 
-# LLANO_ROOT and LLANO_INCLUDE are exported by flow/flow.tcl
+# LLANO_ROOT is exported by flow/flow.tcl
 
 export DESIGN_NAME            = llano_calibration
 export DESIGN_NICKNAME        = llano_calibration
 export PLATFORM               = sky130hd
 
 export VERILOG_FILES          = $(LLANO_ROOT)/logic/llano_calibration.sv
-export VERILOG_INCLUDE_DIRS   = $(LLANO_INCLUDE)
 export SYNTH_HDL_FRONTEND     = slang
 export SDC_FILE               = $(LLANO_ROOT)/flow/llano_calibration.sdc
 

@@ -40,19 +40,14 @@ foreach name {FLOW_HOME PDK_ROOT} {
 }
 
 # fresh work folder
-foreach folder {include logs objects reports results} {
+foreach folder {logs objects reports results} {
     file delete -force [file join $work $folder]
 }
-file mkdir [file join $work include]
-
-# trim thresholds
+file mkdir $work
 cd $root
-run [file join $work trim_table.log] [info nameofexecutable] calibration/trim_table.tcl svh \
-    [file join $work include llano_trim_table.svh]
 
-set env(LLANO_ROOT)    $root
-set env(LLANO_INCLUDE) [file join $work include]
-set env(TMPDIR)        /tmp
+set env(LLANO_ROOT) $root
+set env(TMPDIR)     /tmp
 
 # Yosys's abc hangs when TERM is unset, as it can be under a batch runner.
 if {![info exists env(TERM)] || $env(TERM) eq ""} {

@@ -21,7 +21,7 @@ set_max_transition 0.75 [current_design]
 # reset synchronisers, so no path from rst_n is timed.
 set_false_path -from [get_ports rst_n]
 
-# CODE and TRIM feed the DAC and V-to-I switches, which settle for 16 REF cycles
+# The outputs set the DAC, ring and V-to-I switches, which settle for 16 REF cycles
 set_output_delay -clock REF -max 6.0 [all_outputs]
 set_output_delay -clock REF -min 0.0 [all_outputs]
 

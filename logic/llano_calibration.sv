@@ -1,5 +1,5 @@
 //------------------------------------------------------------------------------
-// llano_calibration.sv  DAC code search and deviation trim
+// llano_calibration.sv  range, code search and measured deviation trim
 //------------------------------------------------------------------------------
 
 module llano_calibration (
@@ -7,21 +7,24 @@ module llano_calibration (
     input  logic       rst_n,     // active-low reset, asynchronous assert
     input  logic       pre,       // PRE from the prescaler, fc / 48, up to about 106 MHz
     output logic [8:0] code,
-    output logic [4:0] trim,
+    output logic [5:0] trim,
+    output logic       range,
+    output logic       calup,
+    output logic       caldn,
     output logic       done,
     output logic       fault
 );
 
-    // TRIM_STEPS and TRIM_THRESHOLDS, written from calibration/trim_table.txt
-    `include "llano_trim_table.svh"
+    localparam int START_CYCLES     = 128;
+    localparam int SETTLE_CYCLES    = 16;
+    localparam int WINDOW_CYCLES    = 512;
+    localparam int STOP_CYCLES      = 32;
+    localparam int COUNT_TARGET     = 1333;
+    localparam int RANGE_CODE       = 462;
+    localparam int TRIM_MIDDLE      = 32;
 
-    localparam int START_CYCLES  = 128;
-    localparam int SETTLE_CYCLES = 16;
-    localparam int WINDOW_CYCLES = 512;
-    localparam int STOP_CYCLES   = 32;
-    localparam int COUNT_TARGET  = 1333;
-    localparam int TRIM_MIDDLE   = 16;
-    localparam int PAIR_COUNTS   = 16;
+    // two CALUP less two CALDN counts at 525 MHz
+    localparam logic signed [15:0] DEVIATION_TARGET = 16'sd350;
 
     //--------------------------------------------------------------------------
     // Reset release
@@ -171,24 +174,10 @@ module llano_calibration (
         end
 
     //--------------------------------------------------------------------------
-    // Trim from the summed difference
-    //--------------------------------------------------------------------------
-
-    logic signed [15:0] difference;
-    logic        [4:0]  reached;
-
-    always_comb begin
-        reached = '0;
-        for (int step = 0; step < TRIM_STEPS; step++)
-            if (difference >= $signed({1'b0, TRIM_THRESHOLDS[16 * step +: 16]}))
-                reached = reached + 5'd1;
-    end
-
-    //--------------------------------------------------------------------------
     // Sequence
     //--------------------------------------------------------------------------
 
-    typedef enum logic [2:0] {START, SEARCH, LOWER, UPPER, PREPARE, PAIRS, FINISH, HOLD} stage_t;
+    typedef enum logic [3:0] {START, RANGE, SEARCH, LOWER, UPPER, TRIAL, EXTRA, FINISH, HOLD} stage_t;
 
     // Distance of a count from 1333.3, as |3 count - 4000|.
     function automatic logic [13:0] distance(input logic [11:0] value);
@@ -197,21 +186,46 @@ module llano_calibration (
         return (tripled >= 14'd4000) ? tripled - 14'd4000 : 14'd4000 - tripled;
     endfunction
 
-    stage_t      stage;
-    logic [6:0]  start_timer;
-    logic [3:0]  bit_index;
-    logic [8:0]  result;
-    logic [8:0]  kept;
-    logic [13:0] lower_distance;
-    logic [3:0]  pair;
-    logic        flagged;
-    logic [8:0]  code_a;
-    logic [9:0]  code_b;
+    // Distance of a summed difference from 350.
+    function automatic logic [15:0] deviation_distance(input logic signed [15:0] value);
+        logic signed [15:0] offset;
+        offset = value - DEVIATION_TARGET;
+        return (offset < 0) ? 16'(-offset) : 16'(offset);
+    endfunction
 
-    // CODEA clears the three low bits, so NA / 8 = 32 + CODEA / 8 exactly.
-    assign code_a = {result[8:3], 3'b000};
-    assign code_b = {1'b0, code_a} - (10'd32 + {4'd0, result[8:3]});
-    assign kept   = (count <= 12'(COUNT_TARGET)) ? code : result;
+    stage_t             stage;
+    logic [6:0]         start_timer;
+    logic [3:0]         bit_index;
+    logic [8:0]         result;
+    logic [8:0]         kept;
+    logic [13:0]        lower_distance;
+    logic               flagged;
+    logic [2:0]         trim_bit;
+    logic [5:0]         trim_result;
+    logic [5:0]         trim_next;
+    logic [1:0]         quarter;
+    logic signed [15:0] sum;
+    logic signed [15:0] sum_next;
+    logic signed [15:0] sum_lower;
+    logic signed [15:0] sum_upper;
+    logic               upper_known;
+    logic               extra_upper;
+    logic               trial_kept;
+    logic               take_upper;
+    logic [5:0]         trim_final;
+    logic signed [15:0] sum_final;
+
+    assign kept = (count <= 12'(COUNT_TARGET)) ? code : result;
+
+    // four counts a sum: CALUP, CALDN, CALUP, CALDN
+    assign sum_next   = quarter[0] ? sum - $signed({4'd0, count}) : sum + $signed({4'd0, count});
+    assign trial_kept = (sum_next >= DEVIATION_TARGET);
+    assign trim_next  = trial_kept ? trim : trim_result;
+
+    // nearer of TRIM and TRIM + 1 to 350
+    assign take_upper = upper_known && (deviation_distance(sum_upper) < deviation_distance(sum_lower));
+    assign trim_final = take_upper ? trim_result + 6'd1 : trim_result;
+    assign sum_final  = take_upper ? sum_upper : sum_lower;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -220,12 +234,21 @@ module llano_calibration (
             bit_index      <= '0;
             result         <= '0;
             lower_distance <= '0;
-            pair           <= '0;
             flagged        <= 1'b0;
-            difference     <= '0;
+            trim_bit       <= '0;
+            trim_result    <= '0;
+            quarter        <= '0;
+            sum            <= '0;
+            sum_lower      <= '0;
+            sum_upper      <= '0;
+            upper_known    <= 1'b0;
+            extra_upper    <= 1'b0;
             launch         <= 1'b0;
             code           <= '0;
-            trim           <= 5'(TRIM_MIDDLE);
+            trim           <= 6'(TRIM_MIDDLE);
+            range          <= 1'b0;
+            calup          <= 1'b0;
+            caldn          <= 1'b0;
             done           <= 1'b0;
             fault          <= 1'b0;
         end else begin
@@ -233,16 +256,36 @@ module llano_calibration (
             if (measured && count == 12'd0)
                 flagged <= 1'b1;
 
+            // the next count of a sum swaps CALUP and CALDN
+            if ((stage == TRIAL || stage == EXTRA) && measured) begin
+                sum     <= sum_next;
+                quarter <= quarter + 2'd1;
+                if (quarter != 2'd3) begin
+                    calup  <= quarter[0];
+                    caldn  <= !quarter[0];
+                    launch <= 1'b1;
+                end
+            end
+
             case (stage)
                 // bias and ring start-up
                 START:
                     if (start_timer == 7'(START_CYCLES - 1)) begin
+                        stage  <= RANGE;
+                        code   <= 9'(RANGE_CODE);
+                        launch <= 1'b1;
+                    end else begin
+                        start_timer <= start_timer + 7'd1;
+                    end
+
+                // one count at code 462 with RANGE low
+                RANGE:
+                    if (measured) begin
+                        range     <= (count < 12'(COUNT_TARGET));
                         stage     <= SEARCH;
                         bit_index <= 4'd8;
                         code      <= 9'd256;
                         launch    <= 1'b1;
-                    end else begin
-                        start_timer <= start_timer + 7'd1;
                     end
 
                 // one bit a count, MSB first
@@ -254,7 +297,14 @@ module llano_calibration (
                             code      <= kept | (9'd1 << (bit_index - 4'd1));
                             launch    <= 1'b1;
                         end else if (kept == 9'd511) begin
-                            stage <= PREPARE;
+                            stage    <= TRIAL;
+                            code     <= kept;
+                            trim     <= 6'd32;
+                            calup    <= 1'b1;
+                            trim_bit <= 3'd5;
+                            quarter  <= '0;
+                            sum      <= '0;
+                            launch   <= 1'b1;
                         end else begin
                             stage  <= LOWER;
                             code   <= kept;
@@ -273,50 +323,82 @@ module llano_calibration (
 
                 UPPER:
                     if (measured) begin
-                        if (distance(count) < lower_distance)
+                        if (distance(count) < lower_distance) begin
                             result <= code;
-                        stage <= PREPARE;
-                    end
-
-                // alternating pairs at CODEA and CODEB
-                PREPARE:
-                    if (code_b[9]) begin
-                        flagged <= 1'b1;
-                        stage   <= FINISH;
-                    end else begin
-                        stage  <= PAIRS;
-                        pair   <= '0;
-                        code   <= code_a;
-                        launch <= 1'b1;
-                    end
-
-                PAIRS:
-                    if (measured) begin
-                        if (!pair[0]) begin
-                            difference <= difference + $signed({4'd0, count});
-                            code       <= code_b[8:0];
                         end else begin
-                            difference <= difference - $signed({4'd0, count});
-                            code       <= code_a;
+                            code <= result;
                         end
-                        if (pair == 4'(PAIR_COUNTS - 1)) begin
-                            stage <= FINISH;
+                        stage    <= TRIAL;
+                        trim     <= 6'd32;
+                        calup    <= 1'b1;
+                        trim_bit <= 3'd5;
+                        quarter  <= '0;
+                        sum      <= '0;
+                        launch   <= 1'b1;
+                    end
+
+                // TRIM bits MSB first, kept while the sum reaches 350
+                TRIAL:
+                    if (measured && quarter == 2'd3) begin
+                        trim_result <= trim_next;
+                        if (trial_kept)
+                            sum_lower <= sum_next;
+                        else
+                            sum_upper <= sum_next;
+                        sum   <= '0;
+                        calup <= 1'b1;
+                        caldn <= 1'b0;
+
+                        // After the last trial only one sum is missing: at TRIM + 1
+                        // when the bit was kept, at TRIM when it was dropped.
+                        if (trim_bit != 3'd0) begin
+                            trim_bit <= trim_bit - 3'd1;
+                            trim     <= trim_next | (6'd1 << (trim_bit - 3'd1));
+                            launch   <= 1'b1;
+                        end else if (!trial_kept) begin
+                            stage       <= EXTRA;
+                            trim        <= trim_next;
+                            upper_known <= 1'b1;
+                            extra_upper <= 1'b0;
+                            launch      <= 1'b1;
+                        end else if (trim_next != 6'd63) begin
+                            stage       <= EXTRA;
+                            trim        <= trim_next + 6'd1;
+                            upper_known <= 1'b1;
+                            extra_upper <= 1'b1;
+                            launch      <= 1'b1;
                         end else begin
-                            pair   <= pair + 4'd1;
-                            launch <= 1'b1;
+                            stage       <= FINISH;
+                            upper_known <= 1'b0;
+                            calup       <= 1'b0;
                         end
                     end
 
-                // searched code held, trim set
+                EXTRA:
+                    if (measured && quarter == 2'd3) begin
+                        if (extra_upper)
+                            sum_upper <= sum_next;
+                        else
+                            sum_lower <= sum_next;
+                        stage <= FINISH;
+                        calup <= 1'b0;
+                        caldn <= 1'b0;
+                    end
+
+                // CODE and TRIM held
                 FINISH: begin
                     stage <= HOLD;
                     code  <= result;
+                    calup <= 1'b0;
+                    caldn <= 1'b0;
                     done  <= 1'b1;
-                    if (flagged || difference <= 16'sd0) begin
+                    if (flagged || (trim_result == 6'd0 && sum_lower <= 16'sd0)) begin
                         fault <= 1'b1;
-                        trim  <= 5'(TRIM_MIDDLE);
+                        trim  <= 6'(TRIM_MIDDLE);
                     end else begin
-                        trim  <= reached;
+                        fault <= (trim_final == 6'd0  && sum_final < DEVIATION_TARGET)
+                              || (trim_final == 6'd63 && sum_final > DEVIATION_TARGET);
+                        trim  <= trim_final;
                     end
                 end
 

@@ -45,6 +45,15 @@ test case-unknown {two unknown outputs, in either order} -body {
     list [dict get $first unknown] [dict get $second unknown] [dict get $first failures]
 } -result {2 2 0}
 
+test case-unknown-controls {RANGE, CALUP and CALDN are watched too} -body {
+    set result [::llano::logic::case_result law [case_text law unknown range unknown calup unknown caldn done pass]]
+    list [dict get $result unknown] [dict get $result checks]
+} -result {3 1}
+
+test case-unknown-other {an unknown output of another name fails} -body {
+    ::llano::logic::case_result law [case_text law unknown enable done pass]
+} -returnCodes error -match glob -result {case law: unparsed line: unknown law enable*}
+
 test case-garbled {an unparsed line fails} -body {
     set text [case_text law done pass code pass]
     ::llano::logic::case_result law "VVP ERROR: out of bounds\n$text"

@@ -32,7 +32,7 @@ proc ::llano::logic::case_result {name text} {
                 incr failures
                 lappend failed "$item $detail"
             }
-        } elseif {[regexp {^unknown (\S+) (code|trim|done|fault) \S+$} $line -> owner]} {
+        } elseif {[regexp {^unknown (\S+) (code|trim|range|calup|caldn|done|fault) \S+$} $line -> owner]} {
             incr unknown
         } elseif {[regexp {^summary (\S+) checks (\d+) failures (\d+) unknown_outputs (\d+)$} \
                 $line -> owner total failing unknowns]} {
