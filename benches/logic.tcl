@@ -73,9 +73,11 @@ foreach corner $corners {
 #------------------------------------------------------------------------------
 
 # A simulation that stops, such as the model refusing its parameters, fails
-# its case as one failed check and the remaining cases still run.
+# its case as one failed check. The remaining cases still run, and the bench
+# then exits non-zero.
 set failures 0
 set unknown 0
+set stopped {}
 foreach {case image} $runs {
     set log [file join $dir $case.log]
     set status [catch {exec vvp -n $image +case=$case 2>@1} output]
@@ -84,6 +86,7 @@ foreach {case image} $runs {
     close $channel
     if {$status} {
         incr failures
+        lappend stopped $case
         puts [format "%-22s %s" $case fail]
         puts "    simulation stopped, see $log"
         foreach line [lrange [split [string trim $output] \n] 0 4] {
@@ -106,3 +109,7 @@ foreach {case image} $runs {
 
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
+if {[llength $stopped] > 0} {
+    puts stderr "simulation stopped in [join $stopped {, }]"
+    exit 1
+}
