@@ -177,7 +177,7 @@ module llano_calibration (
     // Sequence
     //--------------------------------------------------------------------------
 
-    typedef enum logic [3:0] {START, RANGE, SEARCH, LOWER, UPPER, TRIAL, EXTRA, FINISH, HOLD} stage_t;
+    typedef enum logic [3:0] {START, RANGE_COUNT, SEARCH, LOWER, UPPER, TRIAL, EXTRA, FINISH, HOLD} stage_t;
 
     // Distance of a count from 1333.3, as |3 count - 4000|.
     function automatic logic [13:0] distance(input logic [11:0] value);
@@ -271,7 +271,7 @@ module llano_calibration (
                 // bias and ring start-up
                 START:
                     if (start_timer == 7'(START_CYCLES - 1)) begin
-                        stage  <= RANGE;
+                        stage  <= RANGE_COUNT;
                         code   <= 9'(RANGE_CODE);
                         launch <= 1'b1;
                     end else begin
@@ -279,7 +279,7 @@ module llano_calibration (
                     end
 
                 // one count at code 462 with RANGE low
-                RANGE:
+                RANGE_COUNT:
                     if (measured) begin
                         range     <= (count < 12'(COUNT_TARGET));
                         stage     <= SEARCH;
@@ -299,7 +299,7 @@ module llano_calibration (
                         end else if (kept == 9'd511) begin
                             stage    <= TRIAL;
                             code     <= kept;
-                            trim     <= 6'd32;
+                            trim     <= 6'b100000;
                             calup    <= 1'b1;
                             trim_bit <= 3'd5;
                             quarter  <= '0;
@@ -329,7 +329,7 @@ module llano_calibration (
                             code <= result;
                         end
                         stage    <= TRIAL;
-                        trim     <= 6'd32;
+                        trim     <= 6'b100000;
                         calup    <= 1'b1;
                         trim_bit <= 3'd5;
                         quarter  <= '0;
