@@ -40,11 +40,13 @@ array set track [list \
     N2 $channelMid \
     N1 [expr {$channelMid + $trackPitch}]]
 
-# Stage k drives node k from node k-1 and taps node k. PA, PB, PC tap N1,
-# N3, N2, so the ports follow the stages as PA, PC, PB.
+# Stage k drives node k from node k-1. PA, PB, PC tap N1, N3, N2, and the
+# tap of each column reads its node from the tracks, so the ports leave the
+# row in the order PA, PB, PC.
 set stageIn  {N3 N1 N2}
 set stageOut {N1 N2 N3}
-set tapPort  {PA PC PB}
+set tapNode  {N1 N3 N2}
+set tapPort  {PA PB PC}
 
 #------------------------------------------------------------------------------
 # Drawing helpers
@@ -81,6 +83,14 @@ proc via1 {x y {along v}} {
 proc via2 {x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# metal3 from one metal2 strap to another, over the lines between them
+proc riser {x y0 y1} {
+    foreach y [list $y0 $y1] {
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+    vbar m3 $x [expr {min($y0, $y1) - 0.2}] [expr {max($y0, $y1) + 0.2}] 0.2
 }
 
 proc tag {text layer x y} {
@@ -238,9 +248,12 @@ proc ring {x0 y0 x1 y1 tap contact metalSides} {
 #------------------------------------------------------------------------------
 # Ring stage
 #------------------------------------------------------------------------------
-# Switch rows, left to right: helper, switch, input spine, output spine, tap.
-# The input spine sits on the switches' last gate, next to the output spine,
-# so that the node tracks need span only two pitches and the spine gap.
+# Switch rows, left to right: helper, switch, input spine, output spine, tap,
+# tap spine. The input spine sits on the switches' last gate, next to the
+# output spine, so that the node tracks need span only two pitches and the
+# spine gaps. The tap spine lies right of the tap's output, away from the
+# output spine, because in two columns the two carry different nodes. Placed
+# between them it added 0.6 fF between N2 and N3 and 2.4 ps of phase error.
 # Source and drain columns keep only the metal1 stub that their via or strap
 # needs, at the end facing it: full-height metal1 beside the gates and the
 # next columns loads each ring node by about 3 fF more.
@@ -263,6 +276,7 @@ set x [expr {$pinOut + 0.72}]
 device XTN  nfet_01v8     2    0.3  1  top    $x $nwBottom +27 -1
 device XTP  pfet_01v8     3    0.3  1  bottom $x $pwBottom -18 +1
 set pinTap [sd XTP 1]
+set pinTapIn [expr {$pinTap + 0.65}]
 
 # starvers: sources to the supply lines, drains on metal1 to the P and Q straps
 toline XNS [evens 10] $vssLine $vssLine
@@ -296,7 +310,7 @@ gatebar XKN XNWC
 gatebar XKP XPW
 foreach name {XTN XTP} {
     set y [field $name pad]
-    rect m1 [expr {$pinOut - 0.16}] [expr {$y - 0.115}] \
+    rect m1 [expr {$pinTapIn - 0.16}] [expr {$y - 0.115}] \
             [expr {[gate $name 0] + [field $name half]}] [expr {$y + 0.115}]
 }
 
@@ -305,8 +319,9 @@ vbar m2 $pinIn [field XNWC pad] [field XPW pad]
 via1 $pinIn [field XNWC pad] h
 via1 $pinIn [field XPW pad] h
 vbar m2 $pinOut $yN $yP
-via1 $pinOut [field XTN pad] h
-via1 $pinOut [field XTP pad] h
+vbar m2 $pinTapIn [field XTN pad] [field XTP pad]
+via1 $pinTapIn [field XTN pad] h
+via1 $pinTapIn [field XTP pad] h
 vbar m2 $pinTap $yN $yP
 via1 $pinTap $yN
 via1 $pinTap $yP
@@ -331,24 +346,53 @@ set dummyWidth [expr {[rightEdge XDSN] + 0.8}]
 #------------------------------------------------------------------------------
 # Top cell: bias mirrors
 #------------------------------------------------------------------------------
-# NBIAS runs on metal1 from the mirror's drains down past the NMOS diode to
-# the bottom starvers' gate row.
+# The diode row holds a dummy pair, the 24 diode units, the NMOS diode's
+# mirror and a dummy pair. The diode's drains are its even columns, so that
+# the switched units (columns 6, 12 and 18) sit symmetrically about the
+# centre. The range switch lies under the diode row, and its two nets climb
+# over the VDD line on metal3. NBIAS runs on metal1 from the mirror's drains
+# down past the NMOS diode to the bottom starvers' gate row.
 
 load llano_ring
-device XPDIODE  pfet_01v8_lvt 4 0.35 21 top 1.0 $psBottom
+set switched {6 12 18}
+device XDDL     pfet_01v8_lvt 4 0.35 2  top 1.0 $psBottom
+device XPDIODE  pfet_01v8_lvt 4 0.35 24 top [expr {[rightEdge XDDL] + 0.5}] $psBottom
 device XPMIRROR pfet_01v8_lvt 4 0.35 4  top [expr {[rightEdge XPDIODE] + 0.8}] $psBottom
+device XDDR     pfet_01v8_lvt 4 0.35 2  top [expr {[rightEdge XPMIRROR] + 0.8}] $psBottom
 device XNDIODE  nfet_01v8     2 0.5  4  top [field XPMIRROR x] $nsBottom
+device XPRANGE  pfet_01v8_lvt 4 0.35 16 bottom [field XPDIODE x] $pwBottom
 
 gatebar XPDIODE XPMIRROR
 gatebar XNDIODE XNDIODE
-toline XPDIODE  [evens 21] $vddLine $vddLine
+gatebar XPRANGE XPRANGE
+foreach name {XDDL XDDR} {
+    dummygate $name
+    toline $name [every 2] $vddLine $vddLine
+}
+toline XPDIODE  [odds 24]  $vddLine $vddLine
 toline XPMIRROR [evens 4]  $vddLine $vddLine
 toline XNDIODE  [evens 4]  $vssLine $vssLine
 
-set y [expr {$psBottom + 3.4}]
-strap XPDIODE [odds 21] $y
-vbar m2 [sd XPDIODE 1] $y [field XPDIODE pad]
-via1 [sd XPDIODE 1] [field XPDIODE pad] h
+# diode drains: fixed units on the upper strap, switched units below it
+set yDiode  [expr {$psBottom + 3.4}]
+set ySwitch [expr {$psBottom + 2.7}]
+set fixed {}
+foreach i [evens 24] {
+    if {$i ni $switched} { lappend fixed $i }
+}
+hbar m2 $yDiode [sd XPDIODE 0] [sd XPDIODE 24]
+tovia XPDIODE $fixed $yDiode
+strap XPDIODE $switched $ySwitch
+vbar m2 [sd XPDIODE 2] $yDiode [field XPDIODE pad]
+via1 [sd XPDIODE 2] [field XPDIODE pad] h
+
+# range switch: sources on IRSW, drains on IRING, each to its diode strap
+set yLow  [expr {$pwBottom + 1.0}]
+set yHigh [expr {$pwBottom + 3.0}]
+strap XPRANGE [evens 16] $yLow
+strap XPRANGE [odds 16] $yHigh
+riser [sd XPDIODE 7]  $yLow  $ySwitch
+riser [sd XPDIODE 12] $yHigh $yDiode
 
 set y [expr {$nsBottom + 1.6}]
 strap XNDIODE [odds 4] $y
@@ -365,7 +409,7 @@ rect m1 [gate XNDIODE 3] [expr {[field XNDIODE pad] - 0.115}] $xNbias [expr {[fi
 # Top cell: rows
 #------------------------------------------------------------------------------
 
-set left   [expr {$xNbias + 0.5}]
+set left   [expr {max($xNbias + 0.5, [rightEdge XDDR] + 0.5)}]
 set first  [expr {$left + $dummyWidth}]
 set last   [expr {$first + 3 * $pitch}]
 set ringLeft  0.0
@@ -378,6 +422,7 @@ for {set k 0} {$k < 3} {incr k} {
     getcell llano_ring_stage child 0 0 parent [format %.3fum $x] 0
     via2 [expr {$x + $pinIn}]  $track([lindex $stageIn $k])
     via2 [expr {$x + $pinOut}] $track([lindex $stageOut $k])
+    via2 [expr {$x + $pinTapIn}] $track([lindex $tapNode $k])
 
     set y [expr {$pwBottom - 0.6}]
     rect m2 [expr {$x + $pinTap - 0.14}] [expr {$y - 0.2}] [expr {$x + $pinTap + 0.14}] [expr {$y + 0.2}]
@@ -389,15 +434,23 @@ for {set k 0} {$k < 3} {incr k} {
 #------------------------------------------------------------------------------
 
 set trackStart [expr {$first + min($pinIn, $pinOut) - 0.2}]
-set trackEnd   [expr {$first + 2 * $pitch + max($pinIn, $pinOut) + 0.2}]
+set trackEnd   [expr {$first + 2 * $pitch + max($pinIn, $pinOut, $pinTapIn) + 0.2}]
 foreach net {N1 N2 N3} {
     hbar m3 $track($net) $trackStart $trackEnd 0.17
     tag $net metal3 [expr {$first + $pitch}] $track($net)
 }
 
+# IRING crosses the right dummy's gate row on metal2
 set y [field XPS pad]
-rect m1 [gate XPDIODE 0] [expr {$y - 0.115}] [expr {$last - $pitch + [gate XPS 9]}] [expr {$y + 0.115}]
+set jumpLeft  [expr {[rightEdge XPMIRROR] + 0.3}]
+set jumpRight [expr {[rightEdge XDDR] + 0.3}]
+rect m1 [gate XPMIRROR 3] [expr {$y - 0.115}] $jumpLeft [expr {$y + 0.115}]
+hbar m2 $y $jumpLeft $jumpRight
+via1 $jumpLeft $y h
+via1 $jumpRight $y h
+rect m1 $jumpRight [expr {$y - 0.115}] [expr {$last - $pitch + [gate XPS 9]}] [expr {$y + 0.115}]
 tag IRING metal1 [gate XPDIODE 0] $y
+tag RANGE metal1 [gate XPRANGE 0] [field XPRANGE pad]
 set y [field XNS pad]
 rect m1 [expr {$xNbias - 0.15}] [expr {$y - 0.115}] [expr {$last - $pitch + [gate XNS 9]}] [expr {$y + 0.115}]
 tag NBIAS metal1 $xNbias $y
