@@ -68,6 +68,18 @@ test mode-garbled {an unknown reference setting fails} -body {
 } -returnCodes error -match glob -result {*not ref, up or down*}
 
 #------------------------------------------------------------------------------
+# Wire loads of the top cell
+#------------------------------------------------------------------------------
+
+test wire-loads {the top cell's loads with the block deck's net names} -body {
+    ::llano::bench::TopWireLoads [file join [file dirname [file normalize [info script]]] cases top_loads.spice]
+} -result "Cw_VLO vlo 0 5f\nCw_PD pd 0 2.5f"
+
+test wire-loads-none {a top cell without wire loads fails} -body {
+    ::llano::bench::TopWireLoads [file join [file dirname [file normalize [info script]]] cases divider.sp]
+} -returnCodes error -match glob -result {*holds no wire loads*}
+
+#------------------------------------------------------------------------------
 # Extracted netlists of the drawn blocks
 #------------------------------------------------------------------------------
 

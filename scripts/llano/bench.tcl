@@ -204,14 +204,39 @@ proc ::llano::bench::modulator_deck {path title} {
     return [write_file $path "$text\n"]
 }
 
+# Wire loads between the blocks, taken from the top cell, with its nets
+# named as the block deck names them.
+proc ::llano::bench::TopWireLoads {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(Cw_\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name node other value]} {
+            set nodes {}
+            foreach net [list $node $other] {
+                lappend nodes [expr {$net eq "VSS" ? 0 : [string tolower $net]}]
+            }
+            lappend lines "$name [join $nodes { }] $value"
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "$path holds no wire loads between its blocks"
+    }
+    return [join $lines \n]
+}
+
 # Blocks of the modulator with ammeters on UNIT and IRING, and a current
-# injection into UNIT for the pole.
+# injection into UNIT for the pole. The top cell's wire loads are copied in,
+# so the ring runs as it does in the whole modulator.
 proc ::llano::bench::block_deck {path title} {
+    variable settings
     variable kickNode
     set kick [string map {xmod. {}} $kickNode]
     set text [join [list \
         [Header $title] \
         [Stimulus 0] \
+        [TopWireLoads [file join [dict get $settings root] cells llano_modulator.spice]] \
         "Xbias  vdd 0 vref unitb pbias vlo vhi llano_bias" \
         "Vmb    unitb  unit   0" \
         "Xvtoi  vdd 0 vsub vref vlo vhi calup caldn pbias trim5 trim4 trim3 trim2 trim1 trim0 unitv llano_vtoi" \
