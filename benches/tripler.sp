@@ -27,10 +27,11 @@ RPC  sc  PC  {rsrc}
 XDUT VDD 0 PA PB PC PD TRIPI llano_tripler
 
 *------------------------------------------------------------------------------
-* prescaler input inverter on PD
+* PD wire and prescaler input inverter
 *------------------------------------------------------------------------------
-XNI  ck1 PD  0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPI  ck1 PD  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_PD PD  0   5f                                                                $ 50 um route
+XNI   ck1 PD  0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPI   ck1 PD  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------------------------------------------------------
 * driver copy into the pad and 50 ohm
@@ -45,12 +46,14 @@ RL   RL  0   50
 *------------------------------------------------------------------------------
 * single-bin DFTs over eight phase periods
 *------------------------------------------------------------------------------
-* The window starts after six periods, when the AC coupling has settled, and
-* the last linearized point is dropped so the window holds whole periods.
+* The window starts after 30 periods because the AC coupling into the load
+* settles with a time constant near 2 ns. A window after six periods reads
+* that tail as about 1 mV of fundamental, close to the spur being measured.
+* The last linearized point is dropped so the window holds whole periods.
 .control
 set num_threads=1
-let tstart = 6 / fph
-let tstop  = 14 / fph
+let tstart = 30 / fph
+let tstop  = 38 / fph
 tran 0.5p $&tstop $&tstart
 linearize v(rl)
 let n    = length(v(rl)) - 1

@@ -10,10 +10,10 @@
 * first stage fixed as the ring tap load
 XNA1 a1   PA  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring load
 XPA1 a1   PA  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring load
-XNA2 PD   a1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
-XPA2 PD   a1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fanout 3
-XNA3 a3   PD  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ drives two stack gates
-XPA3 a3   PD  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2 $ drives two stack gates
+XNA2 a2   a1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
+XPA2 a2   a1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fanout 3
+XNA3 a3   a2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ drives two stack gates
+XPA3 a3   a2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2 $ drives two stack gates
 
 *------------------------------------------------------------------------------
 * predriver chain B
@@ -36,22 +36,17 @@ XNC3 c3   c2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 p
 XPC3 c3   c2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2 $ drives two stack gates
 
 *------------------------------------------------------------------------------
-* prescaler input replicas on chains B and C
+* replica inverters
 *------------------------------------------------------------------------------
-* Chain A drives the prescaler input inverter from PD. Copies of that inverter
-* load b2 and c2 so the three phases see the same delay.
+* The second stage of each chain drives a copy of the prescaler input inverter,
+* so the three phases are loaded alike. Chain A's copy drives PD, which keeps
+* the PD wire and the prescaler off phase A.
+XNAD PD   a2  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ prescaler input copy
+XPAD PD   a2  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ prescaler input copy
 XNBD bd   b2  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ prescaler input copy
 XPBD bd   b2  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ prescaler input copy
 XNCD cd   c2  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ prescaler input copy
 XPCD cd   c2  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ prescaler input copy
-
-*------------------------------------------------------------------------------
-* tied replica on chain A
-*------------------------------------------------------------------------------
-* All three chains are one drawn cell, so chain A holds a replica too, with its
-* input tied low because PD carries the prescaler's own inverter.
-XNAD ad   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drawn replica, tied
-XPAD ad   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drawn replica, tied
 
 *------------------------------------------------------------------------------
 * dummy chains at the row ends

@@ -159,8 +159,8 @@ proc strap {dev yrail} {
 # Predriver chain cell
 #------------------------------------------------------------------------------
 # Each column is one inverter, nfet below the gap at y = 0 and pfet above it.
-# The replica inverter sits in every chain; the top cell feeds it from the
-# second stage on chains B and C and ties it off elsewhere.
+# The replica inverter sits in every chain. The top cell feeds it from the
+# second stage on the working chains and ties it low on the dummies.
 
 set gap     1.0
 set railw   1.0
@@ -230,6 +230,7 @@ set chain_tie  [expr {$chain_in - 1.0}]
 set chain_rep  [dict get $chain gx_replica]
 set chain_s2   [dict get $chain xo_stage2]
 set chain_s3   [dict get $chain xo_stage3]
+set chain_ro   [dict get $chain xo_replica]
 set chain_y3   1.0
 stack12 $chain_in 0
 stack12 $chain_rep 0
@@ -237,6 +238,7 @@ stack12 $chain_tie $vss_mid
 stack12 $chain_rep $vss_mid
 via2 $chain_s2 0
 via2 $chain_s3 $chain_y3
+via2 $chain_ro 0
 select top cell
 lassign [box values] chain_x0 chain_y0
 
@@ -268,34 +270,31 @@ rect metal1 -2.0 $vdd_bot [expr {$row_end + 2.0}] [expr {$vdd_bot + $railw}]
 tag VSS metal1 -2.0 $vss_bot 0 $vss_top
 tag VDD metal1 -2.0 $vdd_bot 0 [expr {$vdd_bot + $railw}]
 
-# inputs, PD and ties
+# inputs
 foreach {name port} {A PA B PB C PC} {
     set x [expr {[dict get $base $name] + $chain_in}]
     rect metal3 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] 0
     tag $port metal3 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] [expr {$edge + 0.4}]
 }
 
-# The second stage of every chain carries the same metal3: a run along y = 0
-# that feeds the replica on B and C and stops short of it on A, and a drop
-# below the inputs. On A the drop turns to the left edge as PD, and that run
-# stands in for the replica's gate wiring, which the prescaler lacks.
-set pd_y [expr {$edge - 0.8}]
+# second stage to replica, the same run on every chain
 foreach name {A B C} {
     set x0 [expr {[dict get $base $name] + $chain_s2}]
     set x1 [expr {[dict get $base $name] + $chain_rep}]
-    if {$name eq "A"} {set x1 [expr {$x1 - 0.6}]}
     rect metal3 $x0 -0.2 $x1 0.2
-    rect metal3 [expr {$x0 - 0.2}] [expr {$pd_y - 0.2}] [expr {$x0 + 0.2}] 0
 }
-set x [expr {[dict get $base A] + $chain_s2}]
+
+# PD from chain A's replica output, below the inputs to the left edge
+set pd_y [expr {$edge - 0.8}]
+set x [expr {[dict get $base A] + $chain_ro}]
+rect metal3 [expr {$x - 0.2}] [expr {$pd_y - 0.2}] [expr {$x + 0.2}] 0
 rect metal3 -2.0 [expr {$pd_y - 0.2}] $x [expr {$pd_y + 0.2}]
 tag PD metal3 -2.0 [expr {$pd_y - 0.2}] -1.0 [expr {$pd_y + 0.2}]
 
-foreach name {dummy_left dummy_right A} {
-    set x [expr {[dict get $base $name] + $chain_rep}]
-    rect metal3 [expr {$x - 0.2}] $vss_mid [expr {$x + 0.2}] 0
-}
+# dummy inputs tied to VSS
 foreach name {dummy_left dummy_right} {
+    set x  [expr {[dict get $base $name] + $chain_rep}]
+    rect metal3 [expr {$x - 0.2}] $vss_mid [expr {$x + 0.2}] 0
     set x  [expr {[dict get $base $name] + $chain_in}]
     set xt [expr {[dict get $base $name] + $chain_tie}]
     rect metal3 [expr {$x - 0.2}] [expr {$vss_mid - 0.2}] [expr {$x + 0.2}] 0
