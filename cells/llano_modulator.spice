@@ -23,9 +23,9 @@ Xpre    VDD VSS PD PRE                             llano_prescaler
 * wire loads between the blocks, until the macro is drawn
 Cw_VLO  VLO     VSS  5f     $ 50 um
 Cw_VHI  VHI     VSS  5f     $ 50 um
-Cw_PA   PA      VSS  3f     $ 30 um, ring tap to tripler input
-Cw_PB   PB      VSS  3f     $ 30 um, as PA
-Cw_PC   PC      VSS  3f     $ 30 um, as PA
-Cw_PD   PD      VSS  5f     $ 50 um, chain A to the prescaler
+Cw_PA   PA      VSS  2f     $ 20 um, ring below the tripler, PB jogged to equal length
+Cw_PB   PB      VSS  2f     $ 20 um
+Cw_PC   PC      VSS  2f     $ 20 um
+Cw_PD   PD      VSS  1f     $ 10 um, prescaler beside chain A
 
 .ends llano_modulator

@@ -7,8 +7,8 @@
 *------------------------------------------------------------------------------
 * input inverter
 *------------------------------------------------------------------------------
-* Sized like the first predriver stage, and copied as a dummy on chains B and C
-* of the tripler, so PD loads chain A as the replicas load the others.
+* Sized like the first predriver stage. The tripler drives PD from a copy of
+* this inverter on chain A, and the same copy loads chains B and C.
 XNI   ck1   PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ copied in tripler
 XPI   ck1   PD    VDD   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ copied in tripler
 
