@@ -8,6 +8,7 @@ CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/llano_*.tcl))
+JOBS_MODULATOR ?= $(shell nproc)
 
 export TMPDIR ?= /tmp
 
@@ -39,10 +40,19 @@ build/layout/%.gds: layout/%.tcl
 		|| { tail -n 30 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -n 30 build/layout/$*.log; exit 1; }
 
+# The drawn blocks' configurations are short, so they run beside the
+# modulator's on one core each, with their output printed when they end.
+DRAWN_CONFIGS := $(filter-out signoff/modulator.toml,$(CONFIGS))
+
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(DRAWN_CONFIGS); do \
+		$(SIGNOFF) run $$config -j 1 >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run signoff/modulator.toml -j $(JOBS_MODULATOR) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(DRAWN_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
