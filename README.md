@@ -5,8 +5,9 @@ delivered as hand-written SPICE with a drawn ring, tripler and output driver. A 
 peak to peak around VREF = 0.40 V) moves the RF carrier by 500 MHz peak to peak. A source-degenerated V-to-I
 converter adds a current proportional to VSUB to the unit current IU = VREF/RU of a multiplying centre DAC, so the
 calibration code scales the centre frequency and the deviation alike. The fractional deviation is set by the ratio
-of the degeneration RDEG to RU, both res_high_po, and by the tuning exponent gamma of the ring, which a five-bit trim
-of RDEG absorbs at calibration.
+of the degeneration RDEG to RU, both res_high_po, and by the tuning exponent gamma of the ring, which a six-bit trim
+of RDEG absorbs. The calibration measures the deviation itself, through the V-to-I's reference gate, against two
+levels that the bias derives from RU.
 
 The datasheet is doc/datasheet.md.
 
@@ -16,21 +17,29 @@ The signal path is shown below. The DAC sinks N (IU + IM) / MD from a current-st
 carrier, with N = 256 + CODE and MD = 256, and the tripler combines the three ring phases into the carrier.
 
 ```
- VREF --[llano_bias: Miller op-amp, MB, RU, lvt PMOS mirror]----------> IU into UNIT
- VSUB --[llano_vtoi: lvt PMOS pair, RDEG = 7 RU + trim, gain 1.6]-----> +-IM into UNIT
- TRIM[4:0] ---------------------^                     UNIT = NMOS diode of 256 units
+ VREF --[llano_bias: Miller op-amp, MB, RU, lvt PMOS mirror, VLO/VHI string]--> IU into UNIT; VLO, VHI
+ VSUB --[llano_vtoi: lvt PMOS pair, RDEG = 5.5 RU + trim, gain 1.6]-----------> +-IM into UNIT
+ TRIM[5:0] ---------------------^   ^-- reference gate on VREF, VLO (CALUP) or VHI (CALDN)
+                                     UNIT = NMOS diode of 256 units
  CODE[8:0] --[llano_dac: 256 fixed units + bits of 1..256]--> IRING
-             [llano_ring: 3 starved stages at 10/21 of IRING, one tap per node] --> PA PB PC
+ RANGE ------[llano_ring: input diode of 24 units, 6 switched out by RANGE; 3 starved stages] --> PA PB PC
              [llano_tripler: matched predrivers, stacks A.B B.C C.A] --> TRIPI
              [llano_driver: NMOS cascode, 150 ohm poly load] --> OUT --> 50 ohm
-        predriver A (dummies on B, C) --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
+        replica inverter on predriver A (copies on B, C) --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
 ```
 
-The carrier is fc = 3 F(N (IU + IM) / MD), and the deviation is gamma (IM,pp / IU) fc. The V-to-I output is folded
-into UNIT by a sink and a source mirror of gain 1.6, the sink cascoded at the voltage of the pair's drain diodes.
-TRIM puts binary RDEG segments of 2^k RU/4 in series, each shorted by an lvt PMOS switch when its bit is low, so
-IM,pp / IU runs from 0.314 at TRIM 0 to 0.183 at TRIM 31 (tt) in steps of 1.2 to 2.6 %. RDEG carries no current at
-VSUB = VREF, so the trim leaves the zero-subcarrier carrier where the search put it.
+The carrier is fc = 3 F(k N (IU + IM) / MD), with k = 1 at RANGE low and about 1.32 at RANGE high, and the
+deviation is gamma (IM,pp / IU) fc. The V-to-I output is folded into UNIT by a sink and a source mirror of gain
+1.6, the sink cascoded at the voltage of the pair's drain diodes. TRIM puts binary RDEG segments of 2^k RU/4 in
+series, each shorted by an lvt PMOS switch when its bit is low, so IM,pp / IU runs from 0.359 at TRIM 0 to 0.134 at
+TRIM 63 (tt), which covers gamma from 0.37 to 0.98 for 525 MHz. RDEG carries no current at VSUB = VREF, so the trim
+leaves the zero-subcarrier carrier where the search put it.
+
+The bias copies IU into a cascoded string of RU segments, VSS - RU/2 - VLO - RU/2 - MID - RU/2 - VHI, so that
+VLO = VREF / 2 and VHI = 3 VREF / 2 (0.20 and 0.60 V). CALUP switches the pair's reference gate from VREF to VLO and
+CALDN to VHI, which gives the carrier of VSUB = 0.60 V and of VSUB = 0.20 V while VSUB stays at VREF. Both low or
+both high leave the gate on VREF. RANGE switches 6 of the 24 units of the ring's input diode out, which raises the
+stage current per unit of IRING by 24/18.
 
 The top cell's ports are listed below, in their order.
 
@@ -40,93 +49,109 @@ The top cell's ports are listed below, in their order.
 | VREF | input | reference voltage, 0.40 V |
 | VSUB | input | subcarrier, 0.20 to 0.60 V |
 | CODE8 .. CODE0 | input | centre DAC code, full swing |
-| TRIM4 .. TRIM0 | input | deviation trim, full swing; a higher TRIM lowers the deviation |
+| TRIM5 .. TRIM0 | input | deviation trim, full swing; a higher TRIM lowers the deviation |
+| RANGE | input | high raises the ring current per DAC unit by about 1.32 |
+| CALUP, CALDN | input | reference gate to VLO or VHI during calibration, low in use |
 | OUT | output | carrier into 150 fF of pad and an AC-coupled 50 ohm |
 | PRE | output | ring frequency / 16, full swing into one sky130_fd_sc_hd input |
 
 ### 1.1 Calibration
 
-Calibration runs at zero subcarrier, in the sequence below. A count is the number of PRE cycles in 512 REF cycles
-of 32 MHz, fc / 3 MHz, saturating at 4095. The modulator and model benches calibrate through the real-number model
-with the calibration logic in Icarus (section 1.4), and the modulator bench then holds the transistors at the CODE
-and TRIM that the logic picked. The carrier bench's mismatch samples and the trimfit bench keep a Tcl copy of the
-sequence on transistors (scripts/llano/search.tcl), because the model does not see a sample's own mismatch.
+Calibration runs at zero subcarrier. A count is the number of PRE cycles in 512 REF cycles of 32 MHz, fc / 3 MHz,
+saturating at 4095, and 525 MHz of deviation is 175 counts. The modulator and model benches calibrate through the
+real-number model with the calibration logic in Icarus (section 1.4), and the modulator bench then holds the
+transistors at the CODE, TRIM and RANGE that the logic picked. The carrier bench's mismatch samples keep a Tcl copy
+of the sequence on transistors (scripts/llano/search.tcl), because the model does not see a sample's own mismatch.
 
-1. One successive-approximation search of CODE, MSB first, keeping a bit while the count is at most 1333, then the
+1. One count at CODE 462 with RANGE low. A count below 1333 sets RANGE.
+2. One successive-approximation search of CODE, MSB first, keeping a bit while the count is at most 1333, then the
    nearer of CODE and CODE + 1 to 1333.3 counts.
-2. Eight alternating pairs of counts at CODEA (CODE with its three low bits cleared) and CODEB = CODEA - (256 +
-   CODEA) / 8, whose currents are exactly 8 : 7. The Tcl search opens the k-th window k/8 of a PRE cycle late, as
-   an asynchronous window falls, so the summed difference D resolves an eighth of a count.
-3. TRIM is the number of thresholds of calibration/trim_table.txt that D reaches. A CODEB below 0, a count of 0
-   or a D of 0 or less is flagged and leaves TRIM at 16.
-4. CODE is held and TRIM is set.
+3. A successive-approximation search of TRIM, MSB first from 0. Each trial counts CALUP, CALDN, CALUP, CALDN and
+   keeps its bit while the summed difference S = up1 - dn1 + up2 - dn2 is at least 350. One more sum, at whichever
+   of TRIM and TRIM + 1 the last trial did not leave measured, decides the nearer of the two to 350.
+4. CODE, TRIM and RANGE are held, and CALUP and CALDN return low.
 
-The table is generated by calibration/trim_table.tcl from calibration/trim_runs.txt. `make trim-runs` writes the
-runs file from the trimfit bench at the three locked corners and the eight crossings (search, pair counts, static
-deviation at TRIM 0, 16 and 31, and the V-to-I ratio at every TRIM), and `make trim-table` fits a line of the
-deviation scale against D with the least worst error and places the 31 thresholds for 525 MHz. On the runs of
-2026-12-20 the worst fitted error is 6.0 %; ss_hot lies past the trim's reach (477 MHz at TRIM 0).
+A zero count, or an S of 0 or less at TRIM 0, asserts fault and leaves TRIM at 32. A final TRIM of 0 with S under
+350, or of 63 with S over 350, asserts fault and keeps that end, because the target lay past the trim's reach.
+The trim error is up to four counts in 350 (1.1 %) plus half a step (up to 1.3 %), and the measured span VHI - VLO
+against VREF is printed by the bias bench.
 
 ### 1.2 Drawn blocks
 
 The ring, tripler and driver are drawn by one Magic Tcl script each in layout/, from the kit's device generators,
 and `make layout` writes their GDS into build/layout. Each has a configuration of kind analog in signoff/ with DRC,
 LVS, capacitance extraction and one row on the block alone. Their extracted netlists replace the schematics in every
-bench of signoff/modulator.toml, and the modulator, carrier and trimfit benches stop when a drawn block arrives as
-its schematic. The three ring stages with their taps, and the three predriver chains, are identical cells in one
-orientation with a dummy at each end, each ring node runs on its own full-length track between VDD shields, and the
-tripler's phase tracks cross all six stacks between VSS shields. Pictures are in doc/plots (`make layout-png`).
+bench of signoff/modulator.toml, and the modulator and carrier benches stop when a drawn block arrives as its
+schematic. The three ring stages with their taps, and the three predriver chains, are identical cells in one
+orientation with a dummy at each end. Each ring node runs on its own full-length metal3 track at 1.2 um pitch, with
+no shields between the tracks, and the taps leave the row in the order PA, PB, PC, which the tripler takes in the
+same order. The 24 units of the ring's input diode, the 6 switched ones among them, sit in one row with two dummy
+fingers at each end. The tripler's phase tracks cross all six stacks. PD is driven by a replica inverter on chain A
+that chains B and C carry too, so the wire to the prescaler loads no phase. The wire loads between the blocks are
+estimated in the top cell from the drawn pins, with the ring placed below the tripler (PA, PB and PC 20 um each,
+PD 10 um). Pictures are in doc/plots (`make layout-png`).
 
 ### 1.3 Calibration logic
 
 llano_calibration (logic/llano_calibration.sv) runs the sequence of section 1.1 on sky130_fd_sc_hd. Its ports are
-listed below.
+listed below, in their order.
 
 | Port | Direction | Function |
 |---|---|---|
 | ref_clk | input | REF, 32 MHz |
 | rst_n | input | active-low reset, asserted asynchronously and released through two flops in each clock domain |
 | pre | input | PRE from the prescaler, up to about 106 MHz |
-| code[8:0] | output | 0 from reset, the trial code of each count, then the searched CODE |
-| trim[4:0] | output | 16 from reset until it is set |
-| done | output | asserted once CODE is held and TRIM is set |
-| fault | output | asserted with done when a CODEB lies below 0, a count is 0 or D is 0 or less; TRIM then stays at 16 |
+| code[8:0] | output | 0 from reset, 462 for the RANGE count, the trial code of each count, then the searched CODE |
+| trim[5:0] | output | 32 from reset until the trim search, the trial TRIM of each sum, then the final TRIM |
+| range | output | 0 from reset, set by the RANGE count and held from then on |
+| calup | output | high in the first and third count of each sum |
+| caldn | output | high in the second and fourth count of each sum |
+| done | output | asserted once CODE, TRIM and RANGE are held |
+| fault | output | asserted with done by the rules below |
 
-After reset the logic waits 128 REF cycles (4 us) for bias and ring. Each count drives its code, waits 16 REF
+The fault rules are listed below in order of precedence.
+
+| Condition | fault | TRIM held |
+|---|---|---|
+| a count of 0, or S of 0 or less at TRIM 0 | 1 | 32 |
+| final TRIM 0 with S below 350, or final TRIM 63 with S above 350 | 1 | that end |
+| otherwise | 0 | final TRIM |
+
+After reset the logic waits 128 REF cycles (4 us) for bias and ring. Each count applies its settings, waits 16 REF
 cycles and opens a gate for exactly 512 REF cycles. The 12-bit counter runs on PRE, saturates at 4095 and restarts
 at the first PRE cycle of an open gate. It is built of three nibbles whose carries and stop are flops set a cycle
 ahead, for the 4.5 ns PRE cycle. The gate enters the PRE domain through two flops, and its next copy returns
 to REF through two more as the acknowledge. The count bus is read only after the acknowledge has fallen. A count
 whose acknowledge did not rise within the window, or has not fallen 32 REF cycles after it, reads 0, so a stopped
-PRE ends the calibration with fault asserted. With PRE running a calibration takes about 14 540 REF cycles
-(0.45 ms), and never more than about 15 330 (0.48 ms).
-
-The thresholds come from calibration/trim_table.txt. `tclsh calibration/trim_table.tcl svh OUTPUT` writes them
-into llano_trim_table.svh in a build or run folder, and the logic is compiled with `-I` on that folder, so no copy
-of the table is committed.
+PRE ends the calibration with fault asserted. A calibration takes 40 counts (38 at CODE 511, 36 at TRIM 63). With
+PRE running it takes about 21 470 REF cycles (0.67 ms), and each count that times out adds 29, so no calibration
+takes more than about 22 630 (0.71 ms).
 
 ### 1.4 Real-number model
 
-model/llano_modulator_model.sv computes fc = 3 F(N (IU + IM(v)) / MD) once a step of 1 / 2.048 GHz, with IM(v)
+model/llano_modulator_model.sv computes fc = 3 F(k N (IU + IM(v)) / MD) once a step of 1 / 2.048 GHz, with IM(v)
 taken from the table of the applied TRIM and passed through one pole, and F interpolated as a cubic in log-log
-between table points. PRE toggles every 8 ring periods at the interpolated crossing time, and the phase is written
-against 4.0 GHz, so the testbench samples it directly as complex baseband. The table below lists the parameters, which
+between table points. The V-to-I sees v = VSUB - VREF, or VSUB - VLO under CALUP and VSUB - VHI under CALDN. PRE
+toggles every 8 ring periods at the interpolated crossing time, and the phase is written against 4.0 GHz, so the
+testbench samples it directly as complex baseband. The table below lists the parameters, which
 scripts/llano/model.tcl writes from block simulations at the corner being judged, through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, on every run of the model and modulator benches. Nothing is kept between benches.
+$SIGNOFF_NETLIST, on every run of the model and modulator benches. Nothing is kept between benches. The block deck
+copies the top cell's wire loads between the blocks, so its ring runs as in the whole modulator.
 
 | Parameter | Block simulation |
 |---|---|
-| MD, RU = VREF / IU | operating point of bias, V-to-I and DAC, TRIM 0, VSUB = VREF |
-| F at codes 0, 64, ..., 448, 511 | 10 ns transient of the block deck (extracted ring, tripler and driver), current N (IU + IM(0)) / MD |
+| MD, RU = VREF / IU, VLO, VHI | operating point of bias, V-to-I and DAC, TRIM 0, VSUB = VREF |
+| F at codes 0, 64, ..., 448, 511 | 10 ns transient of the block deck (extracted ring, tripler and driver) at RANGE low, current N (IU + IM(0)) / MD |
+| k | the RANGE-low current that gives the RANGE-high frequency at codes 0, 128 and 256, by log-log interpolation, averaged |
+| F past the top of the table | RANGE high at codes 384, 448 and 511, current k N (IU + IM(0)) / MD |
 | Pole against code | AC from VSUB to the ring current at codes 0, 128, 256, 384 and 511 |
 | IM(v) at each TRIM | DC sweep of VSUB from 0.20 to 0.60 V in 25 mV steps, V-to-I output plus the change of IU |
 
 benches/model_tb.sv connects the model to llano_calibration, releases reset at 0.1 us and starts the ring at 1 us,
-waits for done, prints CODE, TRIM, fault and the carrier, steps VSUB through nine static levels, then records 16384
-baseband samples of a 1 MHz full-scale triangle after two settling periods. scripts/llano/spectrum.tcl takes the
-periodogram, smooths it by a Gaussian of 10 MHz full width at half maximum, and reads the outermost -10 dB points and
-the ripple over the central 80 % of that span. On the extracted parameters the interpolation of F between its nine
-points errs by at most 0.12 MHz of carrier at tt (checked against a 17-point table).
+waits for done, prints CODE, TRIM, RANGE, fault and the carrier, steps VSUB through nine static levels, then records
+16384 baseband samples of a 1 MHz full-scale triangle after two settling periods. scripts/llano/spectrum.tcl takes
+the periodogram, smooths it by a Gaussian of 10 MHz full width at half maximum, and reads the outermost -10 dB
+points and the ripple over the central 80 % of that span.
 
 ## 2 Results
 
