@@ -20,7 +20,7 @@ Rcode   code_lo 0       1k
 *------------------------------------------------------------------------------
 * Blocks
 *------------------------------------------------------------------------------
-Xbias   vdd 0 vref unit_bias pbias                 llano_bias
+Xbias   vdd 0 vref unit_bias pbias vlo vhi         llano_bias
 Vunit   unit_bias unit 0
 * TRIM = 0, the shortest RDEG and the largest swing in the folded mirrors
 Xvtoi   vdd 0 vsub vref pbias code_lo code_lo code_lo code_lo code_lo unit llano_vtoi
@@ -46,6 +46,20 @@ echo "unit_ua = $&unit_ua"
 echo "mb_headroom_mv = $&mb_mv"
 echo "opamp_tail_headroom_mv = $&tail_mv"
 echo "unit_mirror_headroom_mv = $&copy_mv"
+
+* reference string against VREF at the pin
+let vlo_v  = v(vlo)
+let vhi_v  = v(vhi)
+let string_error_pct = 100*((v(vhi) - v(vlo))/v(vref) - 1)
+let scopy_mv = 1000*(abs(@m.xbias.xscopy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xscopy.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let scasc_mv = 1000*(abs(@m.xbias.xscasc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xscasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let rsink_mv = 1000*(@m.xbias.xrsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xrsink.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "vlo_v = $&vlo_v"
+echo "vhi_v = $&vhi_v"
+echo "string_error_pct = $&string_error_pct"
+echo "string_copy_headroom_mv = $&scopy_mv"
+echo "string_cascode_headroom_mv = $&scasc_mv"
+echo "string_replica_headroom_mv = $&rsink_mv"
 
 * Tian: voltage injection, then current injection
 ac dec 40 10 10g

@@ -28,7 +28,6 @@ CWPD PD  0   4f
 * prescaler and its flip-flop load
 *------------------------------------------------------------------------------
 XDUT VDD 0 PD PRE llano_prescaler
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 XFF  PRE 0 0 0 VDD VDD q sky130_fd_sc_hd__dfxtp_1
 
 *------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * llano_bias.spice  resistor-referenced unit current source
 *------------------------------------------------------------------------------
 
-.subckt llano_bias VDD VSS VREF UNIT PBIAS
+.subckt llano_bias VDD VSS VREF UNIT PBIAS VLO VHI
 
 *------------------------------------------------------------------------------
 * Amplifier input stage
@@ -34,6 +34,34 @@ XDIODE  PBIAS   PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   
 XCOPY   UNIT    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=16 mult=16 $ 1:1 copy of IU into UNIT
 
 *------------------------------------------------------------------------------
+* Reference levels VLO and VHI
+*------------------------------------------------------------------------------
+* A full copy of IU runs through three segments of two RU in parallel, so
+* VLO = VREF/2 and VHI = 3 VREF/2. Half the current into single RU segments
+* would save 0.5 mW, but VHI then took 62 ns at tt to settle within 1 mV after
+* a 5 pF gate was switched onto it, against 34 ns with the full copy. RU and the six string segments are one row of equal
+* res_high_po_2p85 segments, drawn as dummy, XSTRA1, XSTRB1, XSTRC1, XRU,
+* XSTRC2, XSTRB2, XSTRA2, dummy, so every pair is centred on RU.
+XSCOPY  SDRAIN  PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=16 mult=16 $ 1:1 copy of XDIODE
+XSCASC  VHI     CASC    SDRAIN  SDRAIN  sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=16 mult=16 $ holds SDRAIN at PBIAS, own n-well
+XSTRA1  VLO     VSS     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
+XSTRA2  VLO     VSS     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
+XSTRB1  MID     VLO     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
+XSTRB2  MID     VLO     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
+XSTRC1  VHI     MID     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
+XSTRC2  VHI     MID     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
+
+* cascode gate replica
+* An XDIODE unit over an XSCASC unit at one bias unit's current sets CASC one
+* cascode VSG under PBIAS, so SDRAIN tracks PBIAS and the copy sees no
+* channel-length error. An uncascoded copy at 0.6 V would read 3 to 5 % high.
+XRUNIT  RSET    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58             $ one bias unit, 37.5 uA
+XRSET   RSET    RSET    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58  m=4 mult=4   $ long, for low output conductance
+XRSINK  CASC    RSET    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58  m=4 mult=4   $ 117 mV of headroom at ss_cold
+XRTOP   RTOP    RTOP    VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58             $ one unit of XDIODE
+XRCASC  CASC    CASC    RTOP    RTOP    sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58             $ one unit of XSCASC, own n-well
+
+*------------------------------------------------------------------------------
 * Start-up
 *------------------------------------------------------------------------------
 XSENSE  SENSE   PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=56  l=2   ad=16.24 as=16.24 pd=112.58 ps=112.58             $ 13 uA copy, twice the pull-down
@@ -56,5 +84,12 @@ Cw_SENSE    SENSE   VSS  1.5f   $ 15 um
 Cw_KICK     KICK    VSS  1f     $ 10 um
 Cw_PBIAS    PBIAS   VSS  10f    $ 100 um
 Cw_UNIT     UNIT    VSS  10f    $ 100 um
+Cw_SDRAIN   SDRAIN  VSS  5f     $ 50 um
+Cw_CASC     CASC    VSS  6f     $ 60 um
+Cw_MID      MID     VSS  2f     $ 20 um
+Cw_VLO      VLO     VSS  3f     $ 30 um
+Cw_VHI      VHI     VSS  4f     $ 40 um
+Cw_RSET     RSET    VSS  1.5f   $ 15 um
+Cw_RTOP     RTOP    VSS  1f     $ 10 um
 
 .ends llano_bias
