@@ -13,9 +13,11 @@ Rref    vref_s  vref    1k
 Vsub    vsub_s  0       0.4
 Rsub    vsub_s  vsub    1k
 
-* CODE = 256
+* CODE = 256, calibration switches open
 Rcode8  vdd     code8   1k
 Rcode   code_lo 0       1k
+Rcalup  calup   0       1k
+Rcaldn  caldn   0       1k
 
 *------------------------------------------------------------------------------
 * Blocks
@@ -23,7 +25,8 @@ Rcode   code_lo 0       1k
 Xbias   vdd 0 vref unit_bias pbias vlo vhi         llano_bias
 Vunit   unit_bias unit 0
 * TRIM = 0, the shortest RDEG and the largest swing in the folded mirrors
-Xvtoi   vdd 0 vsub vref pbias code_lo code_lo code_lo code_lo code_lo unit llano_vtoi
+Xvtoi   vdd 0 vsub vref vlo vhi calup caldn pbias code_lo code_lo code_lo code_lo code_lo code_lo unit
++       llano_vtoi
 Xdac    vdd 0 unit code8 code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo iring llano_dac
 Xring   vdd 0 iring pa pb pc                       llano_ring
 

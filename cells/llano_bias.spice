@@ -37,13 +37,15 @@ XCOPY   UNIT    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   
 * Reference levels VLO and VHI
 *------------------------------------------------------------------------------
 * A full copy of IU runs through three segments of two RU in parallel, so
-* VLO = VREF/2 and VHI = 3 VREF/2. Half the current into single RU segments
-* would save 0.5 mW, but VHI then took 62 ns at tt to settle within 1 mV after
-* a 5 pF gate was switched onto it, against 34 ns with the full copy. RU and the six string segments are one row of equal
-* res_high_po_2p85 segments, drawn as dummy, XSTRA1, XSTRB1, XSTRC1, XRU,
-* XSTRC2, XSTRB2, XSTRA2, dummy, so every pair is centred on RU.
+* VLO = VREF/2 and VHI = 3 VREF/2. A half copy into single segments would save
+* 0.5 mW, but it doubles the 1 kohm source resistance of VHI, through which the
+* V-to-I's reference gate must settle within 50 ns.
+*
+* RU and the six string segments are one row of equal res_high_po_2p85
+* segments, drawn as dummy, XSTRA1, XSTRB1, XSTRC1, XRU, XSTRC2, XSTRB2, XSTRA2,
+* dummy, so that every pair is centred on RU.
 XSCOPY  SDRAIN  PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=16 mult=16 $ 1:1 copy of XDIODE
-XSCASC  VHI     CASC    SDRAIN  SDRAIN  sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=16 mult=16 $ holds SDRAIN at PBIAS, own n-well
+XSCASC  VHI     CASC    SDRAIN  SDRAIN  sky130_fd_pr__pfet_01v8_lvt w=80  l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58 m=16 mult=16 $ holds SDRAIN at PBIAS, own n-well
 XSTRA1  VLO     VSS     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
 XSTRA2  VLO     VSS     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
 XSTRB1  MID     VLO     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
@@ -55,11 +57,14 @@ XSTRC2  VHI     MID     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6            
 * An XDIODE unit over an XSCASC unit at one bias unit's current sets CASC one
 * cascode VSG under PBIAS, so SDRAIN tracks PBIAS and the copy sees no
 * channel-length error. An uncascoded copy at 0.6 V would read 3 to 5 % high.
+* At start-up SDRAIN can carry CASC above VDD through the cascode's gate
+* capacitance and cut the string off for about 200 ns. The kick therefore holds
+* CASC low, and the cascode is kept at a quarter of a bias unit's gate area.
 XRUNIT  RSET    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58             $ one bias unit, 37.5 uA
 XRSET   RSET    RSET    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58  m=4 mult=4   $ long, for low output conductance
-XRSINK  CASC    RSET    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58  m=4 mult=4   $ 117 mV of headroom at ss_cold
+XRSINK  CASC    RSET    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58  m=4 mult=4   $ matched to XRSET
 XRTOP   RTOP    RTOP    VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58             $ one unit of XDIODE
-XRCASC  CASC    CASC    RTOP    RTOP    sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58             $ one unit of XSCASC, own n-well
+XRCASC  CASC    CASC    RTOP    RTOP    sky130_fd_pr__pfet_01v8_lvt w=80  l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58             $ one unit of XSCASC, own n-well
 
 *------------------------------------------------------------------------------
 * Start-up
@@ -68,7 +73,8 @@ XSENSE  SENSE   PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=56  l=2   
 XSINK   SENSE   VDD     VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=10  ad=0.15  as=0.15  pd=2      ps=2                  $ weak pull-down sets the threshold
 XINVP   KICK    SENSE   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58               $ minimum inverter
 XINVN   KICK    SENSE   VSS     VSS     sky130_fd_pr__nfet_01v8     w=1   l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XKICK   PBIAS   KICK    VSS     VSS     sky130_fd_pr__nfet_01v8     w=4   l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58               $ discharges PBIAS in tens of ns
+XKICK   PBIAS   KICK    VSS     VSS     sky130_fd_pr__nfet_01v8     w=6   l=0.5 ad=1.74  as=1.74  pd=12.58  ps=12.58              $ discharges PBIAS in tens of ns
+XCKICK  CASC    KICK    VSS     VSS     sky130_fd_pr__nfet_01v8     w=1   l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58               $ holds the string cascode on
 
 *------------------------------------------------------------------------------
 * Wire loads
