@@ -13,11 +13,12 @@ Rref    vref_s  vref    1k
 Vsub    vsub_s  0       0.4
 Rsub    vsub_s  vsub    1k
 
-* CODE = 256, calibration switches open
+* CODE = 256, calibration switches open, RANGE low
 Rcode8  vdd     code8   1k
 Rcode   code_lo 0       1k
 Rcalup  calup   0       1k
 Rcaldn  caldn   0       1k
+Rrange  range   0       1k
 
 *------------------------------------------------------------------------------
 * Blocks
@@ -28,7 +29,7 @@ Vunit   unit_bias unit 0
 Xvtoi   vdd 0 vsub vref vlo vhi calup caldn pbias code_lo code_lo code_lo code_lo code_lo code_lo unit
 +       llano_vtoi
 Xdac    vdd 0 unit code8 code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo iring llano_dac
-Xring   vdd 0 iring pa pb pc                       llano_ring
+Xring   vdd 0 range iring pa pb pc                 llano_ring
 
 *------------------------------------------------------------------------------
 * Loop-gain probe across the opened link from amplifier output to MB gate

@@ -17,10 +17,11 @@ Rref    vref_s  vref    1k
 Vsub    vsub_s  0       PWL(0 {held*0.4}  1u 0.4)
 Rsub    vsub_s  vsub    1k
 
-* CODE = 0, TRIM = 0, calibration switches open
+* CODE = 0, TRIM = 0, calibration switches open, RANGE low
 Rcode   code_lo 0       1k
 Rcalup  calup   0       1k
 Rcaldn  caldn   0       1k
+Rrange  range   0       1k
 
 *------------------------------------------------------------------------------
 * Modulator blocks, with a meter on the unit current
@@ -30,7 +31,7 @@ Vunit   unit_bias unit 0
 Xvtoi   vdd 0 vsub vref vlo vhi calup caldn pbias code_lo code_lo code_lo code_lo code_lo code_lo unit
 +       llano_vtoi
 Xdac    vdd 0 unit code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo iring llano_dac
-Xring   vdd 0 iring pa pb pc                       llano_ring
+Xring   vdd 0 range iring pa pb pc                 llano_ring
 Xtrip   vdd 0 pa pb pc pd tripi                    llano_tripler
 Xdrv    vdd 0 tripi out                            llano_driver
 Xpre    vdd 0 pd pre                               llano_prescaler

@@ -13,10 +13,11 @@ Rref    vref_s  vref    1k
 Vsub    vsub_s  0       0.4
 Rsub    vsub_s  vsub    1k
 
-* CODE = 0, TRIM = 0, calibration switches open
+* CODE = 0, TRIM = 0, calibration switches open, RANGE low
 Rcode   code_lo 0       1k
 Rcalup  calup   0       1k
 Rcaldn  caldn   0       1k
+Rrange  range   0       1k
 
 *------------------------------------------------------------------------------
 * Bias, V-to-I, DAC and ring, with a meter on the unit current
@@ -28,7 +29,7 @@ Vunit   unit_bias unit 0
 Xvtoi   vdd 0 vsub vref vlo vhi calup caldn pbias code_lo code_lo code_lo code_lo code_lo code_lo unit
 +       llano_vtoi
 Xdac    vdd 0 unit code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo iring llano_dac
-Xring   vdd 0 iring pa pb pc                       llano_ring
+Xring   vdd 0 range iring pa pb pc                 llano_ring
 
 * wire loads between the blocks, as in the top cell
 Cw_VLO  vlo     0       5f
