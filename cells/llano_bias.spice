@@ -38,8 +38,8 @@ XCOPY   UNIT    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   
 *------------------------------------------------------------------------------
 * A full copy of IU runs through three segments of two RU in parallel, so
 * VLO = VREF/2 and VHI = 3 VREF/2. A half copy into single segments would save
-* 0.5 mW, but it doubles the 1 kohm source resistance of VHI, through which the
-* V-to-I's reference gate must settle within 50 ns.
+* 0.5 mW, but the V-to-I's reference gate then took 46 ns at ss_cold to settle
+* within 0.4 mV of VHI after a switch from VLO, against 29 ns with the full copy.
 *
 * RU and the six string segments are one row of equal res_high_po_2p85
 * segments, drawn as dummy, XSTRA1, XSTRB1, XSTRC1, XRU, XSTRC2, XSTRB2, XSTRA2,
