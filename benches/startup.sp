@@ -39,10 +39,10 @@ Xpre    vdd 0 pd pre                               llano_prescaler
 * wire loads between the blocks, as in the top cell
 Cw_VLO  vlo     0       5f
 Cw_VHI  vhi     0       5f
-Cw_PA   pa      0       3f
-Cw_PB   pb      0       3f
-Cw_PC   pc      0       3f
-Cw_PD   pd      0       5f
+Cw_PA   pa      0       2f
+Cw_PB   pb      0       2f
+Cw_PC   pc      0       2f
+Cw_PD   pd      0       1f
 
 *------------------------------------------------------------------------------
 * Loads

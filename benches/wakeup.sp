@@ -34,9 +34,9 @@ Xring   vdd 0 range iring pa pb pc                 llano_ring
 * wire loads between the blocks, as in the top cell
 Cw_VLO  vlo     0       5f
 Cw_VHI  vhi     0       5f
-Cw_PA   pa      0       3f
-Cw_PB   pb      0       3f
-Cw_PC   pc      0       3f
+Cw_PA   pa      0       2f
+Cw_PB   pb      0       2f
+Cw_PC   pc      0       2f
 
 *------------------------------------------------------------------------------
 * All-off state
