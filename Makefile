@@ -75,7 +75,7 @@ CROSSINGS := ss_hot,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_high_passives
 
 # each bench of the modulator once at every crossing
 crossings: layout
-	$(SIGNOFF) sim corners/crossings.toml modulator bias startup prescaler $(if $(JOBS),-j $(JOBS)) \
+	$(SIGNOFF) sim corners/crossings.toml modulator bias startup wakeup prescaler $(if $(JOBS),-j $(JOBS)) \
 		--corner $(CROSSINGS) --out build/signoff/crossings
 
 # carrier at the tt calibration's code over supply and temperature
