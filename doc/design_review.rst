@@ -113,7 +113,9 @@ reading of the plan; none of them was simulated before it was entered.
 ================
 
 The deviation trim was reviewed before it was built, by working cases through the landed schematics' search
-runs at every corner and crossing. Every finding below was taken into the design.
+runs at every corner and crossing. Every finding below was taken into the design. The fitted trim table of
+findings T1 to T3 was later retired, because the calibration now measures the deviation itself (section 4), and
+the last column gives what covers each finding now.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +132,8 @@ runs at every corner and crossing. Every finding below was taken into the design
      - serious
      - The table aims at 525 MHz static. Five bits switch binary RDEG segments over s = 0.90 to 1.54 (tt) in steps
        of 1.2 to 2.6 %; half a step stays within 1.3 %.
-     - ``deviation`` row at every corner; ``deviation_mismatch`` row; the per-run check printed by the trim-table
-       generator (``make trim-table``); ``make crossings``; ``bandwidth`` and ``ripple`` rows with the model
+     - ``deviation`` and ``static_deviation`` rows at every corner; ``deviation_mismatch`` row; ``make
+       crossings``; ``bandwidth`` and ``ripple`` rows with the model
    * - T2
      - The lower pair of counts reads gamma about 3 % high, and floor(N / 8) shortens the interval by up to 2.3 %;
        at ss_hot the count picks a TRIM for 474.6 MHz where 506 MHz was meant.
@@ -139,16 +141,17 @@ runs at every corner and crossing. Every finding below was taken into the design
      - The counts are taken at CODEA (three low bits cleared) and CODEB = CODEA - NA / 8, exactly 8 : 7. The table
        is fitted by a committed generator to the summed difference and the deviation measured at the three
        corners and the eight crossings.
-     - search test ``pair-codes-ratio``; ``calibration/trim_table.tcl`` with its runs file
+     - retired with the pair counts: the trim now counts the deviation under CALUP and CALDN (finding L2);
+       ``cal_error`` row
    * - T3
      - One count is 0.9 to 1.3 % of gamma, thresholds at low gamma lie 2 to 3 counts apart, and a gated count is
        floor or floor + 1 by phase.
      - serious
      - Eight alternating pairs are counted and the thresholds are set on their summed difference. The benches
        open the k-th window k/8 of a PRE cycle late, so the sum resolves an eighth of a count.
-     - search tests ``phase-eighths``, ``trim-threshold-rising``, ``trim-threshold-falling``,
-       ``trim-threshold-counts``; logic bench cases ``trim_under_rising``, ``trim_under_falling``,
-       ``trim_at_rising`` and ``trim_at_falling``
+     - the measured trim sums two pairs against 350 counts: search tests ``trim-keep-351``,
+       ``trim-kept-at-350``, ``sum-order``; logic bench cases ``trim_349_rising``, ``trim_349_falling``,
+       ``trim_351_rising`` and ``trim_351_falling``
    * - T4
      - A second search departs from the specification's single search, and a mirror-finger trim scales the sink
        offset, moving the carrier by 25.7 MHz at ss_hot.
@@ -161,6 +164,115 @@ runs at every corner and crossing. Every finding below was taken into the design
      - minor
      - Five bits; a CODEB below 0, a count of 0 or a summed difference of 0 or less is flagged and leaves TRIM at
        16. REF and PRE are asynchronous clocks in the flow.
-     - search tests ``calibrate-low-code``, ``calibrate-flat``, ``calibrate-stopped``, ``pair-sum-order``;
-       logic bench cases ``code_b_negative``, ``code_0``, ``pairs_flat`` and ``pairs_reversed``; ``trim_valid``
-       row; ``nonlinearity`` and its stretch row in ``make crossings``; ``flow_setup`` and ``flow_hold`` rows
+     - search tests ``trim-zero-difference``, ``trim-zero-count``, ``calibrate-stopped``; logic bench cases
+       ``code_0``, ``trim_flat`` and ``trim_reversed``; ``trim_valid`` row; ``nonlinearity`` and its stretch row
+       in ``make crossings``; ``flow_setup`` and ``flow_hold`` rows
+
+3 Landed design
+===============
+
+The landed design (extracted ring, tripler and driver, trim, model, logic, flow) was read as a designer would at a
+review: cells, benches, measurement code, layout scripts, logic, model and results. Every finding below was
+checked against the files and taken into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - L1
+     - The ring-to-tripler phase wires are in no simulation, the ring's taps left in the order PA, PC, PB against
+       the tripler's PA, PB, PC, and PD had no wire load.
+     - serious
+     - The ring's taps now leave in the order PA, PB, PC. The top cell carries estimated loads on PA, PB and PC
+       (20 um each, ring below the tripler) and PD (10 um), and the block deck of the model copies them. An
+       estimated 5 fF on PD, which loaded chain A alone, dropped the nominal spur from 59.7 to 25.7 dB, so PD is
+       now driven by a replica inverter on chain A that B and C carry too.
+     - modulator spur rows and carrier bench ``spur_db`` with those loads; tripler bench with 5 fF on PD; bench
+       tests ``wire-loads`` and ``wire-loads-none``; the macro's row (not built, on signoff/pending)
+   * - L2
+     - The fitted trim table erred by up to 6.0 % and half a step by 1.3 %, so ss_cold at 1.9 V trimmed to
+       552.5 MHz, 1.6 sigma of mismatch from 560 MHz.
+     - serious
+     - The calibration measures the deviation under CALUP and CALDN against VLO and VHI from the bias.
+     - ``cal_error``, ``static_deviation`` and ``deviation`` rows at every corner; ``deviation_mismatch`` row;
+       ``make crossings``
+   * - L3
+     - The mismatch spur was taken at zero subcarrier alone, and its worst of ten (22.9 dB) lay under the 25 dB
+       budget.
+     - serious
+     - The carrier bench takes spur and carrier power at -200 mV, 0 and +200 mV in each sample and keeps the
+       worst; attempts to raise the phase matching are recorded in doc/failures.md.
+     - ``spurs_mismatch`` row (carrier bench ``spur_db``, worst of three levels) and ``spur_centre_db``
+   * - L4
+     - Minor: shields claimed on the ring node tracks that the layout lacks; the ring phase row checked rising
+       edges only; the trim-shift row at the corners reads 0 by symmetry; the datasheet claimed that the deviation
+       follows the centre at a held code; the prescaler deck named the kit's path; the failure log and the ring
+       disagreed on the helper width.
+     - minor
+     - The README states the unshielded tracks; the ring bench checks rising and falling edges at both RANGE
+       settings; the trim_shift row says it reads 0 by symmetry, and the mismatch row stays; the datasheet was
+       corrected; the prescaler deck takes the register from signoff; the failure log gives w=0.84 and when it
+       changed.
+     - ring bench ``phase_error_ps``; ``trim_shift_mismatch`` row; this table
+
+4 Measured calibration, reach and standby
+=========================================
+
+The plan's measured deviation calibration, RANGE, standby and power steps, drawn macro and CPU budget were checked
+by hand calculation of concrete cases from the specification and the landed results. Every finding was taken
+into the plan. Standby
+and the power steps are not built yet and stand on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C1
+     - An uncascoded copy of IU with its drain at VHI reads 3 to 5 % high, so a real 400 mV input gives 500 to
+       511 MHz after the trim, and a model that takes VLO and VHI as exact hides it.
+     - serious
+     - The string's copy is cascoded at the diode's voltage by a replica stack; the model reads VLO and VHI from
+       the bias operating point.
+     - ``string_error``, ``string_copy_headroom`` and ``string_cascode_headroom`` rows (bias bench); ``cal_error``
+       row at every corner; model test ``parameters-no-levels``; planted fault ``string_tap_to_ground``
+   * - C2
+     - The trim cannot reach ss_hot: TRIM 0 reached gamma 0.394 to 0.448, and ss_hot needs gamma r = 0.131.
+     - serious
+     - Fixed RDEG of 5.5 RU and a sixth trim bit of 8 RU: IM,pp / IU runs from 0.359 to 0.134 at tt, gamma 0.37 to
+       0.98 for 525 MHz.
+     - deviation at ss_hot (``make crossings``); search tests ``trim-low-end`` and ``trim-high-end``; logic bench
+       cases ``trim_end_0`` and ``trim_end_63``
+   * - C3
+     - In standby the three unstarved helpers form an odd loop and run near 200 MHz.
+     - serious
+     - Not built yet: standby with the NAND helper is the next piece of work.
+     - standby row (not built, on signoff/pending)
+   * - C4
+     - The CPU table exceeded its budget, and a whole-modulator wake-up run costs about 19 minutes a corner.
+     - serious
+     - The supply-ramp deck ends 0.3 us after the supply is up and takes its final IU from an operating point;
+       the all-off start runs on the bias, V-to-I, DAC and ring alone (wake-up deck).
+     - CI wall time and CPU minutes on a clean clone, recorded in the README
+   * - C5
+     - Minor: the count sum errs by four counts (1.1 %); RANGE decided at code 470 could leave a RANGE-low code of
+       471 or 472; scaling RU would take the UNIT pole under 25 MHz; a stopped TSPC leaves floating nodes; EN
+       falling mid-calibration keeps a half calibration; the logic's clock exceeds 10 uW; self-heating after
+       wake-up; ss_hot reads -12.04 dBm; two end rules at TRIM 0 overlapped.
+     - minor
+     - 1.1 % budgeted; RANGE decided at code 462; recentring by the ring's diode share, RU unchanged; the zero
+       rule takes precedence over the end rule. The prescaler keepers, EN, the logic's standby and self-heating
+       come with standby (not built).
+     - logic bench cases ``range_1332``, ``range_1333``, ``trim_flat``, ``trim_end_0``; search tests
+       ``range-below``, ``range-at``, ``trim-zero-difference``; ``unit_pole`` row; ``carrier_power_budget`` row
+       and ``make crossings``; standby (on signoff/pending)
+

@@ -147,10 +147,16 @@ proc ::llano::model::parameters {sessionName vtoiName path corner} {
     # IM(v) at every TRIM. The bias mirror's own output conductance moves IU
     # with the UNIT voltage, so that share of the swing is counted in IM.
     set file [file join $dir vtoi_law.txt]
+    # The trim sources are altered in place, because a reset for each of the
+    # 64 trims costs minutes.
+    set rail [dict get $::llano::bench::settings vdd]
     for {set trim 0} {$trim < $trims} {incr trim} {
+        set alters {}
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend alters "alter vt$bit dc=[expr {($trim >> $bit) & 1 ? $rail : 0}]"
+        }
         ::llano::spice::command vtoi [join [list \
-            [::llano::bench::trim_params $trim] \
-            "reset" \
+            {*}$alters \
             "dc vsub $sweepFrom $sweepTo $sweepStep" \
             "wrdata $file i(Vmv) i(Vmb)"] \n]
         set law [::llano::measure::read_columns $file]

@@ -44,8 +44,8 @@ that are not kept in the project), at the corner given.
 - **Ring stuck at ff_hot, lowest code.** At N = 256 the three stages settled at 0.855 V. The top starvers were
   saturated at 0.44 V and the bottom starvers barely in triode, so both switches were source-degenerated, and the
   charge on the starved nodes added a phase lead that held the lag of each stage at or below about 60 deg wherever
-  its gain exceeded one. The mid-rail state was stable (a nudge decayed with 1 ns). A weak inverter (w=0.42 l=0.5)
-  across each stage gives undegenerated gain there; a nudge now grows to full swing within 3 ns, and the ring starts
+  its gain exceeded one. The mid-rail state was stable (a nudge decayed with 1 ns). A weak inverter (w=0.42 l=0.5,
+  widened to w=0.84 when the ring stages were doubled for matching) across each stage gives undegenerated gain there; a nudge now grows to full swing within 3 ns, and the ring starts
   at N = 256 and 767 at every corner (ring block runs in plain ngspice). Stronger bottom starvers and bypass
   capacitors on the starved nodes also started it, but into a reduced-swing mode near 2.2 GHz whose frequency falls
   with N, so they were rejected.
@@ -137,14 +137,15 @@ that are not kept in the project), at the corner given.
   window (1.89 : 1). At ss_cold and N = 767 IRING stays at 0.76 V and the DAC units keep 0.28 V over saturation
   (block run on the extracted ring with 20 units).
 - **Phase skew from the node tracks.** With the three node tracks side by side, the middle node coupled to two
-  neighbours switching the other way (6.4 fF each) and the outer ones to one. Each node runs between VDD shields,
-  which holds the ring bench's phase error to 0.3 to 1.3 ps. Spacing with quiet IRING and NBIAS neighbours instead
-  raised it to 6.2 ps.
+  neighbours switching the other way (6.4 fF each) and the outer ones to one. VDD shields between the tracks held
+  the ring bench's phase error to 0.3 to 1.3 ps in that layout. Spacing with quiet IRING and NBIAS neighbours
+  instead raised it to 6.2 ps. The compact ring that replaced it runs the three tracks at 1.2 um pitch without
+  shields, because shields loaded every node with more than they removed.
 - **Tripler spur from PD.** The first tripler extraction gave 26.6 dB at ss_cold (tripler bench), because PD
   carried about 1.8 fF less wiring than b2 and c2, which also drive the replicas of the prescaler's input. The three
   second stages now take equal metal3 runs, and PD leaves at the block's left edge: 38.0 dB at ss_cold. Any route
   from PD to the prescaler above the block adds load to chain A alone; each fF moved the tripler spur by about
-  4 dB at tt.
+  4 dB at tt (a figure read with the early window of section 10).
 - **Unequal phase tracks in the tripler.** The middle of the three tracks a3, b3, c3 coupled to both neighbours
   and track C sat nearest the TRIPI drain bars. VSS shields between and outside the tracks fixed it.
 - **Rule slips.** Via1 columns on the generators' 0.23 um source and drain strips broke the via.5a end enclosure
@@ -218,3 +219,47 @@ that are not kept in the project), at the corner given.
   had found them, which took about a minute. It now reuses them (-no_pin_access). The flow still takes 7.4 to 8.5
   minutes on 3 cores against the plan's 5, about 4 of them in five routing iterations, so the flow bench has 20
   minutes.
+
+## 10 Measured calibration, RANGE and the phase wires
+
+- **Fitted trim table retired.** The table set TRIM from pair counts that read gamma alone, while the V-to-I ratio
+  IM,pp / IU spreads from 0.293 to 0.333 at TRIM 0 over the corners and crossings because 2/gm of the pair follows
+  process, supply and temperature. Its worst fitted error was 6.0 %. The calibration now counts the deviation
+  itself under CALUP and CALDN, and the table, its generator, its runs file, the trimfit bench and their make
+  targets are gone. The planted fault that bypassed one RDEG segment is calibrated out by the same change, so the
+  circuit fault now sits in the reference string that the calibration measures against.
+- **Model 23 MHz off the transistors.** With the phase and PD wire loads in the top cell, the model's F table,
+  taken from a block deck without them, read the carrier 23.4 MHz under the transistors at tt (modulator bench,
+  schematic ring). The block deck now copies the top cell's wire loads, and the model error is 3.0 MHz at tt
+  (modulator bench, extracted ring).
+- **PD on chain A's second stage.** PD was taken from chain A's second stage, so the wire to the prescaler loaded
+  phase A alone. An estimated 5 fF on PD took the tripler spur to 22.9, 19.0 and 25.5 dB at tt, ss_cold and ff_hot
+  (tripler bench, settled window), and the whole modulator at tt, code 110, from 59.7 to 25.7 dB (schematic ring
+  and tripler, one 25 ns run). Chain A's replica inverter now takes that node and drives PD, as the replicas on B
+  and C take b2 and c2. With 5 fF on PD the tripler reads 53.7, 50.9 and 56.3 dB.
+- **Tripler bench window on the coupling tail.** The output's AC coupling settles with about 2 ns. A window after
+  six phase periods read its tail as 1.1 to 1.3 mV of fundamental, so the old schematic read 40.9 dB where a settled
+  window reads 119.2 dB, and the earlier tripler figures (48.8, 38.0 and 53.4 dB) came from about 1 fF of extra
+  metal on PD cancelling that error. The tripler bench's window now starts after 30 periods, and the carrier
+  bench's opens 10 ns into each run.
+- **RANGE switch drop.** The lvt PMOS has no model under l = 0.35 ("could not find a valid modelname"). At l = 0.35
+  the series switch of the six RANGE units drops 0.14 V at ss, 1.7 V, 85 C and 2.1 mA with 16 units of w=4, and
+  wider switches help little, because body effect and the low gate drive limit it. The switched units then carry
+  96.4 % of the fixed units' current, which the model's measured RANGE factor (1.31 to 1.34) includes.
+- **Tap spine beside another node.** In the first ring with taps in the order PA, PB, PC, the tap spine of the
+  second and third columns ran beside another node and added 0.6 fF between N2 and N3, and the falling edges read
+  2.37 ps of phase error at tt. The spine now runs on the far side of the tap output: 1.38 ps.
+- **String copy cut off at start-up.** With a string cascode of w=160 l=2, the all-off start at held supply read
+  0.261 us: while PBIAS fell, the copy's drain lifted the cascode gate above VDD through its gate capacitance and cut
+  the string off for about 250 ns. The bias kick now also holds the cascode gate low, the cascode is w=80 l=1, and
+  the kick device is w=6: 0.119 us at tt (wake-up deck). The static string error at ff_hot rose from 0.115 to
+  0.149 % with the smaller cascode.
+- **Start-up deck over the CPU budget.** The supply-ramp deck ran 2.5 us of the whole modulator at a 20 ps step,
+  1137 s of CPU at tt. It now ends 0.3 us after the supply is up at a 50 ps step and takes the final unit current
+  from an operating point at full supply, and the all-off start runs without the tripler, driver and prescaler in
+  a wake-up deck of its own: 217 s and 88 s. On one netlist the old and new decks agree within 1.7 ns.
+- **Testbench slips.** Vectors made with `let` inside one transient's plot vanish when the next transient starts,
+  which stopped the ring bench's second RANGE setting; they are created before the loop. Two blocks of the logic
+  testbench set the expected count on the gate's rising edge in a race, so the case with PRE held through one
+  CALUP count first expected 1427 where 0 was right; it is set in one place. A header line of the model's parameter
+  file lost its line continuation and was run as a command.
