@@ -72,6 +72,38 @@ foreach corner $corners {
 # Cases, one simulation each from the unknown start
 #------------------------------------------------------------------------------
 
+# Three simulations run at once, the long corner cases first. Each case's
+# output is kept whole and judged in the order of the list.
+set parallel 3
+set queue [concat [lrange $runs end-5 end] [lrange $runs 0 end-6]]
+set running 0
+
+proc start_case {case image} {
+    set channel [open "|vvp -n [list $image] +case=$case 2>@1" r]
+    fconfigure $channel -blocking 0
+    set ::outputs($case) ""
+    fileevent $channel readable [list case_output $channel $case]
+    incr ::running
+}
+
+proc case_output {channel case} {
+    append ::outputs($case) [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        set ::statuses($case) [catch {close $channel}]
+        incr ::running -1
+        set ::ended $case
+    }
+}
+
+while {[llength $queue] > 0 || $running > 0} {
+    while {[llength $queue] > 0 && $running < $parallel} {
+        set queue [lassign $queue case image]
+        start_case $case $image
+    }
+    vwait ::ended
+}
+
 # A simulation that stops, such as the model refusing its parameters, fails
 # its case as one failed check. The remaining cases still run, and the bench
 # then exits non-zero.
@@ -80,11 +112,11 @@ set unknown 0
 set stopped {}
 foreach {case image} $runs {
     set log [file join $dir $case.log]
-    set status [catch {exec vvp -n $image +case=$case 2>@1} output]
+    set output [string trimright $outputs($case) \n]
     set channel [open $log w]
     puts $channel $output
     close $channel
-    if {$status} {
+    if {$statuses($case)} {
         incr failures
         lappend stopped $case
         puts [format "%-22s %s" $case fail]

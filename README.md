@@ -432,14 +432,13 @@ The make targets are listed below.
 
 | Target | What it does |
 |---|---|
-| `make` | the modulator bench at the typical corner |
-| `make bench BENCH=startup CORNER=ss_cold` | one bench at one corner |
+| `make` | the drawn blocks' GDS, then the modulator bench at the typical corner |
+| `make bench BENCH=startup CORNER=ss_cold` | the drawn blocks' GDS, then one bench at one corner |
 | `make unit` | the tests of the measurement, search, calibration and bench code |
 | `make layout` | the GDS of the drawn blocks, from layout/*.tcl |
 | `make flow` | the OpenROAD flow of the calibration logic, into build/flow |
-| `make test` | the tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make trim-runs`, `make trim-table` | the trim-table runs at the corners and crossings, and the fit (outside CI) |
-| `make crossings` | the modulator, bias, startup and prescaler benches at the eight crossings (outside CI) |
+| `make test` | the tests, then `signoff run` on every configuration in signoff/ (the drawn blocks' beside the modulator's), then signoff/pending |
+| `make crossings` | the modulator, bias, startup, wake-up and prescaler benches at the eight crossings (outside CI) |
 | `make drift` | carrier, deviation and block power at the tt calibration held over supply and temperature (outside CI) |
 | `make plots`, `make layout-png` | the plots and layout pictures in doc/plots |
 
@@ -454,8 +453,8 @@ image.
 | signoff | the sign-off; only a last line of SIGNOFF PASS is signed off |
 | SKY130A kit under $PDK_ROOT | device models, device generators and sky130_fd_sc_hd__dfxtp_1 for the PRE load |
 | Magic, netgen, KLayout | layout scripts, and the DRC, LVS and extraction that signoff runs |
-| Tcl 8.6 with tcltest | benches, measurement, calibration, trim table and tests |
-| Icarus Verilog 13 (iverilog, vvp) | the logic bench and the tests of the trim-table include |
+| Tcl 8.6 with tcltest | benches, measurement, calibration search and tests |
+| Icarus Verilog 13 (iverilog, vvp) | the model and logic benches and the model's tests |
 | OpenROAD-flow-scripts at $FLOW_HOME, with OpenROAD and Yosys (read_slang built in) | the flow bench and `make flow` |
 | GNU make, patch, coreutils | the Makefile and the planted faults |
 | gnuplot | `make plots` only; it is not installed by .ci/run and must be installed by hand (gnuplot-nox) |
@@ -466,7 +465,8 @@ image.
 Every device carries its junction areas (ad, as, pd, ps) and a short note on its size. Every internal net and
 output of a block that is not drawn carries an estimated wire load, a capacitor named Cw_NET to VSS, valued at
 0.1 fF per um of the route length estimated for that net and noted beside it. The drawn blocks carry none, because
-their extractions replace them. Devices of k units carry both m=k and mult=k, because the kit scales mismatch by
+their extractions replace them. The top cell carries the loads of the nets between the blocks until the macro is
+drawn, and the block deck of the model and the start-up and wake-up decks carry the same loads. Devices of k units carry both m=k and mult=k, because the kit scales mismatch by
 mult but multiplies current only by m.
 
 ## 6 Pending
