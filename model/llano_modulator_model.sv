@@ -35,10 +35,9 @@ module llano_modulator_model #(
     real ru;                                    // VREF / IU, ohm
     real vlo;                                   // reference levels of the bias, V
     real vhi;
-    real range_factor;                          // ring current per unit at RANGE 1
-    real ring_current [MAX_POINTS];             // F table, A
-    real ring_hz      [MAX_POINTS];
-    int  ring_points;
+    real ring_current [2][MAX_POINTS];          // F tables at RANGE 0 and 1, A
+    real ring_hz      [2][MAX_POINTS];
+    int  ring_points  [2];
     real pole_code    [MAX_POINTS];             // modulation pole against code
     real pole_hz      [MAX_POINTS];
     int  pole_points;
@@ -46,9 +45,9 @@ module llano_modulator_model #(
     real im_amps      [TRIMS][MAX_POINTS];
     int  im_count     [TRIMS];
     int  im_points;
-    real log_current  [MAX_POINTS];             // F table in log-log
-    real log_hz       [MAX_POINTS];
-    real log_slope    [MAX_POINTS];
+    real log_current  [2][MAX_POINTS];          // F tables in log-log
+    real log_hz       [2][MAX_POINTS];
+    real log_slope    [2][MAX_POINTS];
 
     initial begin : load
         int               file;
@@ -56,6 +55,7 @@ module llano_modulator_model #(
         int               line_number;
         int               index;
         int               point;
+        int               last;
         reg [8*256 - 1:0] line;
         reg [8*8 - 1:0]   key;
         real   first;
@@ -66,8 +66,8 @@ module llano_modulator_model #(
         ru           = 0.0;
         vlo          = 0.0;
         vhi          = 0.0;
-        range_factor = 0.0;
-        ring_points = 0;
+        ring_points[0] = 0;
+        ring_points[1] = 0;
         pole_points = 0;
         im_points   = 0;
         foreach (im_count[k]) im_count[k] = 0;
@@ -99,16 +99,13 @@ module llano_modulator_model #(
                     if ($sscanf(line, "%s %f", key, first) != 2) $fatal(1, "%s:%0d: bad vhi", PARAMETERS, line_number);
                     vhi = first;
                 end
-                "range": begin
-                    if ($sscanf(line, "%s %f", key, first) != 2) $fatal(1, "%s:%0d: bad range", PARAMETERS, line_number);
-                    range_factor = first;
-                end
-                "ring": begin
-                    if ($sscanf(line, "%s %f %f", key, first, second) != 3 || ring_points == MAX_POINTS)
+                "ring0", "ring1": begin
+                    index = (key == "ring1");
+                    if ($sscanf(line, "%s %f %f", key, first, second) != 3 || ring_points[index] == MAX_POINTS)
                         $fatal(1, "%s:%0d: bad ring point", PARAMETERS, line_number);
-                    ring_current[ring_points] = first;
-                    ring_hz[ring_points]      = second;
-                    ring_points++;
+                    ring_current[index][ring_points[index]] = first;
+                    ring_hz[index][ring_points[index]]      = second;
+                    ring_points[index]++;
                 end
                 "pole": begin
                     if ($sscanf(line, "%s %f %f", key, first, second) != 3 || pole_points == MAX_POINTS)
@@ -136,38 +133,41 @@ module llano_modulator_model #(
         end
         $fclose(file);
 
-        if (md <= 0.0 || ru <= 0.0 || ring_points < 4 || pole_points < 1 || im_points < 4
-            || vlo <= 0.0 || vhi <= vlo || range_factor <= 0.0)
+        if (md <= 0.0 || ru <= 0.0 || ring_points[0] < 4 || ring_points[1] < 4 || pole_points < 1
+            || im_points < 4 || vlo <= 0.0 || vhi <= vlo)
             $fatal(1, "model parameters %s are incomplete", PARAMETERS);
         foreach (im_count[k])
             if (im_count[k] != im_points) $fatal(1, "model parameters %s hold %0d im points at TRIM %0d, not %0d",
                                                  PARAMETERS, im_count[k], k, im_points);
-        for (int k = 1; k < ring_points; k++)
-            if (ring_current[k] <= ring_current[k - 1] || ring_hz[k] <= ring_hz[k - 1])
-                $fatal(1, "ring table of %s does not rise", PARAMETERS);
+        for (int curve = 0; curve < 2; curve++) begin
+            last = ring_points[curve] - 1;
+            for (int k = 1; k <= last; k++)
+                if (ring_current[curve][k] <= ring_current[curve][k - 1] || ring_hz[curve][k] <= ring_hz[curve][k - 1])
+                    $fatal(1, "ring table %0d of %s does not rise", curve, PARAMETERS);
+
+            // slopes of F in log-log, the end slopes mirrored about the end secants
+            for (int k = 0; k <= last; k++) begin
+                log_current[curve][k] = $ln(ring_current[curve][k]);
+                log_hz[curve][k]      = $ln(ring_hz[curve][k]);
+            end
+            for (int k = 1; k < last; k++)
+                log_slope[curve][k] = (log_hz[curve][k + 1] - log_hz[curve][k - 1])
+                                    / (log_current[curve][k + 1] - log_current[curve][k - 1]);
+            log_slope[curve][0] = 2.0 * (log_hz[curve][1] - log_hz[curve][0])
+                                / (log_current[curve][1] - log_current[curve][0]) - log_slope[curve][1];
+            log_slope[curve][last] = 2.0 * (log_hz[curve][last] - log_hz[curve][last - 1])
+                                   / (log_current[curve][last] - log_current[curve][last - 1])
+                                   - log_slope[curve][last - 1];
+        end
         for (int k = 1; k < im_points; k++)
             if (im_offset[k] <= im_offset[k - 1]) $fatal(1, "im offsets of %s do not rise", PARAMETERS);
-
-        // slopes of F in log-log
-        for (int k = 0; k < ring_points; k++) begin
-            log_current[k] = $ln(ring_current[k]);
-            log_hz[k]      = $ln(ring_hz[k]);
-        end
-        for (int k = 1; k < ring_points - 1; k++)
-            log_slope[k] = (log_hz[k + 1] - log_hz[k - 1]) / (log_current[k + 1] - log_current[k - 1]);
-
-        // end slopes mirrored about the end secants
-        log_slope[0] = 2.0 * (log_hz[1] - log_hz[0]) / (log_current[1] - log_current[0]) - log_slope[1];
-        log_slope[ring_points - 1] = 2.0 * (log_hz[ring_points - 1] - log_hz[ring_points - 2])
-                                   / (log_current[ring_points - 1] - log_current[ring_points - 2])
-                                   - log_slope[ring_points - 2];
     end
 
     //--------------------------------------------------------------------------
-    // Ring frequency F(I), cubic Hermite in log-log between table points
+    // Ring frequency F(I) at a RANGE, cubic Hermite in log-log between table points
     //--------------------------------------------------------------------------
 
-    function automatic real ring_frequency(input real current);
+    function automatic real ring_frequency(input int curve, input real current);
         real x;
         real h;
         real t;
@@ -175,20 +175,20 @@ module llano_modulator_model #(
         int  last;
         if (current <= 0.0) return 0.0;
         x = $ln(current);
-        last = ring_points - 1;
+        last = ring_points[curve] - 1;
 
         // straight on beyond the table
-        if (x <= log_current[0])
-            return $exp(log_hz[0] + log_slope[0] * (x - log_current[0]));
-        if (x >= log_current[last])
-            return $exp(log_hz[last] + log_slope[last] * (x - log_current[last]));
+        if (x <= log_current[curve][0])
+            return $exp(log_hz[curve][0] + log_slope[curve][0] * (x - log_current[curve][0]));
+        if (x >= log_current[curve][last])
+            return $exp(log_hz[curve][last] + log_slope[curve][last] * (x - log_current[curve][last]));
 
         k = 0;
-        while (x > log_current[k + 1]) k++;
-        h = log_current[k + 1] - log_current[k];
-        t = (x - log_current[k]) / h;
-        return $exp((2*t*t*t - 3*t*t + 1) * log_hz[k] + (t*t*t - 2*t*t + t) * h * log_slope[k]
-                  + (-2*t*t*t + 3*t*t) * log_hz[k + 1] + (t*t*t - t*t) * h * log_slope[k + 1]);
+        while (x > log_current[curve][k + 1]) k++;
+        h = log_current[curve][k + 1] - log_current[curve][k];
+        t = (x - log_current[curve][k]) / h;
+        return $exp((2*t*t*t - 3*t*t + 1) * log_hz[curve][k] + (t*t*t - 2*t*t + t) * h * log_slope[curve][k]
+                  + (-2*t*t*t + 3*t*t) * log_hz[curve][k + 1] + (t*t*t - t*t) * h * log_slope[curve][k + 1]);
     endfunction
 
     //--------------------------------------------------------------------------
@@ -213,7 +213,7 @@ module llano_modulator_model #(
     endfunction
 
     //--------------------------------------------------------------------------
-    // Carrier fc = 3 F(k N (IU + IM) / MD), IM through one pole, k at RANGE 1
+    // Carrier fc = 3 F(N (IU + IM) / MD), F of the applied RANGE, IM through one pole
     //--------------------------------------------------------------------------
 
     real    im_filtered;
@@ -256,7 +256,7 @@ module llano_modulator_model #(
             target = modulation_current(setting, vsub - reference);
             decay = $exp(-2.0 * 3.14159265358979 * pole_at(code) * STEP_NS * 1e-9);
             im_filtered = target + (im_filtered - target) * decay;
-            ring = ring_frequency((range ? range_factor : 1.0) * n * (unit_current + im_filtered) / md);
+            ring = ring_frequency(range, n * (unit_current + im_filtered) / md);
         end
 
         // PRE toggles every 8 ring periods, placed within the step

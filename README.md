@@ -28,7 +28,7 @@ carrier, with N = 256 + CODE and MD = 256, and the tripler combines the three ri
         replica inverter on predriver A (copies on B, C) --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
 ```
 
-The carrier is fc = 3 F(k N (IU + IM) / MD), with k = 1 at RANGE low and about 1.32 at RANGE high, and the
+The carrier is fc = 3 F(N (IU + IM) / MD), with F the ring frequency against IRING at the applied RANGE, and the
 deviation is gamma (IM,pp / IU) fc. The V-to-I output is folded into UNIT by a sink and a source mirror of gain
 1.6, the sink cascoded at the voltage of the pair's drain diodes. TRIM puts binary RDEG segments of 2^k RU/4 in
 series, each shorted by an lvt PMOS switch when its bit is low, so IM,pp / IU runs from 0.359 at TRIM 0 to 0.134 at
@@ -129,9 +129,11 @@ takes more than about 22 630 (0.71 ms).
 
 ### 1.4 Real-number model
 
-model/llano_modulator_model.sv computes fc = 3 F(k N (IU + IM(v)) / MD) once a step of 1 / 2.048 GHz, with IM(v)
-taken from the table of the applied TRIM and passed through one pole, and F interpolated as a cubic in log-log
-between table points. The V-to-I sees v = VSUB - VREF, or VSUB - VLO under CALUP and VSUB - VHI under CALDN. PRE
+model/llano_modulator_model.sv computes fc = 3 F(N (IU + IM(v)) / MD) once a step of 1 / 2.048 GHz, with IM(v)
+taken from the table of the applied TRIM and passed through one pole, and F taken from the table of the applied
+RANGE and interpolated as a cubic in log-log between table points. The plan's single RANGE factor on the ring
+current was not kept, because the factor moves from 1.31 to 1.34 with the current, which cost up to 12.3 MHz of
+model error at ss_cold (modulator bench, RANGE high) against the 10 MHz row. The V-to-I sees v = VSUB - VREF, or VSUB - VLO under CALUP and VSUB - VHI under CALDN. PRE
 toggles every 8 ring periods at the interpolated crossing time, and the phase is written against 4.0 GHz, so the
 testbench samples it directly as complex baseband. The table below lists the parameters, which
 scripts/llano/model.tcl writes from block simulations at the corner being judged, through $SIGNOFF_HEADER and
@@ -141,9 +143,7 @@ copies the top cell's wire loads between the blocks, so its ring runs as in the 
 | Parameter | Block simulation |
 |---|---|
 | MD, RU = VREF / IU, VLO, VHI | operating point of bias, V-to-I and DAC, TRIM 0, VSUB = VREF |
-| F at codes 0, 64, ..., 448, 511 | 10 ns transient of the block deck (extracted ring, tripler and driver) at RANGE low, current N (IU + IM(0)) / MD |
-| k | the RANGE-low current that gives the RANGE-high frequency at codes 0, 128 and 256, by log-log interpolation, averaged |
-| F past the top of the table | RANGE high at codes 384, 448 and 511, current k N (IU + IM(0)) / MD |
+| F at codes 0, 64, ..., 448, 511, at each RANGE | 10 ns transient of the block deck (extracted ring, tripler and driver), current N (IU + IM(0)) / MD |
 | Pole against code | AC from VSUB to the ring current at codes 0, 128, 256, 384 and 511 |
 | IM(v) at each TRIM | DC sweep of VSUB from 0.20 to 0.60 V in 25 mV steps, V-to-I output plus the change of IU |
 
