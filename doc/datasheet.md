@@ -7,9 +7,12 @@ LLANO-TRIPLER is the FM modulator of a 4.0 GHz FM-UWB transmitter in SKY130 at 1
 current proportional to VSUB - VREF to the unit current IU = VREF / RU of a multiplying centre DAC, and the DAC
 copies (256 + CODE) / 256 of the sum into a current-starved ring at one third of the carrier. The calibration code
 therefore scales the centre frequency and the deviation alike. The fractional deviation is set by the ratio of the
-degeneration RDEG to RU, both res_high_po, and by the ring's tuning exponent gamma, which a five-bit trim of RDEG
-absorbs at calibration. A three-phase tripler combines the ring's phases into the carrier, and a resistively loaded
-cascode drives 50 ohm. A TSPC prescaler divides the ring by 16 for the calibration logic.
+degeneration RDEG to RU, both res_high_po, and by the ring's tuning exponent gamma, which a six-bit trim of RDEG
+absorbs. The calibration measures the deviation itself: the bias derives VLO = VREF / 2 and VHI = 3 VREF / 2 from
+RU, and the V-to-I's reference gate is switched to them while the carrier is counted. A RANGE input raises the
+ring's current per DAC unit by about 1.32, so the DAC's code window covers the whole supply, temperature and
+process range. A three-phase tripler combines the ring's phases into the carrier, and a resistively loaded cascode
+drives 50 ohm. A TSPC prescaler divides the ring by 16 for the calibration logic.
 
 The IP is delivered as hand-written SPICE subcircuits, with the ring, tripler and driver drawn in Magic, a
 real-number SystemVerilog model, and synthesisable calibration logic for sky130_fd_sc_hd.
@@ -17,18 +20,18 @@ real-number SystemVerilog model, and synthesisable calibration logic for sky130_
 ## 2 Block diagram
 
 The signal path is shown below. The carrier is fc = 3 F(N (IU + IM) / MD), with N = 256 + CODE, MD = 256 and F the
-ring frequency against its current.
+ring frequency against its current at the applied RANGE.
 
 ```
- VREF --[llano_bias: Miller op-amp, MB, RU, lvt PMOS mirror]----------> IU into UNIT
- VSUB --[llano_vtoi: lvt PMOS pair, RDEG = 7 RU + trim, gain 1.6]-----> +-IM into UNIT
- TRIM[4:0] ---------------------^                     UNIT = NMOS diode of 256 units
+ VREF --[llano_bias: Miller op-amp, MB, RU, lvt PMOS mirror, VLO/VHI string]--> IU into UNIT; VLO, VHI
+ VSUB --[llano_vtoi: lvt PMOS pair, RDEG = 5.5 RU + trim, gain 1.6]-----------> +-IM into UNIT
+ TRIM[5:0], CALUP, CALDN ---------^           UNIT = NMOS diode of 256 units
  CODE[8:0] --[llano_dac: 256 fixed units + bits of 1..256]--> IRING
-             [llano_ring: 3 starved stages, one tap per node] --> PA PB PC
+ RANGE ------[llano_ring: 3 starved stages, one tap per node] --> PA PB PC
              [llano_tripler: matched predrivers, stacks A.B B.C C.A] --> TRIPI
              [llano_driver: NMOS cascode, 150 ohm poly load] --> OUT --> 50 ohm
-        predriver A (dummies on B, C) --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
- REF, PRE --[llano_calibration]--> CODE[8:0], TRIM[4:0], done, fault
+        replica inverter on predriver A --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
+ REF, PRE --[llano_calibration]--> CODE[8:0], TRIM[5:0], RANGE, CALUP, CALDN, done, fault
 ```
 
 ## 3 Pins
@@ -41,7 +44,9 @@ The analog top cell, llano_modulator, has the ports below, in this order.
 | VREF | input | reference voltage, 0.40 V |
 | VSUB | input | subcarrier, 0.20 to 0.60 V; zero subcarrier is VSUB = VREF |
 | CODE8 .. CODE0 | input | centre DAC code, full swing |
-| TRIM4 .. TRIM0 | input | deviation trim, full swing; a higher TRIM lowers the deviation |
+| TRIM5 .. TRIM0 | input | deviation trim, full swing; a higher TRIM lowers the deviation |
+| RANGE | input | high raises the ring current per DAC unit by about 1.32 |
+| CALUP, CALDN | input | reference gate of the V-to-I to VLO or VHI; both low in use |
 | OUT | output | carrier into 150 fF of pad and an AC-coupled 50 ohm |
 | PRE | output | ring frequency / 16 (fc / 48), full swing into one sky130_fd_sc_hd input |
 
@@ -53,14 +58,16 @@ The calibration logic, llano_calibration, has the ports below.
 | rst_n | input | active-low reset, asserted asynchronously |
 | pre | input | PRE of the modulator |
 | code[8:0] | output | to CODE8 .. CODE0 |
-| trim[4:0] | output | to TRIM4 .. TRIM0; 16 from reset until it is set |
-| done | output | asserted when CODE is held and TRIM is set |
-| fault | output | asserted with done when the trim counts are invalid; TRIM then stays at 16 |
+| trim[5:0] | output | to TRIM5 .. TRIM0; 32 from reset until the trim search |
+| range | output | to RANGE |
+| calup, caldn | output | to CALUP and CALDN; low except in the trim search |
+| done | output | asserted when CODE, TRIM and RANGE are held |
+| fault | output | asserted with done when a count is 0, the V-to-I shows no deviation, or the deviation lies past the trim's reach |
 
 ## 4 Operating conditions
 
 The IP is specified over the conditions below. Every figure of this datasheet was simulated with the sources and
-loads of the testbenches, which feed VREF, VSUB and CODE through 1 kohm with 100 ps edges.
+loads of the testbenches, which feed VREF, VSUB and the digital inputs through 1 kohm with 100 ps edges.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -79,20 +86,22 @@ The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high resisto
 
 Calibration runs at zero subcarrier after every reset. The logic waits 128 REF cycles (4 us) for bias and ring,
 then runs the sequence below. A count is the number of PRE cycles in 512 REF cycles, fc / 3 MHz, 1333.3 at 4.0 GHz,
-and saturates at 4095. Each count waits 16 REF cycles after its code is applied.
+and saturates at 4095. Each count waits 16 REF cycles after its settings are applied.
 
-1. One successive-approximation search of CODE, MSB first, keeping a bit while the count is at most 1333, then the
+1. One count at CODE 462 with RANGE low. A count below 1333 sets RANGE.
+2. One successive-approximation search of CODE, MSB first, keeping a bit while the count is at most 1333, then the
    nearer of CODE and CODE + 1 to 1333.3 counts.
-2. Eight alternating pairs of counts at CODEA (CODE with its three low bits cleared) and CODEB = CODEA - (256 +
-   CODEA) / 8, whose currents are exactly in the ratio 8 : 7. Their summed difference D measures gamma to an
-   eighth of a count.
-3. TRIM is the number of the 31 thresholds of the trim table that D reaches. A CODEB below 0, a count of 0 or a D of
-   0 or less asserts fault and leaves TRIM at 16.
-4. The DAC returns to CODE, TRIM is set and done is asserted.
+3. A successive-approximation search of TRIM, MSB first from 0. Each trial counts with CALUP, CALDN, CALUP and
+   CALDN in turn, which read the carrier at +200 mV and -200 mV of subcarrier, and keeps its bit while the summed
+   difference S is at least 350 counts (525 MHz of static deviation). One more sum decides the nearer of TRIM and
+   TRIM + 1 to 350.
+4. CODE, TRIM and RANGE are held, CALUP and CALDN return low, and done is asserted.
 
-A calibration takes 14 540 REF cycles (454 us) from the release of reset with PRE running, and at most about
-15 330 REF cycles (479 us). A stopped PRE ends it with fault asserted, never with a hang. The search error is at
-most half a DAC step plus half a count.
+A count of 0, or an S of 0 or less at TRIM 0, asserts fault and leaves TRIM at 32. A final TRIM of 0 with S under
+350, or of 63 with S over 350, asserts fault and keeps that end. A calibration takes 40 counts, about 21 470 REF
+cycles (0.67 ms) with PRE running, and never more than about 22 630 (0.71 ms). A stopped PRE ends it with fault
+asserted, never with a hang. The centre's search error is at most half a DAC step plus half a count, and the
+deviation's trim error at most four counts in 350 (1.1 %) plus half a trim step (1.3 %).
 
 ## 6 Electrical characteristics
 
