@@ -19,12 +19,12 @@ XRI    meter  0     0     sky130_fd_pr__res_high_po_1p41 l=2.2
 * Ring and tripler input loads
 *------------------------------------------------------------------------------
 Xring vdd 0 range iring pa pb pc llano_ring
-XNA   a1  pa  0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPA   a1  pa  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNB   b1  pb  0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB   b1  pb  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNC   c1  pc  0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC   c1  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA   a1  pa  0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA   a1  pa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB   b1  pb  0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB   b1  pb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC   c1  pc  0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC   c1  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick one node so that the ring leaves its mid-rail operating point
 .ic v(xring.n1)=0

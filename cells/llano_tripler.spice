@@ -7,10 +7,9 @@
 *------------------------------------------------------------------------------
 * predriver chain A
 *------------------------------------------------------------------------------
-* The first stage is long and wide because its threshold offset over the
-* tap's slope dominated the tripler's own spread over mismatch.
-XNA1 a1   PA  VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for threshold matching
-XPA1 a1   PA  VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for threshold matching
+* first stage fixed as the ring tap load
+XNA1 a1   PA  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring load
+XPA1 a1   PA  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring load
 XNA2 a2   a1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
 XPA2 a2   a1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fanout 3
 XNA3 a3   a2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ drives two stack gates
@@ -19,8 +18,8 @@ XPA3 a3   a2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 p
 *------------------------------------------------------------------------------
 * predriver chain B
 *------------------------------------------------------------------------------
-XNB1 b1   PB  VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for threshold matching
-XPB1 b1   PB  VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for threshold matching
+XNB1 b1   PB  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring load
+XPB1 b1   PB  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring load
 XNB2 b2   b1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
 XPB2 b2   b1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fanout 3
 XNB3 b3   b2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ drives two stack gates
@@ -29,8 +28,8 @@ XPB3 b3   b2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 p
 *------------------------------------------------------------------------------
 * predriver chain C
 *------------------------------------------------------------------------------
-XNC1 c1   PC  VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for threshold matching
-XPC1 c1   PC  VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for threshold matching
+XNC1 c1   PC  VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring load
+XPC1 c1   PC  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring load
 XNC2 c2   c1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
 XPC2 c2   c1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fanout 3
 XNC3 c3   c2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ drives two stack gates
@@ -54,8 +53,8 @@ XPCD cd   c2  VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 p
 *------------------------------------------------------------------------------
 * Whole chains with both inputs tied low, so the outer working chains see
 * the same neighbours as the middle one.
-XNL1 l1   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
-XPL1 l1   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ row end dummy
+XNL1 l1   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row end dummy
+XPL1 l1   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
 XNL2 l2   l1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ row end dummy
 XPL2 l2   l1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ row end dummy
 XNL3 l3   l2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ row end dummy
@@ -63,8 +62,8 @@ XPL3 l3   l2  VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 p
 XNLD ld   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row end dummy
 XPLD ld   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
 
-XNR1 r1   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
-XPR1 r1   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ row end dummy
+XNR1 r1   VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row end dummy
+XPR1 r1   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row end dummy
 XNR2 r2   r1  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ row end dummy
 XPR2 r2   r1  VDD VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ row end dummy
 XNR3 r3   r2  VSS VSS sky130_fd_pr__nfet_01v8 w=9  l=0.15 nf=2 ad=1.3  as=2.61 pd=9.58 ps=19.2 $ row end dummy

@@ -16,10 +16,8 @@ set internalPerUm [lindex [box values] 2]
 # spine. The node tracks run on metal3 in the channel without shields: the
 # middle track couples to both others, about 1 fF more than the outer two,
 # and the phase row reads about 1 ps for it, while shields would load every
-# node with more than they remove. The bottom starver's ten fingers set the
-# pitch.
+# node with more than they remove. The stage's width sets the pitch.
 
-set pitch       8.99
 set vssRail     0.0
 set nsBottom    1.0
 set qStrap      3.4
@@ -259,7 +257,7 @@ proc ring {x0 y0 x1 y1 tap contact metalSides} {
 # next columns loads each ring node by about 3 fF more.
 
 load llano_ring_stage
-device XNS  nfet_01v8     2    0.5  10 bottom 0.3 $nsBottom 27 -27
+device XNS  nfet_01v8     2    0.5  12 bottom 0.3 $nsBottom 27 -27
 device XKN  nfet_01v8     0.84 0.5  1  top    0.3 [expr {$nwTop - 0.84}] 100 -1
 set x [expr {[rightEdge XKN] + 0.8}]
 foreach name {XNWA XNWB XNWC} {
@@ -268,35 +266,36 @@ foreach name {XNWA XNWB XNWC} {
 }
 set pinIn [gate XNWC 0]
 
-device XPS  pfet_01v8_lvt 4    0.35 10 top    0.3 $psBottom 15 +15
+device XPS  pfet_01v8_lvt 4    0.35 12 top    0.3 $psBottom 15 +15
 device XKP  pfet_01v8     0.84 0.5  1  bottom 0.3 $pwBottom 100 +1
 device XPW  pfet_01v8_lvt 4    0.35 4  bottom [expr {$pinIn - 0.145 - 3.5 * 0.64}] $pwBottom -15 +1
 set pinOut [expr {$pinIn + 1.045}]
 set x [expr {$pinOut + 0.72}]
-device XTN  nfet_01v8     2    0.3  1  top    $x $nwBottom +27 -1
-device XTP  pfet_01v8     3    0.3  1  bottom $x $pwBottom -18 +1
+device XTN  nfet_01v8     2    0.3  2  top    $x $nwBottom +27 -1
+device XTP  pfet_01v8     3    0.3  2  bottom $x $pwBottom -18 +1
 set pinTap [sd XTP 1]
-set pinTapIn [expr {$pinTap + 0.65}]
+set pinTapIn [expr {[sd XTP 2] + 0.65}]
+set pitch [expr {max($pinTapIn + 0.635, [rightEdge XNS] + 0.5)}]
 
 # starvers: sources to the supply lines, drains on metal1 to the P and Q straps
-toline XNS [evens 10] $vssLine $vssLine
-toline XPS [evens 10] $vddLine $vddLine
-torail XNS [odds 10] $qStrap
-torail XPS [odds 10] $pStrap
+toline XNS [evens 12] $vssLine $vssLine
+toline XPS [evens 12] $vddLine $vddLine
+torail XNS [odds 12] $qStrap
+torail XPS [odds 12] $pStrap
 torail XNWA 0 $qStrap
 torail XNWB 0 $qStrap
 torail XNWC 0 $qStrap
 torail XPW [evens 4] $pStrap
-hbar m1 $qStrap [sd XNS 1] [sd XNS 9] 0.15
-hbar m1 $pStrap [sd XPS 1] [sd XPS 9] 0.15
+hbar m1 $qStrap [sd XNS 1] [sd XNS 11] 0.15
+hbar m1 $pStrap [sd XPS 1] [sd XPS 11] 0.15
 
 # helpers and taps to the supply lines
 set yN [expr {$nwTop - 0.23}]
 set yP [expr {$pwBottom + 0.23}]
 toline XKN 0 $yN $vssLine
 toline XKP 0 $yP $vddLine
-toline XTN 0 [expr {$nwBottom + 0.3}] $vssLine
-toline XTP 0 [expr {$pwBottom + 2.65}] $vddLine
+toline XTN {0 2} [expr {$nwBottom + 0.3}] $vssLine
+toline XTP {0 2} [expr {$pwBottom + 2.65}] $vddLine
 
 # switch drains onto the output straps
 hbar m2 $yN [sd XKN 1] $pinOut
@@ -333,14 +332,14 @@ via1 $pinTap $yP
 
 load llano_ring_dummy
 device XDSN nfet_01v8     2 0.5  2 top    0.3 $nsBottom
-device XDTN nfet_01v8     2 0.3  1 top    0.3 $nwBottom
-device XDTP pfet_01v8     3 0.3  1 bottom 0.3 $pwBottom
+device XDTN nfet_01v8     2 0.3  2 top    0.3 $nwBottom
+device XDTP pfet_01v8     3 0.3  2 bottom 0.3 $pwBottom
 device XDSP pfet_01v8_lvt 4 0.35 2 bottom 0.3 $psBottom
 foreach name {XDSN XDTN XDTP XDSP} { dummygate $name }
 toline XDSN [every 2] $vssLine $vssLine
 toline XDSP [every 2] $vddLine $vddLine
-toline XDTN [every 1] [expr {$nwBottom + 0.5}] $vssLine
-toline XDTP [every 1] [expr {$pwBottom + 2.5}] $vddLine
+toline XDTN [every 2] [expr {$nwBottom + 0.5}] $vssLine
+toline XDTP [every 2] [expr {$pwBottom + 2.5}] $vddLine
 set dummyWidth [expr {[rightEdge XDSN] + 0.8}]
 
 #------------------------------------------------------------------------------
@@ -448,11 +447,11 @@ rect m1 [gate XPMIRROR 3] [expr {$y - 0.115}] $jumpLeft [expr {$y + 0.115}]
 hbar m2 $y $jumpLeft $jumpRight
 via1 $jumpLeft $y h
 via1 $jumpRight $y h
-rect m1 $jumpRight [expr {$y - 0.115}] [expr {$last - $pitch + [gate XPS 9]}] [expr {$y + 0.115}]
+rect m1 $jumpRight [expr {$y - 0.115}] [expr {$last - $pitch + [gate XPS 11]}] [expr {$y + 0.115}]
 tag IRING metal1 [gate XPDIODE 0] $y
 tag RANGE metal1 [gate XPRANGE 0] [field XPRANGE pad]
 set y [field XNS pad]
-rect m1 [expr {$xNbias - 0.15}] [expr {$y - 0.115}] [expr {$last - $pitch + [gate XNS 9]}] [expr {$y + 0.115}]
+rect m1 [expr {$xNbias - 0.15}] [expr {$y - 0.115}] [expr {$last - $pitch + [gate XNS 11]}] [expr {$y + 0.115}]
 tag NBIAS metal1 $xNbias $y
 
 rect nwell [expr {$ringLeft - 0.385}] [expr {$pwBottom - 1.385}] [expr {$ringRight + 0.385}] [expr {$vddRail + 0.385}]

@@ -45,10 +45,9 @@ proc tag {name layer x0 y0 x1 y1} {
 # than one finger both rows are strapped in metal1 to a gate line over the
 # left guard bar.
 
-proc mos {name type w nf left y anchor {l 0.15}} {
+proc mos {name type w nf left y anchor} {
     set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
     dict set p w  $w
-    dict set p l  $l
     dict set p nf $nf
     if {$type eq "nfet"} {dict set p viagb 100} else {dict set p viagt 100}
     box 0 0 0 0
@@ -61,12 +60,12 @@ proc mos {name type w nf left y anchor {l 0.15}} {
     select cell $name
     move to [grid [expr {$cx - $hw}]] [grid [expr {$cy - $hh}]]
     select clear
-    return [dict create type $type w $w l $l nf $nf cx $cx cy $cy hw $hw hh $hh]
+    return [dict create type $type w $w nf $nf cx $cx cy $cy hw $hw hh $hh]
 }
 
 proc strip_x {dev i} {
     dict with dev {
-        if {$nf == 1} {return [expr {$cx + ($i == 0 ? -1 : 1) * ($l / 2.0 + 0.145)}]}
+        if {$nf == 1} {return [expr {$cx + ($i == 0 ? -0.22 : 0.22)}]}
         return [expr {$cx + ($i - $nf / 2.0) * 0.48}]
     }
 }
@@ -166,19 +165,19 @@ proc strap {dev yrail} {
 set gap     1.0
 set railw   1.0
 set columns {
-    stage1  2   4   0.3   1
-    stage2  3   6   0.15  1
-    stage3  4.5 9   0.15  2
-    replica 1   2   0.15  1
+    stage1  1   2   1
+    stage2  3   6   1
+    stage3  4.5 9   2
+    replica 1   2   1
 }
 
 load llano_tripler_chain
 set left 2.0
 set nmos {}
 set pmos {}
-foreach {stage wn wp l nf} $columns {
-    set n [mos n_$stage nfet $wn $nf $left [expr {-$gap}] top $l]
-    set p [mos p_$stage pfet $wp $nf $left $gap bottom $l]
+foreach {stage wn wp nf} $columns {
+    set n [mos n_$stage nfet $wn $nf $left [expr {-$gap}] top]
+    set p [mos p_$stage pfet $wp $nf $left $gap bottom]
     dict set nmos $stage $n
     dict set pmos $stage $p
     set left [expr {$left + 2 * [dict get $n hw] + 1.0}]
