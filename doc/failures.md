@@ -263,3 +263,14 @@ that are not kept in the project), at the corner given.
   testbench set the expected count on the gate's rising edge in a race, so the case with PRE held through one
   CALUP count first expected 1427 where 0 was right; it is set in one place. A header line of the model's parameter
   file lost its line continuation and was run as a command.
+- **Spurs over mismatch under the 25 dB budget.** The carrier bench, now taking the worst of -200 mV, 0 and
+  +200 mV, read 24.8 to 31.5 dB over eight samples before the PD change, and the ring alone read 1.45 to 8.29 ps of
+  phase error over ten samples. One sample of a scratch deck (extracted ring, tripler and driver copy, one seed),
+  with the mismatch of every device group but one divided out by a large `mult`, read 26.5 dB with all of it,
+  29.5 dB from the taps alone, 32.1 dB from the tripler's first stage and 33.3 dB from the top starvers. Two
+  attempts were made. (1) The tripler's first stage at w=2/4 l=0.3, four times the area: the first sample read
+  24.40 dB, the tap was overloaded and the tripler's carrier fell to 24 mV at ss_cold, so it was reverted. (2) Taps
+  of two fingers each, twice the area, and twelve starver fingers instead of ten, which restore the frequency per
+  unit of IRING that the heavier taps cost (about 12 %): 26.05 to 32.16 dB over ten samples, median 28.96 dB
+  (carrier bench, tt, ten samples), which meets the budget and is kept. The ring's nominal phase error at ss_cold
+  rose to 2.62 ps against its 3 ps row.
