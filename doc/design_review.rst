@@ -93,7 +93,7 @@ reading of the plan; none of them was simulated before it was entered.
      - Rows that the specification holds on extracted layout are judged on schematics, so a phase imbalance from
        routing would pass.
      - serious
-     - The ring, tripler and driver are drawn in Magic Tcl. The modulator, carrier and trimfit benches simulate
+     - The ring, tripler and driver are drawn in Magic Tcl. The modulator and carrier benches simulate
        their capacitance extractions and stop when a drawn block arrives as its schematic.
      - bench tests ``extracted-good``, ``extracted-schematic``, ``extracted-missing``; ``ring``, ``tripler`` and
        ``driver`` configurations (DRC, LVS, extraction, one row each)
