@@ -107,67 +107,63 @@ deviation's trim error at most four counts in 350 (1.1 %) plus half a trim step 
 
 The table below gives the characteristics at the three locked corners. "Extracted" means the ring, tripler and
 driver as capacitance extractions of their layouts, with the bias, V-to-I, DAC and prescaler as schematics; "model"
-means the real-number model with the calibration logic in Icarus. Every transistor figure was taken at the CODE and
-TRIM that the model's calibration picks at that corner. The run that made each figure is listed in section 14.
+means the real-number model with the calibration logic in Icarus. Every transistor figure was taken at the CODE,
+TRIM and RANGE that the model's calibration picks at that corner. The run that made each figure is listed in
+section 14.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Calibrated carrier | zero subcarrier | 3999.8 | 3999.5 | 3999.7 | 3970 to 4030 MHz | extracted |
-| Calibrated carrier | after the logic's search | 3999.5 | 3999.2 | 3999.3 | 3970 to 4030 MHz | model |
-| Full-scale deviation | +200 mV less -200 mV | 532.1 | 544.8 | 511.2 | 440 to 560 MHz | extracted |
-| Tuning nonlinearity | nine levels, % of 500 MHz | 1.50 | 1.88 | 1.06 | 3 % | extracted |
-| Spurs | ring fundamental and second harmonic, worst level | 39.6 | 36.1 | 42.2 | 18 dB at least | extracted |
-| Carrier power | into 50 ohm, worst level | -8.19 | -10.39 | -7.91 | -15 dBm at least | extracted |
-| Supply power | zero subcarrier | 16.4 | 14.2 | 18.7 | 20 mW at tt | extracted |
-| -10 dB bandwidth | 1 MHz full-scale triangle | 543.5 | 556.4 | 522.9 | 430 to 570 MHz | model |
-| In-band ripple | central 80 % of the -10 dB span | 0.82 | 0.94 | 0.64 | 3 dB | model |
-| Model error | largest of five levels | 3.09 | 3.05 | 3.20 | 10 MHz | model and extracted |
-| CODE | searched by the logic | 225 | 368 | 141 | 128 to 470 | model |
-| TRIM | from the trim counts | 14 | 8 | 20 | | model |
-| Carrier moved by TRIM 0 to 31 | zero subcarrier | 0.00 | 0.00 | 0.00 | 5 MHz | extracted |
-| UNIT pole | code 511 | 32.9 | 32.4 | 33.2 | 25 MHz at least | schematic |
-| gamma | at CODE | 0.588 | 0.512 | 0.658 | | extracted |
-| Bias loop phase margin | | 76.1 | 79.8 | 72.5 | 60 deg at least | schematic |
-| Bias start-up | from the supply ramp | 1.006 | 1.006 | 1.006 | 2 us | extracted |
-| Ring start-up | lowest code, to full-swing PRE | 0.880 | 0.873 | 0.877 | 2 us | extracted |
+| Calibrated carrier | zero subcarrier | not recorded | not recorded | not recorded | 3970 to 4030 MHz | extracted |
+| Calibrated carrier | after the logic's search | not recorded | not recorded | not recorded | 3970 to 4030 MHz | model |
+| Full-scale deviation | +200 mV less -200 mV, staircase | not recorded | not recorded | not recorded | 440 to 560 MHz | extracted |
+| Static deviation | VSUB of 0.60 V less 0.20 V | not recorded | not recorded | not recorded | 499 to 551 MHz (budget) | extracted |
+| Calibration error | deviation read through CALUP and CALDN against the static one, % | not recorded | not recorded | not recorded | 1 % | extracted |
+| Tuning nonlinearity | nine levels, % of 500 MHz | not recorded | not recorded | not recorded | 3 % | extracted |
+| Spurs | ring fundamental and second harmonic, worst level | not recorded | not recorded | not recorded | 18 dB at least | extracted |
+| Carrier power | into 50 ohm, worst level | not recorded | not recorded | not recorded | -15 dBm at least | extracted |
+| Supply power | zero subcarrier | not recorded | not recorded | not recorded | 20 mW at tt | extracted |
+| -10 dB bandwidth | 1 MHz full-scale triangle | not recorded | not recorded | not recorded | 430 to 570 MHz | model |
+| In-band ripple | central 80 % of the -10 dB span | not recorded | not recorded | not recorded | 3 dB | model |
+| Model error | largest of five levels | not recorded | not recorded | not recorded | 10 MHz | model and extracted |
+| CODE | searched by the logic | not recorded | not recorded | not recorded | 128 to 470 | model |
+| RANGE | set by the count at CODE 462 | not recorded | not recorded | not recorded | | model |
+| TRIM | searched on the measured deviation | not recorded | not recorded | not recorded | | model |
+| UNIT pole | code 511 | not recorded | not recorded | not recorded | 25 MHz at least | schematic |
+| gamma | at CODE | not recorded | not recorded | not recorded | | extracted |
+| VHI - VLO against VREF | % | 0.030 | -0.092 | 0.149 | 0.5 % | schematic |
+| Bias loop phase margin | | 77.8 | 81.0 | 74.8 | 60 deg at least | schematic |
+| Bias start-up | from the supply ramp | not recorded | not recorded | not recorded | 2 us | extracted |
+| Ring start-up | lowest code, to full-swing PRE | not recorded | not recorded | not recorded | 2 us | extracted |
+| Bias start-up | all-off, held supply | not recorded | not recorded | not recorded | 2 us | schematic |
 
-The model's static deviation is 538.1, 550.7 and 516.9 MHz at tt, ss_cold and ff_hot, 1.1 % above the extracted
-transistors, and its nonlinearity 1.45, 1.83 and 1.06 %.
+The model's static deviation is not recorded, not recorded, not recorded MHz at tt, ss_cold and ff_hot, and its nonlinearity
+not recorded, not recorded, not recorded %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every corner without
+mismatch, by symmetry of RDEG; the mismatch run of section 7 shows the real shift.
 
 ## 7 Mismatch and crossed corners
 
-The carrier bench calibrates each of ten fixed-seed mismatch samples at tt on transistors with its own search,
-because the model does not see a sample's mismatch. Its results are listed below.
+The carrier bench calibrates each of ten fixed-seed mismatch samples at tt on transistors with its own copy of the
+calibration sequence, because the model does not see a sample's mismatch. Its results are listed below.
 
 | Parameter | Range over ten samples | Limit |
 |---|---|---|
-| Deviation, trimmed | 522.9 to 538.0 MHz (sigma 4.8 MHz) | 440 to 560 MHz |
-| Deviation at TRIM 16 | 500.7 to 523.4 MHz | |
-| Spurs | 22.9 to 34.8 dB | 18 dB at least |
-| Carrier moved by TRIM 0 to 31 | 0.07 to 1.07 MHz | 5 MHz |
-| DAC carry step at 4.0 GHz | 6.4 to 13.4 MHz | 15.6 MHz |
-| Searched CODE, TRIM | 218 to 241, 13 to 15 | |
+| Deviation, trimmed | 517.6 to 536.3 MHz (sigma 5.7 MHz) | 440 to 560 MHz |
+| Spurs, worst of -200 mV, 0, +200 mV | 26.05 to 32.16 dB (median 28.95 dB) | 18 dB at least |
+| Carrier moved by TRIM 0 to 63 | up to 2.08 MHz | 5 MHz |
+| DAC carry step at 4.0 GHz | up to 10.96 MHz | 15.6 MHz |
+| Searched CODE, TRIM | 288 to 306 at RANGE low, 17 to 18 | |
+| Calibration fault | none | |
 
-The modulator, bias, startup and prescaler benches were also run once at the eight crossings of the supply,
-temperature and passive ranges (`make crossings` of 2026-12-20, with the transistor search that the modulator bench
-used before the model existed). The table below summarises them; the README holds every figure.
-
-| Crossing | CODE | TRIM | Deviation (MHz) | Nonlinearity (%) | Power (mW) | Note |
-|---|---|---|---|---|---|---|
-| ss_hot (ss, 1.7 V, 85 C, high) | 511 | 0 | 479.6 | 2.91 | 14.0 | code window missed; gamma 0.407 is past the trim's reach |
-| ff_cold (ff, 1.9 V, -20 C, low) | 91 | 23 | 552.3 | 0.82 | 21.3 | code window missed |
-| ff_hot at 1.7 V | 162 | 14 | 494.3 | 1.45 | 14.8 | |
-| ss_cold at 1.9 V | 274 | 13 | 552.5 | 1.54 | 17.4 | |
-| ff_hot, high passives | 261 | 20 | 522.3 | 1.11 | 17.6 | |
-| ss_cold, low passives | 222 | 8 | 529.3 | 1.76 | 15.1 | |
-| sf | 175 | 11 | 539.1 | 1.60 | 16.1 | |
-| fs | 292 | 14 | 511.9 | 1.35 | 16.6 | |
+The crossings of the supply, temperature and passive ranges have not been run on this design (`make crossings` was
+stopped before it gave figures, README section 2.4). The bias bench alone met every bias row at the eight
+crossings, with the VLO/VHI string error between -0.109 and +0.212 %.
 
 ## 8 Supply and temperature sensitivity
 
-Between calibrations the centre moves with supply and temperature. The planned temperature and supply look-up
-table needs the sensitivities below, taken at the tt calibration (CODE 225, TRIM 14) held fixed, on the tt process
-with the extracted ring, tripler and driver (`make drift`, corners/drift.toml, 2026-12-21).
+Between calibrations the centre moves with supply and temperature. The figures below were taken on the previous
+design (fitted five-bit trim, 21-unit ring diode), at the tt calibration of that design (CODE 225, TRIM 14) held
+fixed, on the tt process with the extracted ring, tripler and driver (`make drift`, corners/drift.toml,
+2026-12-21). `make drift` has not been run on this design.
 
 | Condition | Carrier (MHz) | Deviation (MHz) |
 |---|---|---|
@@ -177,34 +173,26 @@ with the extracted ring, tripler and driver (`make drift`, corners/drift.toml, 2
 | 1.8 V, -20 C | 4202.5 | 581.9 |
 | 1.8 V, 85 C | 3775.8 | 474.9 |
 
-The frequency pushing is about 1045 MHz/V (5.2 MHz for 5 mV), and the temperature drift about -4.06 MHz/C, both at
-a held code. A change of 7 C or 29 mV therefore uses the whole 30 MHz of the calibrated-centre limit. Because the
-deviation follows the centre, a re-calibration restores both.
+The frequency pushing was about 1045 MHz/V (5.2 MHz for 5 mV), and the temperature drift about -4.06 MHz/C, both at
+a held code. A change of 7 C or 29 mV therefore uses the whole 30 MHz of the calibrated-centre limit. At a held code
+the deviation does not follow the centre exactly: at 1.9 V it reached 567.7 MHz, past the 560 MHz limit, because
+gamma and the V-to-I ratio move too. A new calibration restores both, because it measures the deviation.
 
-## 9 Power by block
+## 9 Power
 
-The supply power of each block at zero subcarrier, tt, CODE 225 and TRIM 14 (`make drift`, extracted ring, tripler
-and driver), is listed below. The DAC's current is drawn through the ring.
-
-| Block | Power (mW) |
-|---|---|
-| llano_bias | 2.39 |
-| llano_vtoi | 1.06 |
-| llano_ring (with the DAC) | 3.80 |
-| llano_tripler | 2.31 |
-| llano_driver | 6.66 |
-| llano_prescaler | 0.14 |
-| Total | 16.35 |
+The supply power of the whole modulator at zero subcarrier is not recorded, not recorded, not recorded mW at tt, ss_cold and ff_hot (modulator
+bench, at the calibrated CODE, TRIM and RANGE). The power by block was not taken on this design. The reference
+string adds a copy of IU (about 1.1 mW at tt), and the ring's starvers carry 12/24 of IRING.
 
 ## 10 Drawn blocks
 
 The ring, tripler and driver are drawn by Magic Tcl scripts from the kit's device generators. Each has zero DRC
 errors and matches its schematic in LVS (CI run of section 14). Their sizes are listed below.
 
-| Block | Area (um2) | Extracted wiring (fF) | Own row |
+| Block | Area (um2) | Extracted wiring (fF) | Own row at tt / ss_cold / ff_hot |
 |---|---|---|---|
-| llano_ring | 1111.1 | 175.8 | phase error 0.81 / 1.04 / 0.73 ps (3 ps at most) |
-| llano_tripler | 2958.5 | 303.3 | spur 48.8 / 38.0 / 53.4 dB (25 dB at least) |
+| llano_ring | 1316.2 | 225.3 | phase error 1.89 / 2.62 / 1.41 ps (3 ps at most) |
+| llano_tripler | 2958.5 | 303.3 | spur 53.7 / 50.9 / 56.3 dB with 5 fF on PD (25 dB at least) |
 | llano_driver | 285.7 | 26.6 | carrier -7.28 / -8.70 / -7.10 dBm (-12 dBm at least) |
 
 ## 11 Calibration logic implementation
@@ -217,39 +205,33 @@ The results are listed below.
 
 | Parameter | Value | Limit |
 |---|---|---|
-| Cells, of which flops | 1167, 131 | |
-| Core | 151.8 um x 149.6 um | |
-| Worst setup slack | 1.30 ns (slow corner) | 0 ns at least |
-| Worst hold slack | 0.106 ns (fast corner) | 0 ns at least |
-| Routing and antenna violations | 0 | 0 |
+| Cells, of which flops | 1627, 177 | |
+| Core | 179.9 um x 179.5 um | |
+| Worst setup slack | not recorded ns (slow corner) | 0 ns at least |
+| Worst hold slack | not recorded ns (fast corner) | 0 ns at least |
+| Routing and antenna violations | not recorded | 0 |
 
-The logic's testbench runs 25 named cases around the model and a scripted PRE source, among them a search at the
-model's parameters of each corner, PRE starting 2 us after reset, counts either side of 1333.3 in both orders, a
-count above 4095, a stopped PRE, a reset in mid-search and a summed difference one eighth of a count either side of
-a trim threshold. All 25 pass, and no output is unknown after reset.
+The logic's testbench runs 30 named cases around the model and a scripted PRE source, among them a calibration at
+the model's parameters of each corner, the RANGE count either side of 1333, counts either side of 1333.3 in both
+orders, trim sums one count either side of 350 in both orders, both ends of the trim's reach, a stopped PRE in a
+CALUP count and resets in both searches. All 30 pass, and no output is unknown after reset.
 
 ## 12 Rows not met
 
-The rows below are not met. Each is printed by its bench and listed in the project's pending list.
+The rows below are not met. Each is printed by its bench.
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| Nonlinearity stretch | 1.50 % at tt, 1.88 % at ss_cold (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
-| Code window at ss_hot | CODE 511 | 128 to 470 | the ring's current spread over the crossings, about 2.1 : 1 against 1.89 : 1 |
-| Code window at ff_cold | CODE 91 | 128 to 470 | the same spread |
-| Deviation reach at ss_hot | 479.6 MHz at TRIM 0 | 491 MHz for the model's rows | gamma 0.407 lies past the trim's reach |
+| Nonlinearity stretch | not recorded % at tt, not recorded % at ss_cold (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
 
 ## 13 Plots
 
-The tuning law at the three corners (extracted, calibrated code and trim):
+The model's spectrum with a 1 MHz full-scale triangle of the previous design at the three corners, and the output
+lines and tuning law of the previous design; `make plots` has not been rerun on this design:
 
 ![tuning law](plots/tuning.png)
 
-The model's spectrum with a 1 MHz full-scale triangle at the three corners; the dashed line is the -10 dB level:
-
 ![model spectrum](plots/spectrum.png)
-
-The output lines into 50 ohm at tt, zero subcarrier:
 
 ![output lines](plots/lines.png)
 
@@ -261,13 +243,11 @@ The drawn ring, tripler and driver:
 
 ## 14 Runs
 
-Each figure above comes from one of the runs below. The analog sources were the same in all of them.
+Each figure above comes from one of the runs below. The analog sources were the same in all of them, except the
+drift runs of section 8.
 
 | Figures | Run |
 |---|---|
-| Transistor figures of section 6, model error | `signoff sim signoff/modulator.toml modulator`, one corner a run, 2026-12-21 |
-| Model figures of sections 5 and 6 | `signoff sim signoff/modulator.toml model`, one corner a run, 2026-12-21 |
-| Phase margin, start-up, mismatch, drawn blocks | the clean-clone CI run recorded in section 2.6 of the README |
-| Crossed corners | `make crossings`, 2026-12-20 |
-| Supply and temperature, power by block | `make drift`, 2026-12-21 |
-| Calibration logic, flow | `signoff sim signoff/modulator.toml logic` and `flow`, 2026-12-21 |
+| Sections 6, 7 (mismatch), 10 and 11 | the clean-clone CI run recorded in section 2.6 of the README, 2026-12-21 |
+| Crossed corners | `make crossings`, 2026-12-21, on the same sources |
+| Supply and temperature | `make drift`, 2026-12-21, on the previous design |
