@@ -414,13 +414,13 @@ After the flow, flow/timing.tcl reads the final database with both Liberty views
 parasitics that OpenRCX extracted from the routed layout, and writes the worst setup and hold slack over both
 corners. The flow bench (benches/flow.tcl) reads that report, counts the markers of the detailed router's DRC report
 and the nets of the final antenna check, and prints their sum as violations. A failed step, or a report that is
-missing or unread, stops the bench with an error. The CI run of section 2.6 gave the figures below.
+missing or unread, stops the bench with an error. A flow run of this revision's logic gave the figures below.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | not recorded |
-| hold_slack_ns | not recorded |
-| violations | not recorded |
+| setup_slack_ns | 1.1540 (flow run of 2026-12-21, below) |
+| hold_slack_ns | 0.0975 (same run) |
+| violations | 0 (same run) |
 
 Synthesis gives 1627 cells, 177 of them flops (174 dfrtp_1, 3 dfstp_1), and the core is 179.9 um by 179.5 um at
 40 % utilisation (flow run of 2026-12-21 with `tclsh flow/flow.tcl`, NUM_CORES = 3, 6.5 minutes and 12.3
