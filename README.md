@@ -167,28 +167,30 @@ The table below holds the locked rows of the specification at the three locked c
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | not recorded | not recorded | not recorded | extracted | modulator |
-| Full-scale deviation | 440 to 560 MHz | not recorded | not recorded | not recorded | extracted | modulator |
-| Tuning nonlinearity | 3 % of 500 MHz at most | not recorded | not recorded | not recorded | extracted | modulator |
-| Spurs, worst of nine levels | 18 dB at least | not recorded | not recorded | not recorded | extracted | modulator |
-| Carrier power into 50 ohm, worst level | -15 dBm at least | not recorded | not recorded | not recorded | extracted | modulator |
-| Total power | 20 mW at most, tt | not recorded | not recorded | not recorded | extracted | modulator |
+| Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | 4000.6 | 3999.4 | 4000.4 | extracted | modulator |
+| Full-scale deviation | 440 to 560 MHz | 519.7 | 523.1 | 515.4 | extracted | modulator |
+| Tuning nonlinearity | 3 % of 500 MHz at most | 1.65 | 2.07 | 1.26 | extracted | modulator |
+| Spurs, worst of nine levels | 18 dB at least | 35.5 | 35.6 | 36.8 | extracted | modulator |
+| Carrier power into 50 ohm, worst level | -15 dBm at least | -7.98 | -9.55 | -7.83 | extracted | modulator |
+| Total power | 20 mW at most, tt | 17.9 | 14.7 | 20.5 | extracted | modulator |
 | Bias loop phase margin | 60 deg at least | 77.8 | 81.0 | 74.8 | extracted | bias |
-| Bias start-up from the supply ramp | 2 us at most | not recorded | not recorded | not recorded | extracted | startup |
-| Ring start-up, lowest code | 2 us at most | not recorded | not recorded | not recorded | extracted | startup |
-| Model against transistors, largest of five levels | 10 MHz at most | not recorded | not recorded | not recorded | model and extracted | modulator |
-| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | not recorded | not recorded | not recorded | model | model |
-| In-band ripple | 3 dB at most | not recorded | not recorded | not recorded | model | model |
-| Calibrated centre, model with the logic | 3970 to 4030 MHz | not recorded | not recorded | not recorded | model | model |
+| Bias start-up from the supply ramp | 2 us at most | 1.009 | 1.009 | not recorded | extracted | startup |
+| Ring start-up, lowest code | 2 us at most | 0.881 | 0.879 | not recorded | extracted | startup |
+| Model against transistors, largest of five levels | 10 MHz at most | 3.02 | 2.95 | 2.99 | model and extracted | modulator |
+| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | 531.4 | 535.1 | 527.0 | model | model |
+| In-band ripple | 3 dB at most | 0.84 | 1.08 | 0.74 | model | model |
+| Calibrated centre, model with the logic | 3970 to 4030 MHz | 3999.9 | 3998.9 | 3999.4 | model | model |
 | Spurs, ten mismatch samples | 18 dB at least | 26.05 (median 28.95) | | | extracted | carrier |
-| Logic bench, failed checks | 0 | not recorded | | | RTL | logic |
-| Logic reset, unknown outputs | 0 | not recorded | | | RTL | logic |
-| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | not recorded | | | routed layout | flow |
-| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | not recorded | | | routed layout | flow |
-| Flow routing and antenna violations | 0 | not recorded | | | routed layout | flow |
+| Logic bench, failed checks | 0 | 0 | | | RTL | logic |
+| Logic reset, unknown outputs | 0 | 0 | | | RTL | logic |
+| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 1.1540 | | | routed layout | flow |
+| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.0975 | | | routed layout | flow |
+| Flow routing and antenna violations | 0 | 0 | | | routed layout | flow |
 
-The nonlinearity stretch row (1.5 %) reads not recorded, not recorded and not recorded % at tt, ss_cold and ff_hot; it is printed
-and gates nothing. The total power row holds at tt alone, as the specification states it; ff_hot draws not recorded mW.
+The model rows come from `signoff sim signoff/modulator.toml model`, one corner a run, on the same sources, the logic
+rows from the first clean-clone run (ccc2027) and the flow rows from the flow run of section 2.9. The nonlinearity
+stretch row (1.5 %) reads 1.65, 2.07 and 1.26 % at tt, ss_cold and ff_hot; it is printed
+and gates nothing. The total power row holds at tt alone, as the specification states it; ff_hot draws 20.5 mW.
 
 ### 2.2 Project rows
 
@@ -196,14 +198,14 @@ The project holds the rows below in signoff/modulator.toml. The drawn blocks' ow
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Searched code of the 4.0 GHz point | 128 to 470 | not recorded | not recorded | not recorded | modulator |
-| Carrier at zero subcarrier, budget | 3995 to 4005 MHz | not recorded | not recorded | not recorded | modulator |
-| Static deviation after calibration | 499 to 551 MHz | not recorded | not recorded | not recorded | modulator |
-| Deviation under CALUP and CALDN against VSUB of 0.60 and 0.20 V | -1 to 1 % | not recorded | not recorded | not recorded | modulator |
-| Carrier power, budget | -12 dBm at least | not recorded | not recorded | not recorded | modulator |
-| UNIT pole at code 511 | 25 MHz at least | not recorded | not recorded | not recorded | modulator |
-| Carrier moved by the trim from 0 to 63 (0 by symmetry) | 5 MHz at most | not recorded | not recorded | not recorded | modulator |
-| Fault flag of the logic around the model (trim_valid) | 0 | not recorded | not recorded | not recorded | modulator |
+| Searched code of the 4.0 GHz point | 128 to 470 | 295 | 303 | 184 | modulator |
+| Carrier at zero subcarrier, budget | 3995 to 4005 MHz | 4000.6 | 3999.4 | 4000.4 | modulator |
+| Static deviation after calibration | 499 to 551 MHz | 519.3 | 522.9 | 514.7 | modulator |
+| Deviation under CALUP and CALDN against VSUB of 0.60 and 0.20 V | -1 to 1 % | 0.17 | -0.26 | 0.66 | modulator |
+| Carrier power, budget | -12 dBm at least | -7.98 | -9.55 | -7.83 | modulator |
+| UNIT pole at code 511 | 25 MHz at least | 33.0 | 32.4 | 33.2 | modulator |
+| Carrier moved by the trim from 0 to 63 (0 by symmetry) | 5 MHz at most | 0.000 | 0.000 | 0.000 | modulator |
+| Fault flag of the logic around the model (trim_valid) | 0 | 0 | 0 | 0 | modulator |
 | Bias start-up from all-off, held supply | 2 us at most | not recorded | not recorded | not recorded | wakeup |
 | (VHI - VLO) / VREF - 1 | -0.5 to 0.5 % | 0.030 | -0.092 | 0.149 | bias |
 | Headroom of the string copy | 50 mV at least | 459 | 624 | 274 | bias |
@@ -223,15 +225,15 @@ The modulator and bias benches also print the figures below, which no row holds.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| RANGE | not recorded | not recorded | not recorded |
-| TRIM | not recorded | not recorded | not recorded |
-| gamma at the searched code | not recorded | not recorded | not recorded |
-| IU into UNIT (uA) | not recorded | not recorded | not recorded |
-| IM,pp / IU at the calibrated TRIM | not recorded | not recorded | not recorded |
-| V-to-I nonlinearity at the calibrated TRIM (%) | not recorded | not recorded | not recorded |
-| DAC step at the searched code (MHz) | not recorded | not recorded | not recorded |
-| Deviation read under CALUP and CALDN (MHz) | not recorded | not recorded | not recorded |
-| Model centre (MHz) | not recorded | not recorded | not recorded |
+| RANGE | 0 | 1 | 0 |
+| TRIM | 18 | 13 | 22 |
+| gamma at the searched code | 0.557 | 0.485 | 0.625 |
+| IU into UNIT (uA) | 610.6 | 537.9 | 702.8 |
+| IM,pp / IU at the calibrated TRIM | 0.244 | 0.276 | 0.222 |
+| V-to-I nonlinearity at the calibrated TRIM (%) | 0.048 | 0.069 | 0.181 |
+| DAC step at the searched code (MHz) | 4.0 | 3.4 | 5.7 |
+| Deviation read under CALUP and CALDN (MHz) | 520.1 | 521.5 | 518.1 |
+| Model centre (MHz) | 3999.9 | 3998.9 | 3999.4 |
 | VLO (V) | 0.2001 | 0.1998 | 0.2003 |
 | VHI (V) | 0.6002 | 0.5995 | 0.6009 |
 
@@ -279,9 +281,9 @@ is caught by LVS.
 
 `bash .ci/run` with CI=true and an empty HOME on a clean clone of fd2ad37 (tests and every configuration) was
 started at 13:59 on 2026-12-21 on 8 cores. Its tests ended at 154 passed, 0 failed, and the ring, tripler and
-driver configurations at SIGNOFF PASS. Its modulator configuration had printed the carrier bench's ten samples, and
-was still running the modulator bench's three corners at 14:30, when this revision was written, so its wall time,
-CPU time and verdict are not recorded here. The first clean-clone run, of ccc2027 (the same circuits), had printed
+driver configurations at SIGNOFF PASS. Its modulator configuration had printed the modulator and carrier benches and
+part of the start-up bench, and was still running the others at 14:37, when this revision was written, so its
+wall time, CPU time and verdict are not recorded here. The first clean-clone run, of ccc2027 (the same circuits), had printed
 the bias figures of the string, MB and UNIT mirror rows of section 2.2 and the drawn-block figures of section
 2.5, and its logic bench read
 failures = 0 and unknown_outputs = 0.
@@ -360,21 +362,21 @@ this revision).
 ### 2.8 Model
 
 The model bench (benches/model.tcl) gave the figures below in the CI run of section 2.6 (extracted ring, tripler and
-driver in the block simulations). Calibration by the logic around the model took not recorded us from the release of
+driver in the block simulations). Calibration by the logic around the model took 671.1 us from the release of
 reset at every corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Calibrated centre (MHz) | not recorded | not recorded | not recorded |
-| Bandwidth (MHz) | not recorded | not recorded | not recorded |
-| Ripple (dB) | not recorded | not recorded | not recorded |
-| Static deviation (MHz) | not recorded | not recorded | not recorded |
-| Nonlinearity, nine levels (%) | not recorded | not recorded | not recorded |
-| CODE | not recorded | not recorded | not recorded |
-| TRIM | not recorded | not recorded | not recorded |
-| Calibration (us) | not recorded | not recorded | not recorded |
+| Calibrated centre (MHz) | 3999.9 | 3998.9 | 3999.4 |
+| Bandwidth (MHz) | 531.4 | 535.1 | 527.0 |
+| Ripple (dB) | 0.84 | 1.08 | 0.74 |
+| Static deviation (MHz) | 525.1 | 528.8 | 520.7 |
+| Nonlinearity, nine levels (%) | 1.57 | 2.01 | 1.24 |
+| CODE | 295 | 303 | 184 |
+| TRIM | 18 | 13 | 22 |
+| Calibration (us) | 671.1 | 671.0 | 671.0 |
 
-The model error against the transistors at five levels is not recorded, not recorded, not recorded MHz at tt, ss_cold and ff_hot (modulator bench).
+The model error against the transistors at five levels is 3.02, 2.95, 2.99 MHz at tt, ss_cold and ff_hot (modulator bench).
 The planted fault string_tap_to_ground puts the lower end of one of the two segments between MID and VLO on VSS, so
 VLO falls to 0.080 V and VHI to 0.440 V at tt: the bias bench's string_error reads -9.96 % on a patched copy
 (`signoff sim signoff/modulator.toml bias --corner tt`). The calibration then trims the deviation against a span of
@@ -382,7 +384,7 @@ VLO falls to 0.080 V and VHI to 0.440 V at tt: the bias bench's string_error rea
 bandwidth with it; that model run on the patched copy was not made.
 
 `make drift` (corners/drift.toml) holds the tt calibration at 1.7 and 1.9 V and at -20 and 85 C. It was not run on
-this revision; its command names the calibration of this revision's tt run (CODE not recorded, TRIM not recorded, RANGE
+this revision; its command names the calibration of this revision's tt run (CODE 295, TRIM 18, RANGE
 low). The figures of the previous design (about 1045 MHz/V and -4.06 MHz/C at a held code) are in the datasheet.
 
 ### 2.9 Flow of the calibration logic

@@ -113,31 +113,31 @@ section 14.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Calibrated carrier | zero subcarrier | not recorded | not recorded | not recorded | 3970 to 4030 MHz | extracted |
-| Calibrated carrier | after the logic's search | not recorded | not recorded | not recorded | 3970 to 4030 MHz | model |
-| Full-scale deviation | +200 mV less -200 mV, staircase | not recorded | not recorded | not recorded | 440 to 560 MHz | extracted |
-| Static deviation | VSUB of 0.60 V less 0.20 V | not recorded | not recorded | not recorded | 499 to 551 MHz (budget) | extracted |
-| Calibration error | deviation read through CALUP and CALDN against the static one, % | not recorded | not recorded | not recorded | 1 % | extracted |
-| Tuning nonlinearity | nine levels, % of 500 MHz | not recorded | not recorded | not recorded | 3 % | extracted |
-| Spurs | ring fundamental and second harmonic, worst level | not recorded | not recorded | not recorded | 18 dB at least | extracted |
-| Carrier power | into 50 ohm, worst level | not recorded | not recorded | not recorded | -15 dBm at least | extracted |
-| Supply power | zero subcarrier | not recorded | not recorded | not recorded | 20 mW at tt | extracted |
-| -10 dB bandwidth | 1 MHz full-scale triangle | not recorded | not recorded | not recorded | 430 to 570 MHz | model |
-| In-band ripple | central 80 % of the -10 dB span | not recorded | not recorded | not recorded | 3 dB | model |
-| Model error | largest of five levels | not recorded | not recorded | not recorded | 10 MHz | model and extracted |
-| CODE | searched by the logic | not recorded | not recorded | not recorded | 128 to 470 | model |
-| RANGE | set by the count at CODE 462 | not recorded | not recorded | not recorded | | model |
-| TRIM | searched on the measured deviation | not recorded | not recorded | not recorded | | model |
-| UNIT pole | code 511 | not recorded | not recorded | not recorded | 25 MHz at least | schematic |
-| gamma | at CODE | not recorded | not recorded | not recorded | | extracted |
+| Calibrated carrier | zero subcarrier | 4000.6 | 3999.4 | 4000.4 | 3970 to 4030 MHz | extracted |
+| Calibrated carrier | after the logic's search | 3999.9 | 3998.9 | 3999.4 | 3970 to 4030 MHz | model |
+| Full-scale deviation | +200 mV less -200 mV, staircase | 519.7 | 523.1 | 515.4 | 440 to 560 MHz | extracted |
+| Static deviation | VSUB of 0.60 V less 0.20 V | 519.3 | 522.9 | 514.7 | 499 to 551 MHz (budget) | extracted |
+| Calibration error | deviation read through CALUP and CALDN against the static one, % | 0.17 | -0.26 | 0.66 | 1 % | extracted |
+| Tuning nonlinearity | nine levels, % of 500 MHz | 1.65 | 2.07 | 1.26 | 3 % | extracted |
+| Spurs | ring fundamental and second harmonic, worst level | 35.5 | 35.6 | 36.8 | 18 dB at least | extracted |
+| Carrier power | into 50 ohm, worst level | -7.98 | -9.55 | -7.83 | -15 dBm at least | extracted |
+| Supply power | zero subcarrier | 17.9 | 14.7 | 20.5 | 20 mW at tt | extracted |
+| -10 dB bandwidth | 1 MHz full-scale triangle | 531.4 | 535.1 | 527.0 | 430 to 570 MHz | model |
+| In-band ripple | central 80 % of the -10 dB span | 0.84 | 1.08 | 0.74 | 3 dB | model |
+| Model error | largest of five levels | 3.02 | 2.95 | 2.99 | 10 MHz | model and extracted |
+| CODE | searched by the logic | 295 | 303 | 184 | 128 to 470 | model |
+| RANGE | set by the count at CODE 462 | 0 | 1 | 0 | | model |
+| TRIM | searched on the measured deviation | 18 | 13 | 22 | | model |
+| UNIT pole | code 511 | 33.0 | 32.4 | 33.2 | 25 MHz at least | schematic |
+| gamma | at CODE | 0.557 | 0.485 | 0.625 | | extracted |
 | VHI - VLO against VREF | % | 0.030 | -0.092 | 0.149 | 0.5 % | schematic |
 | Bias loop phase margin | | 77.8 | 81.0 | 74.8 | 60 deg at least | schematic |
-| Bias start-up | from the supply ramp | not recorded | not recorded | not recorded | 2 us | extracted |
-| Ring start-up | lowest code, to full-swing PRE | not recorded | not recorded | not recorded | 2 us | extracted |
+| Bias start-up | from the supply ramp | 1.009 | 1.009 | not recorded | 2 us | extracted |
+| Ring start-up | lowest code, to full-swing PRE | 0.881 | 0.879 | not recorded | 2 us | extracted |
 | Bias start-up | all-off, held supply | not recorded | not recorded | not recorded | 2 us | schematic |
 
-The model's static deviation is not recorded, not recorded, not recorded MHz at tt, ss_cold and ff_hot, and its nonlinearity
-not recorded, not recorded, not recorded %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every corner without
+The model's static deviation is 525.1, 528.8, 520.7 MHz at tt, ss_cold and ff_hot, and its nonlinearity
+1.57, 2.01, 1.24 %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every corner without
 mismatch, by symmetry of RDEG; the mismatch run of section 7 shows the real shift.
 
 ## 7 Mismatch and crossed corners
@@ -180,7 +180,7 @@ gamma and the V-to-I ratio move too. A new calibration restores both, because it
 
 ## 9 Power
 
-The supply power of the whole modulator at zero subcarrier is not recorded, not recorded, not recorded mW at tt, ss_cold and ff_hot (modulator
+The supply power of the whole modulator at zero subcarrier is 17.9, 14.7, 20.5 mW at tt, ss_cold and ff_hot (modulator
 bench, at the calibrated CODE, TRIM and RANGE). The power by block was not taken on this design. The reference
 string adds a copy of IU (about 1.1 mW at tt), and the ring's starvers carry 12/24 of IRING.
 
@@ -207,9 +207,9 @@ The results are listed below.
 |---|---|---|
 | Cells, of which flops | 1627, 177 | |
 | Core | 179.9 um x 179.5 um | |
-| Worst setup slack | 1.154 ns (slow corner, flow run of 2026-12-21) | 0 ns at least |
-| Worst hold slack | 0.0975 ns (fast corner, same run) | 0 ns at least |
-| Routing and antenna violations | 0 (same run) | 0 |
+| Worst setup slack | 1.1540 ns (slow corner) | 0 ns at least |
+| Worst hold slack | 0.0975 ns (fast corner) | 0 ns at least |
+| Routing and antenna violations | 0 | 0 |
 
 The logic's testbench runs 30 named cases around the model and a scripted PRE source, among them a calibration at
 the model's parameters of each corner, the RANGE count either side of 1333, counts either side of 1333.3 in both
@@ -222,7 +222,7 @@ The rows below are not met. Each is printed by its bench.
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| Nonlinearity stretch | not recorded % at tt, not recorded % at ss_cold (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
+| Nonlinearity stretch | 1.65 % at tt, 2.07 % at ss_cold (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
 
 ## 13 Plots
 
