@@ -71,7 +71,7 @@ flow:
 # Runs outside CI: crossed corners and drift
 #------------------------------------------------------------------------------
 
-CROSSINGS := ss_hot,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_high_passives,ss_cold_low_passives,sf,fs
+CROSSINGS := ss_hot_low_passives,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_high_passives,ss_cold_low_passives,sf,fs
 
 # each bench of the modulator once at every crossing
 crossings: layout
