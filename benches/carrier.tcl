@@ -39,22 +39,9 @@ set trimShift [expr {abs([static_carrier session $code $range 63 0.0] - [static_
 # Carrier, spur and output power at -200 mV, 0 and +200 mV
 #------------------------------------------------------------------------------
 
-# The window opens 10 ns in, five time constants of the output's AC coupling,
-# whose settling would otherwise read as ring fundamental.
-
 set results {}
 foreach offset {-0.2 0.0 0.2} {
-    set waveFile [file join $dir carrier_[expr {round($offset * 1000)}].txt]
-    ::llano::spice::command session [join [list \
-        [code_params $code] \
-        [trim_params $trim] \
-        [mode_params $range] \
-        "alterparam shift=$offset" \
-        "reset" \
-        "tran 2p 30n 0 5p" \
-        "wrdata $waveFile v(load) v(xmod.pa) i(vdd)" \
-    ] \n]
-    dict set results $offset [level_figures [::llano::measure::read_columns $waveFile] 10e-9 30e-9]
+    dict set results $offset [static_level session $code $range $trim $offset level_[expr {round($offset * 1000)}]]
 }
 ::llano::spice::close session
 

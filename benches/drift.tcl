@@ -39,7 +39,7 @@ set blocks {
     drv   {Xdrv   vdd_drv 0 tripi out llano_driver}
     pre   {Xpre   vdd_pre 0 pd pre llano_prescaler}
 }
-set lines [list [::llano::bench::Header "LLANO-TRIPLER supply power by block"] [::llano::bench::Stimulus 0]]
+set lines [list [::llano::bench::Header "LLANO-TRIPLER supply power by block"] [::llano::bench::Stimulus]]
 set meters {}
 foreach {name line} $blocks {
     lappend lines "Vp$name vdd vdd_$name 0" $line

@@ -30,58 +30,37 @@ set range [dict get $model range]
 set deck [modulator_deck [file join $dir modulator.sp] "LLANO-TRIPLER whole modulator"]
 set session [open_session $deck [file join $dir modulator.log]]
 
-# zero-subcarrier carrier at both ends of the trim
-set trimShift [expr {abs([static_carrier session $code $range 63 0.0] - [static_carrier session $code $range 0 0.0]) / 1e6}]
-
-# deviation read through the reference gate against a real full-scale input
-set staticHigh [static_carrier session $code $range $trim 0.2]
-set staticLow [static_carrier session $code $range $trim -0.2]
-set calibrationHigh [static_carrier session $code $range $trim 0.0 up]
-set calibrationLow [static_carrier session $code $range $trim 0.0 down]
-set staticDeviation [expr {($staticHigh - $staticLow) / 1e6}]
-set calibrationDeviation [expr {($calibrationHigh - $calibrationLow) / 1e6}]
-set calibrationError [expr {100.0 * ($calibrationDeviation / $staticDeviation - 1.0)}]
-
-#------------------------------------------------------------------------------
-# Nine static levels at the calibrated code and trim
-#------------------------------------------------------------------------------
-
+# nine static levels, each from its own operating point
 set levels $::llano::bench::levels
-set settle $::llano::bench::settle
-set dwell $::llano::bench::dwell
-set stop [expr {[llength $levels] * ($settle + $dwell)}]
-set waveFile [file join $dir levels.txt]
-
-::llano::spice::command session [join [list \
-    [code_params $code] \
-    [trim_params $trim] \
-    [mode_params $range] \
-    "alterparam span=1" \
-    "reset" \
-    "tran 2p [format %g $stop] 0 5p" \
-    "wrdata $waveFile v(load) v(xmod.pa) i(vdd)" \
-] \n]
-::llano::spice::close session
-
-set waves [read_columns $waveFile]
+set offsets {}
 set carriers {}
 set spurs {}
 set powers {}
 set index 0
 foreach level $levels {
-    set start [expr {$index * ($settle + $dwell) + $settle}]
-    set result [level_figures $waves $start [expr {$start + $dwell}]]
+    set offset [expr {$level - 0.40}]
+    set result [static_level session $code $range $trim $offset level$index]
+    lappend offsets $offset
     lappend carriers [expr {[dict get $result carrier_hz] / 1e6}]
     lappend spurs [dict get $result spur_db]
     lappend powers [dict get $result dbm]
-    if {$level == 0.40} {
+    if {$offset == 0.0} {
         set supplyPower [expr {[dict get $result power_w] * 1e3}]
     }
     incr index
 }
+set centre [lindex $carriers [expr {[llength $levels] / 2}]]
+set deviation [expr {[lindex $carriers end] - [lindex $carriers 0]}]
 
-set offsets {}
-foreach level $levels { lappend offsets [expr {$level - 0.40}] }
+# deviation read through the reference gate against the levels at -+200 mV
+set calibrationHigh [static_carrier session $code $range $trim 0.0 up]
+set calibrationLow [static_carrier session $code $range $trim 0.0 down]
+set calibrationDeviation [expr {($calibrationHigh - $calibrationLow) / 1e6}]
+set calibrationError [expr {100.0 * ($calibrationDeviation / $deviation - 1.0)}]
+
+# zero-subcarrier carrier at both ends of the trim
+set trimShift [expr {abs([static_carrier session $code $range 63 0.0] - [static_carrier session $code $range 0 0.0]) / 1e6}]
+::llano::spice::close session
 
 # model against transistors at -200, -100, 0, +100 and +200 mV
 set modelError 0.0
@@ -89,8 +68,6 @@ foreach index {0 2 4 6 8} {
     set difference [expr {abs([dict get $model level${index}_hz] / 1e6 - [lindex $carriers $index])}]
     set modelError [expr {max($modelError, $difference)}]
 }
-set centre [lindex $carriers [expr {[llength $levels] / 2}]]
-set deviation [expr {[lindex $carriers end] - [lindex $carriers 0]}]
 
 #------------------------------------------------------------------------------
 # Block simulations: unit current, V-to-I, UNIT pole, gamma, DAC step
@@ -103,7 +80,7 @@ set dacStep [expr {$centre * ($currentHigh - $currentLow) / $currentLow}]
 
 # V-to-I law over the nine levels at the calibrated trim
 set imFile [file join $dir vtoi.txt]
-::llano::spice::command blocks "[trim_params $trim]\nreset\ndc vsub 0.2 0.6 0.05\nwrdata $imFile i(Vmv)"
+::llano::spice::command blocks "[trim_params $trim]\ndc vsub 0.2 0.6 0.05\nwrdata $imFile i(Vmv)"
 set law [read_columns $imFile]
 set vtoiCurrents [dict get $law i(Vmv)]
 set vtoiSpan [expr {[lindex $vtoiCurrents end] - [lindex $vtoiCurrents 0]}]
@@ -114,7 +91,7 @@ set dacStepMhz [expr {$gamma * $dacStep}]
 
 # UNIT pole at code 511
 set poleFile [file join $dir pole.txt]
-::llano::spice::command blocks "[code_params 511]\n[mode_params 0]\nreset\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
+::llano::spice::command blocks "[code_params 511]\n[mode_params 0]\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
 set response [read_columns $poleFile]
 set gain [dict get $response mag(i(Vmr))]
 set edges [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
@@ -122,6 +99,16 @@ if {[llength $edges] == 0} {
     error "the UNIT response never falls 3 dB"
 }
 set pole [lindex $edges 0]
+
+# modulation path from VSUB at code 511, V-to-I included
+::llano::spice::command blocks "alter @Iinj\[acmag\]=0\nalter @Vsub\[acmag\]=1\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
+set response [read_columns $poleFile]
+set gain [dict get $response mag(i(Vmr))]
+set edges [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
+if {[llength $edges] == 0} {
+    error "the modulation response never falls 3 dB"
+}
+set modulationPole [lindex $edges 0]
 ::llano::spice::close blocks
 
 #------------------------------------------------------------------------------
@@ -138,7 +125,7 @@ figure gamma             $gamma %.4f
 figure code              $code %d
 figure trim              $trim %d
 figure range             $range %d
-figure static_deviation_mhz $staticDeviation %.2f
+figure static_deviation_mhz $deviation %.2f
 figure calibration_deviation_mhz $calibrationDeviation %.2f
 figure cal_error_pct     $calibrationError %.3f
 figure trim_flag         [dict get $model fault] %d
@@ -147,6 +134,7 @@ figure model_centre_mhz  [expr {[dict get $model centre_hz] / 1e6}] %.2f
 figure trim_shift_mhz    $trimShift %.3f
 figure dac_step_mhz      $dacStepMhz %.2f
 figure unit_pole_mhz     [expr {$pole / 1e6}] %.2f
+figure modulation_pole_mhz [expr {$modulationPole / 1e6}] %.2f
 figure unit_ua           [expr {abs($unitCurrent) * 1e6}] %.2f
 figure vtoi_ratio        [expr {abs($vtoiSpan / $unitCurrent)}] %.4f
 figure vtoi_nonlinearity_pct $vtoiNonlinearity %.3f

@@ -49,19 +49,32 @@ test level-short {a window with too few ring periods fails} -body {
 
 test code-bits {code 266 sets bits 8, 3 and 1} -body {
     string map {\n " "} [::llano::bench::code_params 266]
-} -result {alterparam c8=1 alterparam c7=0 alterparam c6=0 alterparam c5=0 alterparam c4=0 alterparam c3=1 alterparam c2=0 alterparam c1=1 alterparam c0=0}
+} -result {alterparam c8=1 alter vc8 dc=1.8 alterparam c7=0 alter vc7 dc=0 alterparam c6=0 alter vc6 dc=0 alterparam c5=0 alter vc5 dc=0 alterparam c4=0 alter vc4 dc=0 alterparam c3=1 alter vc3 dc=1.8 alterparam c2=0 alter vc2 dc=0 alterparam c1=1 alter vc1 dc=1.8 alterparam c0=0 alter vc0 dc=0}
 
 test trim-bits {trim 38 sets bits 5, 2 and 1} -body {
     string map {\n " "} [::llano::bench::trim_params 38]
-} -result {alterparam t5=1 alterparam t4=0 alterparam t3=0 alterparam t2=1 alterparam t1=1 alterparam t0=0}
+} -result {alterparam t5=1 alter vt5 dc=1.8 alterparam t4=0 alter vt4 dc=0 alterparam t3=0 alter vt3 dc=0 alterparam t2=1 alter vt2 dc=1.8 alterparam t1=1 alter vt1 dc=1.8 alterparam t0=0 alter vt0 dc=0}
 
 test mode-up {CALUP at RANGE 1} -body {
     string map {\n " "} [::llano::bench::mode_params 1 up]
-} -result {alterparam rg=1 alterparam cu=1 alterparam cd=0}
+} -result {alterparam rg=1 alter vrg dc=1.8 alterparam cu=1 alter vcu dc=1.8 alterparam cd=0 alter vcd dc=0}
 
 test mode-down {CALDN at RANGE 0} -body {
     string map {\n " "} [::llano::bench::mode_params 0 down]
-} -result {alterparam rg=0 alterparam cu=0 alterparam cd=1}
+} -result {alterparam rg=0 alter vrg dc=0 alterparam cu=0 alter vcu dc=0 alterparam cd=1 alter vcd dc=1.8}
+
+test shift-both-signs {VSUB 150 mV under and over VREF} -body {
+    string map {\n " "} "[::llano::bench::shift_params -0.15] [::llano::bench::shift_params 0.15]"
+} -result {alterparam shift=-0.15 alter vsub dc=0.25 alterparam shift=0.15 alter vsub dc=0.55}
+
+test code-no-supply {code bits without the corner's supply fail} -setup {
+    set saved $::llano::bench::settings
+    set ::llano::bench::settings [dict create]
+} -body {
+    ::llano::bench::code_params 3
+} -cleanup {
+    set ::llano::bench::settings $saved
+} -returnCodes error -match glob -result {*vdd*}
 
 test mode-garbled {an unknown reference setting fails} -body {
     ::llano::bench::mode_params 0 both

@@ -10,18 +10,17 @@ package provide llano::bench 1.0
 
 namespace eval ::llano::bench {
     namespace export setup modulator_deck block_deck code_params trim_params mode_params write_file \
-        figure open_session ring_frequency carrier_at calibrate level_figures static_carrier \
-        ring_current block_gamma
+        figure open_session ring_frequency carrier_at calibrate level_figures static_carrier static_level \
+        shift_params ring_current block_gamma
     variable settings {}
     variable carriers {}
 
-    # stimulus timing
+    # static levels and run lengths
     variable levels     {0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60}
-    variable settle     40e-9
-    variable dwell      20e-9
-    variable edge       100e-12
-    variable trialStop  10e-9
-    variable trialFrom  4e-9
+    variable trialStop  7e-9
+    variable trialFrom  2.5e-9
+    variable levelStop  20e-9
+    variable levelFrom  10e-9
 
     # kick node of the ring, held low during the first operating point
     variable kickNode   xmod.xring.n1
@@ -79,27 +78,39 @@ proc ::llano::bench::setup {} {
     return $settings
 }
 
-# Code bits as parameters c8 .. c0 for alterparam.
+# One control source set in place. The source is altered so that no reset
+# is needed, because a reset re-expands the whole deck and costs about a
+# third of a short run; the parameter follows it for any later reset.
+proc ::llano::bench::Setting {source parameter value volts} {
+    return "alterparam $parameter=$value\nalter $source dc=[format %g $volts]"
+}
+
+# Code bits c8 .. c0 on their sources.
 proc ::llano::bench::code_params {code} {
+    variable settings
     set lines {}
     for {set bit 8} {$bit >= 0} {incr bit -1} {
-        lappend lines "alterparam c$bit=[expr {($code >> $bit) & 1}]"
+        set value [expr {($code >> $bit) & 1}]
+        lappend lines [Setting vc$bit c$bit $value [expr {$value * [dict get $settings vdd]}]]
     }
     return [join $lines \n]
 }
 
-# Trim bits as parameters t5 .. t0 for alterparam.
+# Trim bits t5 .. t0 on their sources.
 proc ::llano::bench::trim_params {trim} {
+    variable settings
     set lines {}
     for {set bit 5} {$bit >= 0} {incr bit -1} {
-        lappend lines "alterparam t$bit=[expr {($trim >> $bit) & 1}]"
+        set value [expr {($trim >> $bit) & 1}]
+        lappend lines [Setting vt$bit t$bit $value [expr {$value * [dict get $settings vdd]}]]
     }
     return [join $lines \n]
 }
 
-# RANGE and the reference gate (ref, up for CALUP, down for CALDN) for
-# alterparam.
+# RANGE and the reference gate (ref, up for CALUP, down for CALDN) on their
+# sources.
 proc ::llano::bench::mode_params {range {reference ref}} {
+    variable settings
     if {$range ni {0 1}} {
         error "range '$range' is not 0 or 1"
     }
@@ -109,36 +120,22 @@ proc ::llano::bench::mode_params {range {reference ref}} {
         down    { lassign {0 1} up down }
         default { error "reference '$reference' is not ref, up or down" }
     }
-    return [join [list "alterparam rg=$range" "alterparam cu=$up" "alterparam cd=$down"] \n]
+    set vdd [dict get $settings vdd]
+    return [join [list [Setting vrg rg $range [expr {$range * $vdd}]] \
+        [Setting vcu cu $up [expr {$up * $vdd}]] [Setting vcd cd $down [expr {$down * $vdd}]]] \n]
 }
 
-# VSUB stepped through the nine levels when span is 1, held at VREF when 0.
-# shift moves the whole of it, for static points off the midpoint.
-proc ::llano::bench::Staircase {} {
-    variable levels
-    variable settle
-    variable dwell
-    variable edge
-    set points {}
-    set t 0.0
-    foreach level $levels {
-        set value [format "{0.4+shift+span*(%.3f-0.4)}" $level]
-        if {$t > 0} {
-            lappend points [format %.4gs [expr {$t + $edge}]] $value
-        } else {
-            lappend points 0 $value
-        }
-        set t [expr {$t + $settle + $dwell}]
-        lappend points [format %.4gs $t] $value
-    }
-    return "PWL([join $points { }])"
+# VSUB held offset from VREF.
+proc ::llano::bench::shift_params {offset} {
+    return [Setting vsub shift [format %g $offset] [expr {0.4 + $offset}]]
 }
 
 # Common bench around the modulator: sources through 1 kohm, pad and
-# AC-coupled 50 ohm on OUT, one register clock pin on PRE.
-proc ::llano::bench::Stimulus {{staircase 1}} {
+# AC-coupled 50 ohm on OUT, one register clock pin on PRE. VSUB sits at
+# VREF + shift.
+proc ::llano::bench::Stimulus {} {
     set lines {}
-    lappend lines ".param span=0 shift=0"
+    lappend lines ".param shift=0"
     for {set bit 8} {$bit >= 0} {incr bit -1} {
         lappend lines ".param c$bit=0"
     }
@@ -150,7 +147,7 @@ proc ::llano::bench::Stimulus {{staircase 1}} {
         "Vdd    vdd    0      {vdd}" \
         "Vref   vrefs  0      0.40" \
         "Rref   vrefs  vref   1k" \
-        "Vsub   vsubs  0      [expr {$staircase ? [Staircase] : {DC {0.4+shift}}}]" \
+        "Vsub   vsubs  0      DC {0.4+shift}" \
         "Rsub   vsubs  vsub   1k"
     for {set bit 8} {$bit >= 0} {incr bit -1} {
         lappend lines \
@@ -235,7 +232,7 @@ proc ::llano::bench::block_deck {path title} {
     set kick [string map {xmod. {}} $kickNode]
     set text [join [list \
         [Header $title] \
-        [Stimulus 0] \
+        [Stimulus] \
         [TopWireLoads [file join [dict get $settings root] cells llano_modulator.spice]] \
         "Xbias  vdd 0 vref unitb pbias vlo vhi llano_bias" \
         "Vmb    unitb  unit   0" \
@@ -269,7 +266,6 @@ proc ::llano::bench::ring_frequency {sessionName node name} {
     variable trialFrom
     set file [file join [dict get $settings dir] $name.txt]
     ::llano::spice::command session [join [list \
-        "reset" \
         "tran 2p [format %g $trialStop] 0 5p" \
         "wrdata $file v($node)" \
     ] \n]
@@ -296,7 +292,7 @@ proc ::llano::bench::carrier_at {sessionName code {range 0} {trim 32} {reference
 # Ring current at a code in the block deck, through its meter Vmr.
 proc ::llano::bench::ring_current {sessionName code {range 0}} {
     upvar #0 $sessionName session
-    ::llano::spice::command session "[code_params $code]\n[mode_params $range]\nreset\nop"
+    ::llano::spice::command session "[code_params $code]\n[mode_params $range]\nop"
     return [::llano::spice::value session "i(Vmr)"]
 }
 
@@ -317,11 +313,29 @@ proc ::llano::bench::block_gamma {sessionName code {range 0}} {
 proc ::llano::bench::static_carrier {sessionName code range trim offset {reference ref}} {
     upvar #0 $sessionName session
     ::llano::spice::command session [join [list \
-        [code_params $code] [trim_params $trim] [mode_params $range $reference] \
-        "alterparam shift=[format %g $offset]"] \n]
+        [code_params $code] [trim_params $trim] [mode_params $range $reference] [shift_params $offset]] \n]
     set ring [ring_frequency session xmod.pa static]
-    ::llano::spice::command session "alterparam shift=0\n[mode_params $range]"
+    ::llano::spice::command session "[shift_params 0]\n[mode_params $range]"
     return [expr {3.0 * $ring}]
+}
+
+# Carrier, spur, output power and supply power with VSUB held offset from
+# VREF, from the operating point of the whole modulator. The window opens
+# after five time constants of the output's AC coupling, whose settling
+# would otherwise read as ring fundamental.
+proc ::llano::bench::static_level {sessionName code range trim offset name} {
+    upvar #0 $sessionName session
+    variable settings
+    variable levelStop
+    variable levelFrom
+    set file [file join [dict get $settings dir] $name.txt]
+    ::llano::spice::command session [join [list \
+        [code_params $code] [trim_params $trim] [mode_params $range] [shift_params $offset] \
+        "tran 2p [format %g $levelStop] 0 5p" \
+        "wrdata $file v(load) v(xmod.pa) i(vdd)" \
+        [shift_params 0] \
+    ] \n]
+    return [level_figures [::llano::measure::read_columns $file] $levelFrom $levelStop]
 }
 
 # Whole calibration (RANGE, CODE, TRIM) on the modulator in one session, so

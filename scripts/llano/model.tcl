@@ -19,7 +19,7 @@ namespace eval ::llano::model {
     # V-to-I sweep, VSUB from VREF - 200 mV to VREF + 200 mV
     variable sweepFrom  0.20
     variable sweepTo    0.60
-    variable sweepStep  0.025
+    variable sweepStep  0.05
     variable vref       0.40
 }
 
@@ -29,7 +29,7 @@ namespace eval ::llano::model {
 proc ::llano::model::vtoi_deck {path title} {
     set text [join [list \
         [::llano::bench::Header $title] \
-        [::llano::bench::Stimulus 0] \
+        [::llano::bench::Stimulus] \
         "Xbias  vdd 0 vref unitb pbias vlo vhi llano_bias" \
         "Vmb    unitb  unit   0" \
         "Xvtoi  vdd 0 vsub vref vlo vhi calup caldn pbias trim5 trim4 trim3 trim2 trim1 trim0 unitv llano_vtoi" \
@@ -90,7 +90,7 @@ proc ::llano::model::parameters {sessionName vtoiName path corner} {
     set file [file join $dir pole_response.txt]
     ::llano::spice::command session "alter @Iinj\[acmag\]=0\nalter @Vsub\[acmag\]=1"
     foreach code $poleCodes {
-        ::llano::spice::command session "[::llano::bench::code_params $code]\nreset\nac dec 20 1e5 1e10\nwrdata $file mag(i(Vmr))"
+        ::llano::spice::command session "[::llano::bench::code_params $code]\nac dec 20 1e5 1e10\nwrdata $file mag(i(Vmr))"
         set response [::llano::measure::read_columns $file]
         set gain [dict get $response mag(i(Vmr))]
         set edges [::llano::measure::crossings [dict get $response frequency] $gain \

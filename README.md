@@ -145,7 +145,7 @@ copies the top cell's wire loads between the blocks, so its ring runs as in the 
 | MD, RU = VREF / IU, VLO, VHI | operating point of bias, V-to-I and DAC, TRIM 0, VSUB = VREF |
 | F at codes 0, 64, ..., 448, 511, at each RANGE | 10 ns transient of the block deck (extracted ring, tripler and driver), current N (IU + IM(0)) / MD |
 | Pole against code | AC from VSUB to the ring current at codes 0, 128, 256, 384 and 511 |
-| IM(v) at each TRIM | DC sweep of VSUB from 0.20 to 0.60 V in 25 mV steps, V-to-I output plus the change of IU |
+| IM(v) at each TRIM | DC sweep of VSUB from 0.20 to 0.60 V in 50 mV steps, V-to-I output plus the change of IU |
 
 benches/model_tb.sv connects the model to llano_calibration, releases reset at 0.1 us and starts the ring at 1 us,
 waits for done, prints CODE, TRIM, RANGE, fault and the carrier, steps VSUB through nine static levels, then records
