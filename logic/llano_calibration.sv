@@ -5,7 +5,7 @@
 module llano_calibration (
     input  logic       ref_clk,   // REF, 32 MHz
     input  logic       rst_n,     // active-low reset, asynchronous assert
-    input  logic       pre,       // PRE from the prescaler, fc / 48, up to about 106 MHz
+    input  logic       pre,       // PRE from the prescaler, fc / 48, up to about 127 MHz
     output logic [8:0] code,
     output logic [5:0] trim,
     output logic       range,
@@ -200,6 +200,7 @@ module llano_calibration (
     logic [8:0]         kept;
     logic [13:0]        lower_distance;
     logic               flagged;
+    logic               beyond_reach;
     logic [2:0]         trim_bit;
     logic [5:0]         trim_result;
     logic [5:0]         trim_next;
@@ -235,6 +236,7 @@ module llano_calibration (
             result         <= '0;
             lower_distance <= '0;
             flagged        <= 1'b0;
+            beyond_reach   <= 1'b0;
             trim_bit       <= '0;
             trim_result    <= '0;
             quarter        <= '0;
@@ -297,14 +299,16 @@ module llano_calibration (
                             code      <= kept | (9'd1 << (bit_index - 4'd1));
                             launch    <= 1'b1;
                         end else if (kept == 9'd511) begin
-                            stage    <= TRIAL;
-                            code     <= kept;
-                            trim     <= 6'b100000;
-                            calup    <= 1'b1;
-                            trim_bit <= 3'd5;
-                            quarter  <= '0;
-                            sum      <= '0;
-                            launch   <= 1'b1;
+                            // CODE 511 is kept only on a count of 1333 or less
+                            beyond_reach <= 1'b1;
+                            stage        <= TRIAL;
+                            code         <= kept;
+                            trim         <= 6'b100000;
+                            calup        <= 1'b1;
+                            trim_bit     <= 3'd5;
+                            quarter      <= '0;
+                            sum          <= '0;
+                            launch       <= 1'b1;
                         end else begin
                             stage  <= LOWER;
                             code   <= kept;
@@ -316,6 +320,7 @@ module llano_calibration (
                 LOWER:
                     if (measured) begin
                         lower_distance <= distance(count);
+                        beyond_reach   <= (result == 9'd0) && (count > 12'(COUNT_TARGET));
                         stage          <= UPPER;
                         code           <= result + 9'd1;
                         launch         <= 1'b1;
@@ -324,7 +329,8 @@ module llano_calibration (
                 UPPER:
                     if (measured) begin
                         if (distance(count) < lower_distance) begin
-                            result <= code;
+                            result       <= code;
+                            beyond_reach <= (code == 9'd511) && (count <= 12'(COUNT_TARGET));
                         end else begin
                             code <= result;
                         end
@@ -396,7 +402,10 @@ module llano_calibration (
                         fault <= 1'b1;
                         trim  <= 6'(TRIM_MIDDLE);
                     end else begin
-                        fault <= (trim_final == 6'd0  && sum_final < DEVIATION_TARGET)
+                        // A final CODE 511 whose count was at most 1333, or a final CODE 0
+                        // whose count was above 1333, leaves 4.0 GHz past the DAC's reach.
+                        fault <= beyond_reach
+                              || (trim_final == 6'd0  && sum_final < DEVIATION_TARGET)
                               || (trim_final == 6'd63 && sum_final > DEVIATION_TARGET);
                         trim  <= trim_final;
                     end
