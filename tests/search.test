@@ -17,6 +17,20 @@ proc falling_law {code} {
     expr {5.0e9 - 2.0e6 * $code}
 }
 
+# carrier whose count is exactly offset + rise x code
+proc count_law {offset rise code} {
+    expr {($offset + $rise * $code + 0.5) * 3.0e6}
+}
+
+# 1334 at code 511 in the search's last trial, 1333 when the nearer step counts it again
+proc recount_law {code} {
+    if {$code == 511} {
+        incr ::recounts
+        return [expr {(($::recounts == 1 ? 1334 : 1333) + 0.5) * 3.0e6}]
+    }
+    count_law -710 4 $code
+}
+
 proc best_code {law} {
     set best 0
     set bestError inf
@@ -100,6 +114,40 @@ test search-trials {nine bits and a final pair are counted} -body {
 test search-reversed {a falling law rejects every bit and ends at 0} -body {
     dict get [run falling_law] code
 } -result 0
+
+#------------------------------------------------------------------------------
+# Ends of the DAC's reach
+#------------------------------------------------------------------------------
+
+proc search_end {law} {
+    set result [run $law]
+    list [dict get $result code] [dict get $result beyond_reach] [llength [dict get $result trials]]
+}
+
+test reach-top-at {1333 at code 511 ends there without a nearer step, beyond the reach} -body {
+    search_end {count_law -711 4}
+} -result {511 1 18}
+
+test reach-top-over {1334 at code 511, taken by the nearer step from 510 (1330), is within the reach} -body {
+    search_end {count_law -710 4}
+} -result {511 0 22}
+
+test reach-top-recount {the nearer step's count of 511 is the one judged: 1333 after 1334} -body {
+    set ::recounts 0
+    search_end recount_law
+} -result {511 1 22}
+
+test reach-bottom-over {1334 at code 0 (1335 at 1) is beyond the reach} -body {
+    search_end {count_law 1334 1}
+} -result {0 1 22}
+
+test reach-bottom-at {1333 at code 0 is within the reach, whatever code 1 counts (1334)} -body {
+    search_end {count_law 1333 1}
+} -result {0 0 22}
+
+test reach-inside {a code inside the window is never beyond the reach} -body {
+    list [search_end {count_law 1332 1}] [search_end {count_law 823 1}]
+} -result {{1 0 22} {510 0 22}}
 
 test search-failure {a failed carrier run fails the search} -body {
     run {error "simulation failed"}
@@ -287,6 +335,22 @@ test calibrate-stopped {a stopped ring ends at code 511, fault and the middle tr
     set result [calibrate {apply {{code range trim reference} {return 0}}}]
     list [dict get $result code] [dict get $result trim] [dict get $result fault]
 } -result {511 32 1}
+
+test calibrate-top {a ring too slow at code 511 and RANGE high faults with its searched trim} -body {
+    set law {modulator 2.5e9 0.6}
+    set result [calibrate $law]
+    set trim [trim_search [list ::llano::search::TrialSum $law 511 1]]
+    list [dict get $result range] [dict get $result code] [dict get $result fault] \
+        [expr {[dict get $result trim] == [dict get $trim trim]}] [dict get $trim fault]
+} -result {1 511 1 1 0}
+
+test calibrate-bottom {a ring too fast at code 0 faults with its searched trim} -body {
+    set law {modulator 7.0e9 0.6}
+    set result [calibrate $law]
+    set trim [trim_search [list ::llano::search::TrialSum $law 0 0]]
+    list [dict get $result range] [dict get $result code] [dict get $result fault] \
+        [expr {[dict get $result trim] == [dict get $trim trim]}] [dict get $trim fault]
+} -result {0 0 1 1 0}
 
 test calibrate-failure {a failed carrier run fails the calibration} -body {
     calibrate {apply {{args} {error "simulation failed"}}}

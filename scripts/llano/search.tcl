@@ -53,7 +53,9 @@ proc ::llano::search::nearer {code countLow countHigh} {
 }
 
 # Runs the search with a command that returns the carrier in Hz at a code.
-# Returns a dict with the code and the trials as {code count} pairs.
+# Returns a dict with the code, the trials as {code count} pairs, and
+# beyond_reach, which is 1 when the code ends at 511 on a count of 1333 or
+# less, or at 0 on a count above 1333.
 proc ::llano::search::run {carrierCommand} {
     variable countTarget
     variable codeBits
@@ -76,9 +78,17 @@ proc ::llano::search::run {carrierCommand} {
         set low [count [{*}$carrierCommand $code]]
         set high [count [{*}$carrierCommand [expr {$code + 1}]]]
         lappend trials $code $low [expr {$code + 1}] $high
-        set code [nearer $code $low $high]
+        set value $low
+        if {[nearer $code $low $high] > $code} {
+            incr code
+            set value $high
+        }
     }
-    return [dict create code $code trials $trials]
+
+    # The count judged at an end is the last one taken at the final code:
+    # the last trial at 511, or the nearer step's count at 0 or 511.
+    set beyond [expr {($code == $top && $value <= $countTarget) || ($code == 0 && $value > $countTarget)}]
+    return [dict create code $code trials $trials beyond_reach $beyond]
 }
 
 # RANGE from the count at code 462 with RANGE low: a count below 1333 means
@@ -195,9 +205,9 @@ proc ::llano::search::calibrate {carrierCommand} {
     set code [dict get $search code]
     set zero [expr {$first == 0 || 0 in [dict values [dict get $search trials]]}]
 
-    # TRIM on the reference-gate counts
+    # TRIM on the reference-gate counts, searched even past the DAC's reach
     set trim [trim_search [list ::llano::search::TrialSum $carrierCommand $code $range]]
-    set fault [expr {$zero || [dict get $trim fault]}]
+    set fault [expr {$zero || [dict get $search beyond_reach] || [dict get $trim fault]}]
     set value [expr {$zero ? $trimMiddle : [dict get $trim trim]}]
     return [dict create code $code range $range trim $value fault $fault \
         trials [dict get $search trials] sums [dict get $trim sums] range_count $first]
