@@ -15,7 +15,8 @@ set cases {
     law pre_late
     nearer_1330_1337 nearer_1337_1330 nearer_1327_1335 nearer_1335_1327
     saturation pre_stopped pre_dies reset_code
-    code_511 code_0 range_1332 range_1333
+    code_511 code_0 code_511_1333 code_511_1334 code_511_recount code_0_1334 code_0_1333
+    range_1332 range_1333
     trim_349_rising trim_349_falling trim_351_rising trim_351_falling
     trim_nearer_tie trim_nearer_upper trim_nearer_kept
     trim_end_0 trim_end_63 trim_flat trim_reversed pre_gap_calup reset_trim

@@ -288,7 +288,9 @@ module logic_tb;
         end else if (name == "reset_trim") begin
             reset_window = 20;
 
-        // code ends: 700 + code never passes 1333, 1400 + code always does
+        // Code ends: 700 + code never passes 1333 and 1400 + code always
+        // does, so 4.0 GHz lies past the DAC at either end and both fault
+        // with the trim searched at that end.
         end else if (name == "code_511") begin
             law_offset     = 700;
             range_offset   = 700;
@@ -296,6 +298,7 @@ module logic_tb;
             law_scale      = 1;
             expect_code    = 511;
             expect_range   = 1'b1;
+            expect_fault   = 1'b1;
             expect_windows = 38;
         end else if (name == "code_0") begin
             law_offset   = 1400;
@@ -303,6 +306,42 @@ module logic_tb;
             law_rise     = 1;
             law_scale    = 1;
             expect_code  = 0;
+            expect_fault = 1'b1;
+
+        // Either side of the reach at 511, on 4 counts a code from -711 or
+        // -710 at both ranges. 1333 at 511 ends the search there. 1334 drops
+        // bit 0, and the nearer step takes 511 (1334) over 510 (1330), unless
+        // it counts 511 again as 1333.
+        end else if (name == "code_511_1333") begin
+            law_offset     = -711;
+            range_offset   = -711;
+            law_rise       = 4;
+            law_scale      = 1;
+            expect_code    = 511;
+            expect_range   = 1'b1;
+            expect_fault   = 1'b1;
+            expect_windows = 38;
+        end else if (name == "code_511_1334" || name == "code_511_recount") begin
+            law_offset   = -710;
+            range_offset = -710;
+            law_rise     = 4;
+            law_scale    = 1;
+            expect_code  = 511;
+            expect_range = 1'b1;
+            if (name == "code_511_recount") begin
+                override[11] = 1333;
+                expect_fault = 1'b1;
+            end
+
+        // either side of the reach at 0, on 1334 + code and 1333 + code,
+        // judged by the nearer step's count at 0
+        end else if (name == "code_0_1334" || name == "code_0_1333") begin
+            law_offset   = (name == "code_0_1334") ? 1334 : 1333;
+            range_offset = law_offset;
+            law_rise     = 1;
+            law_scale    = 1;
+            expect_code  = 0;
+            expect_fault = (name == "code_0_1334");
 
         // RANGE either side of its count
         end else if (name == "range_1332") begin
@@ -607,6 +646,7 @@ module logic_tb;
         bit kept = 1'b0;
         int final_trim;
         int final_sum;
+        bit beyond_reach;
 
         reference_range = 1'b0;
         reference_fault = 1'b0;
@@ -620,13 +660,17 @@ module logic_tb;
                 result = trial;
         end
         if (result != 511) begin
-            reference_count(index, result, TRIM_MIDDLE, 1'b0, 1'b0, value);
-            lower = count_distance(value);
+            reference_count(index, result, TRIM_MIDDLE, 1'b0, 1'b0, lower);
             reference_count(index, result + 1, TRIM_MIDDLE, 1'b0, 1'b0, value);
-            if (count_distance(value) < lower)
+            if (count_distance(value) < count_distance(lower))
                 result++;
+            else
+                value = lower;
         end
         reference_trim_start = index;
+
+        // value now holds the last count taken at the final code
+        beyond_reach = (result == 511 && value <= COUNT_TARGET) || (result == 0 && value > COUNT_TARGET);
 
         for (int position = 5; position >= 0; position--) begin
             trial = trim_result | (1 << position);
@@ -661,7 +705,8 @@ module logic_tb;
             reference_trim = TRIM_MIDDLE;
         end else begin
             reference_trim  = final_trim;
-            reference_fault = (final_trim == 0 && final_sum < DEVIATION_TARGET)
+            reference_fault = beyond_reach
+                           || (final_trim == 0 && final_sum < DEVIATION_TARGET)
                            || (final_trim == 63 && final_sum > DEVIATION_TARGET);
         end
     endtask
