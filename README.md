@@ -71,8 +71,10 @@ of the sequence on transistors (scripts/llano/search.tcl), because the model doe
    of TRIM and TRIM + 1 the last trial did not leave measured, decides the nearer of the two to 350.
 4. CODE, TRIM and RANGE are held, and CALUP and CALDN return low.
 
-A zero count, or an S of 0 or less at TRIM 0, asserts fault and leaves TRIM at 32. A final TRIM of 0 with S under
-350, or of 63 with S over 350, asserts fault and keeps that end, because the target lay past the trim's reach.
+A zero count, or an S of 0 or less at TRIM 0, asserts fault and leaves TRIM at 32. A final CODE of 511 with a count
+of 1333 or less, or of 0 with a count above 1333, asserts fault, because 4.0 GHz then lies past the DAC's reach at
+that RANGE. The trim search still runs at that CODE and its TRIM is kept. A final TRIM of 0 with S under 350, or of
+63 with S over 350, asserts fault and keeps that end, because the target lay past the trim's reach.
 The trim error is up to four counts in 350 (1.1 %) plus half a step (up to 1.3 %), and the measured span VHI - VLO
 against VREF is printed by the bias bench.
 
@@ -100,7 +102,7 @@ listed below, in their order.
 |---|---|---|
 | ref_clk | input | REF, 32 MHz |
 | rst_n | input | active-low reset, asserted asynchronously and released through two flops in each clock domain |
-| pre | input | PRE from the prescaler, up to about 106 MHz |
+| pre | input | PRE from the prescaler, up to about 127 MHz (the RANGE count at ff_cold) |
 | code[8:0] | output | 0 from reset, 462 for the RANGE count, the trial code of each count, then the searched CODE |
 | trim[5:0] | output | 32 from reset until the trim search, the trial TRIM of each sum, then the final TRIM |
 | range | output | 0 from reset, set by the RANGE count and held from then on |
@@ -114,8 +116,15 @@ The fault rules are listed below in order of precedence.
 | Condition | fault | TRIM held |
 |---|---|---|
 | a count of 0, or S of 0 or less at TRIM 0 | 1 | 32 |
+| final CODE 511 with its count at 1333 or less, or final CODE 0 with its count above 1333 | 1 | final TRIM |
 | final TRIM 0 with S below 350, or final TRIM 63 with S above 350 | 1 | that end |
 | otherwise | 0 | final TRIM |
+
+The count of a final CODE is the last count taken at that code, which is the search's own trial at 511 (there is no
+nearer step), the nearer step's count at 0 (not its count at CODE 1), or the nearer step's count at 511 when the
+search stopped at 510. The rule at the DAC's ends sits below the zero-count rule, so a stopped PRE still leaves
+TRIM at 32. It keeps the trim search's result, as the deviation measured at the held CODE is still the one the
+part runs with, and so it gives the same TRIM as the trim-end rule below it.
 
 After reset the logic waits 128 REF cycles (4 us) for bias and ring. Each count applies its settings, waits 16 REF
 cycles and opens a gate for exactly 512 REF cycles. The 12-bit counter runs on PRE, saturates at 4095 and restarts
@@ -123,9 +132,9 @@ at the first PRE cycle of an open gate. It is built of three nibbles whose carri
 ahead, for the 4.5 ns PRE cycle. The gate enters the PRE domain through two flops, and its next copy returns
 to REF through two more as the acknowledge. The count bus is read only after the acknowledge has fallen. A count
 whose acknowledge did not rise within the window, or has not fallen 32 REF cycles after it, reads 0, so a stopped
-PRE ends the calibration with fault asserted. A calibration takes 40 counts (38 at CODE 511, 36 at TRIM 63). With
-PRE running it takes about 21 470 REF cycles (0.67 ms), and each count that times out adds 29, so no calibration
-takes more than about 22 630 (0.71 ms).
+PRE ends the calibration with fault asserted. A calibration takes 40 counts (38 when the search itself ends at
+CODE 511, 36 at TRIM 63). With PRE running it takes about 21 470 REF cycles (0.67 ms), and each count that times out
+adds 29, so no calibration takes more than about 22 630 (0.71 ms).
 
 ### 1.4 Real-number model
 
@@ -328,8 +337,8 @@ In the other cases PRE comes from a scripted source whose period is exactly 16 u
 takes up new settings 300 ns late. The idle count is 883 + 3 CODE / 2 at RANGE low and 1033 + 3 CODE / 2 at RANGE
 high. CALUP adds and CALDN subtracts half of 260 - 3 TRIM, so S = 520 - 6 TRIM. This base law leaves RANGE low
 (1576 counts at code 462) and ends at CODE 300 and TRIM 28. The cases are listed below. Every case passed in the
-logic bench run of 2026-12-21 (`signoff sim signoff/modulator.toml logic`, failures = 0, unknown_outputs = 0,
-3.1 minutes), and in the CI run of section 2.6.
+logic bench run of 2026-12-21 on this revision (`signoff sim signoff/modulator.toml logic --corner tt`,
+failures = 0, unknown_outputs = 0, 2.0 minutes and 5.4 CPU-minutes).
 
 | Case | What it holds |
 |---|---|
@@ -342,8 +351,13 @@ logic bench run of 2026-12-21 (`signoff sim signoff/modulator.toml logic`, failu
 | pre_stopped | no PRE at all: RANGE high, CODE 511, 38 counts, fault, TRIM 32 |
 | pre_dies | PRE stopping in the fifth search count and never acknowledging: CODE 319, fault, TRIM 32 |
 | reset_code, reset_trim | reset in the sixth count (code search) and the 21st (trim search), then a whole calibration |
-| code_511 | 700 + CODE at both ranges: RANGE high, CODE 511 with no nearer step |
-| code_0 | 1400 + CODE: CODE 0 |
+| code_511 | 700 + CODE at both ranges: RANGE high, CODE 511 with no nearer step (1211 counts), fault, TRIM 28 |
+| code_0 | 1400 + CODE: CODE 0 (1400 counts), fault, TRIM 28 |
+| code_511_1333 | 4 CODE - 711 at both ranges: RANGE high, CODE 511 at 1333 with no nearer step, fault, TRIM 28, 38 counts |
+| code_511_1334 | 4 CODE - 710: bit 0 dropped, the nearer step takes 511 (1334) over 510 (1330), no fault |
+| code_511_recount | the same law with the nearer step counting 511 as 1333: CODE 511, fault |
+| code_0_1334 | 1334 + CODE: CODE 0 at 1334 (1335 at CODE 1), fault |
+| code_0_1333 | 1333 + CODE: CODE 0 at 1333 (1334 at CODE 1), no fault |
 | range_1332, range_1333 | 1332 at code 462 sets RANGE (CODE 200); 1333 does not (CODE 300) |
 | trim_349_rising, trim_349_falling | S = 820 - 10 TRIM, with the trial at TRIM 48 summing 349 (pairs 170 then 179, and 179 then 170): bit dropped, TRIM 47 |
 | trim_351_rising, trim_351_falling | the same trial summing 351 (pairs 171 and 180): bit kept, TRIM 48 |
@@ -355,9 +369,9 @@ logic bench run of 2026-12-21 (`signoff sim signoff/modulator.toml logic`, failu
 | trim_flat, trim_reversed | S of 0 and of -40 at every TRIM: fault, TRIM 32 |
 | pre_gap_calup | PRE held through the first CALUP count of the third trial only: fault, TRIM 32 |
 
-The planted fault fault_logic keeps a TRIM bit only while S is above 350. Applied with `patch -p1` to a copy, it
-failed trim_349_rising and trim_349_falling (logic bench run on the patched copy, before the corner parameters of
-this revision).
+The planted fault fault_logic keeps a TRIM bit only while S is above 350. Applied with `patch -p1` to a copy of
+this revision, it failed trim_349_rising, trim_349_falling and corner_tt, seven checks in all (logic bench run of
+2026-12-21 on the patched copy).
 
 ### 2.8 Model
 
@@ -410,7 +424,7 @@ Placement, repair and routing see two Liberty corners, sky130_fd_sc_hd__ss_100C_
 sky130_fd_sc_hd__ff_n40C_1v95 (fast). The kit has no ss or ff view at 1.8 V, and these two lie just outside the
 specification's 1.7 to 1.9 V and -20 to 85 C, on the slow and the fast side. Synthesis maps to the typical view.
 Setup and hold are repaired to 0.1 ns past zero, and the platform's adder map is left out (doc/failures.md,
-section 9). The core is 151.8 um by 149.6 um at 40 % utilisation.
+section 9).
 
 After the flow, flow/timing.tcl reads the final database with both Liberty views, the committed SDC and the
 parasitics that OpenRCX extracted from the routed layout, and writes the worst setup and hold slack over both
@@ -420,15 +434,15 @@ missing or unread, stops the bench with an error. A flow run of this revision's 
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 1.1540 (flow run of 2026-12-21, below) |
-| hold_slack_ns | 0.0975 (same run) |
+| setup_slack_ns | 1.2383 (flow run of 2026-12-21, below) |
+| hold_slack_ns | 0.0937 (same run) |
 | violations | 0 (same run) |
 
-Synthesis gives 1627 cells, 177 of them flops (174 dfrtp_1, 3 dfstp_1), and the core is 179.9 um by 179.5 um at
-40 % utilisation (flow run of 2026-12-21 with `tclsh flow/flow.tcl`, NUM_CORES = 3, 6.5 minutes and 12.3
-CPU-minutes). The detailed router's five iterations left 875, 400, 371, 10 and 0 markers. The worst setup path runs
-from the PRE counter's stop flag into its middle nibble (count_full to count_middle[3]) at the slow corner, and the
-worst hold check is the removal check of ref_reset_chain[1] into result[7] at the fast corner.
+Synthesis gives 1715 cells, 178 of them flops (175 dfrtp_1, 3 dfstp_1), and the core is 184.0 um by 182.2 um at
+40 % utilisation (flow run of 2026-12-21 with `tclsh flow/flow.tcl`, NUM_CORES = 3, 6.0 minutes and 11.4
+CPU-minutes). The detailed router's six iterations left 1073, 587, 454, 55, 1 and 0 markers. The worst setup path
+runs from the gate's synchroniser into the PRE counter's middle nibble (gate_chain[1] to count_middle[3]) at the
+slow corner, and the worst hold check is the removal check of ref_reset_chain[1] into sum[0] at the fast corner.
 
 ## 3 Use
 
