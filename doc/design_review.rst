@@ -276,3 +276,123 @@ and the power steps are not built yet and stand on signoff/pending.
        ``range-below``, ``range-at``, ``trim-zero-difference``; ``unit_pole`` row; ``carrier_power_budget`` row
        and ``make crossings``; standby (on signoff/pending)
 
+
+5 Measured calibration as built
+===============================
+
+The built calibration (string, reference-gate switches, six-bit trim, RANGE, and the logic, model and Tcl search
+around them) was read file by file, and its results were measured on a clean clone and by separate decks at points
+that no bench runs. Every finding below was taken into the design or stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - M1
+     - The trim switches sit at SOURCER, which moves by about 0.2 V under CALUP and CALDN and hardly at all with a
+       real input, so their resistance differs between calibration and use. The error grows with the number of
+       switches on, about -0.9 % at TRIM 0, where no row looks; ff_hot reads +0.66 %, which this does not explain.
+     - serious
+     - Not built yet. The trim is to be placed where its switches see the same potential in calibration and in
+       use, with ``cal_error`` at TRIM 0, the calibrated TRIM and TRIM 63.
+     - ``cal_error`` row at the calibrated TRIM, every corner; the rest stands on signoff/pending
+       (``trim_switch_potential``)
+   * - M2
+     - The model read IM from a VSUB sweep with the gate at VREF, so its deviation under CALUP and CALDN equalled
+       its real deviation by construction, and the modulator bench judged the deviation rows at a TRIM that the
+       chip would not pick.
+     - serious
+     - The model takes the V-to-I output under CALUP and CALDN from operating points of the V-to-I deck with the
+       gate switched, at every TRIM (``cal`` rows of its parameter file).
+     - modulator bench figures ``model_calibration_deviation_mhz`` beside ``calibration_deviation_mhz``;
+       ``deviation``, ``static_deviation`` and ``cal_error`` rows; model tests on the ``cal`` rows
+   * - M3
+     - A part whose 4.0 GHz point lies past the DAC's reach ended with done high and fault low.
+     - serious
+     - The logic and the Tcl search assert fault when the final CODE is 511 with its last count at 1333 or less, or
+       0 with its last count above 1333.
+     - logic bench cases ``code_511``, ``code_511_1333``, ``code_511_1334``, ``code_511_recount``, ``code_0``,
+       ``code_0_1334``, ``code_0_1333``; search tests ``reach-top-at``, ``reach-top-over``,
+       ``reach-top-recount``, ``reach-bottom-over``, ``reach-bottom-at``, ``calibrate-top``,
+       ``calibrate-bottom``; ``calibration_mismatch`` row
+   * - M4
+     - CI took 40 minutes and 290 CPU-minutes on a clean clone of an 8-core machine, against 30 minutes.
+     - serious
+     - Static levels from their own operating points in place of a 540 ns staircase; trial runs of 7 ns in place of
+       10 ns, read after 2.5 ns; controls set by altering their sources in place instead of a reset; V-to-I sweeps
+       in 50 mV steps; the flow started with the first runs.
+     - wall time and CPU minutes of a clean-clone run, README section 2.6
+   * - M5
+     - Minor: the full string copy costs about 1.1 mW for settling far inside the logic's wait; the string's
+       replica sink headroom was held by no row; one trim step near TRIM 0 is 2.8 % against the 2.6 % budget; PRE
+       reaches about 127 MHz in the RANGE count at ff_cold; the README recorded figures as not recorded.
+     - minor
+     - A row on the replica sink headroom; PRE's figure corrected; the README's results taken from one complete
+       clean-clone run. The half copy and the trim step near TRIM 0 are not built yet.
+     - ``string_replica_headroom`` row (bias bench); README; signoff/pending (``string_half_copy``,
+       ``trim_step``)
+
+6 Tuning law at the slow, hot end and the fourth corner
+=======================================================
+
+The ring's tuning law, the CPU budget and the order of work were checked against the specification, the landed
+design and measured figures at three points of the specification's range, together with the fourth locked corner,
+ss_hot. Every finding below was taken into the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - G1
+     - A gamma of 0.45 sits on the nonlinearity limit, because the slowest ring bends about 9 % more than the law
+       F = 1 / (T0 + k / I), and the drawn ring's phase error follows (1 - gamma) / gamma.
+     - serious
+     - Gamma of 0.48 or more at every corner and crossing, nonlinearity budget 2.6 %; the ring's configuration
+       takes ss_hot. The ring's redesign is not built yet.
+     - ``nonlinearity`` row at four corners; ``phase_error`` row (ring configuration) at four corners; modulator
+       bench figure ``gamma``; signoff/pending (``ring_tuning_law``)
+   * - G2
+     - The levers on T0 pull against each other: undoing the doubled taps returns the 24.8 dB spur, wider switches
+       add load, wider starvers add junction, and weaker helpers remove the cure of the ff_hot mid-rail state.
+     - serious
+     - Each lever priced in picoseconds of T0 from ring runs at ss_hot before the layout changes; the helpers kept
+       when the starvers widen; a start from the operating point with a small nudge on every attempt. Not built
+       yet.
+     - signoff/pending (``ring_tuning_law``); ``spurs_mismatch`` row
+   * - G3
+     - At the real passives the code window is at its ends: ss_hot searches CODE 467 at RANGE 1 and ff_cold with
+       low passives 131, with about 9 codes of mismatch spread either way.
+     - serious
+     - Both ends to be held with the mismatch spread, RANGE widened and the codes recentred if the new ring does
+       not bring both inside. Not built yet.
+     - ``code_window`` row at four corners; ``make crossings``; signoff/pending (``code_window_ends``)
+   * - G4
+     - The CPU budget did not fit what the benches simulate, about 260 core-minutes and 36 minutes of wall time.
+     - serious
+     - Budget priced in simulated time at four corners; levels from operating points; shorter trials and no resets
+       between them; the flow started with the first runs.
+     - wall time and CPU minutes of a clean-clone run, README section 2.6
+   * - G5
+     - The order of work changed the ring's helpers twice, once for the tuning law and once for standby.
+     - serious
+     - The ring's standby is designed and drawn with the ring's redesign. Not built yet.
+     - signoff/pending (``standby``, ``ring_tuning_law``)
+   * - G6
+     - Minor: the ring bench's fixed bias resistor runs the ring far from its 4.0 GHz current at ss_hot; nine levels
+       read about 1.2 times five; the carrier power is lowest at ss, 1.7 V, 85 C with low resistors; the V-to-I
+       adds up to 0.18 %; no row holds the DAC units' headroom at ss_hot with RANGE high; a ring without a kick
+       stayed near mid-rail for more than 20 ns at one hot, low-supply setting under CALDN.
+     - minor
+     - The crossing ss_hot_low_passives is added to ``make crossings``. The ring bench at the 1.333 GHz current, the
+       DAC headroom row and the start from the operating point are not built yet.
+     - ``make crossings``; signoff/pending (``ring_bench_current``, ``dac_headroom``)
