@@ -45,6 +45,9 @@ module llano_modulator_model #(
     real im_amps      [TRIMS][MAX_POINTS];
     int  im_count     [TRIMS];
     int  im_points;
+    real cal_up       [TRIMS];                  // IM under CALUP and CALDN, VSUB at VREF
+    real cal_down     [TRIMS];
+    int  cal_count    [TRIMS];
     real log_current  [2][MAX_POINTS];          // F tables in log-log
     real log_hz       [2][MAX_POINTS];
     real log_slope    [2][MAX_POINTS];
@@ -58,6 +61,7 @@ module llano_modulator_model #(
         int               last;
         reg [8*256 - 1:0] line;
         reg [8*8 - 1:0]   key;
+        reg [8*64 - 1:0]  rest;
         real   first;
         real   second;
         real   third;
@@ -71,6 +75,7 @@ module llano_modulator_model #(
         pole_points = 0;
         im_points   = 0;
         foreach (im_count[k]) im_count[k] = 0;
+        foreach (cal_count[k]) cal_count[k] = 0;
         line_number = 0;
 
         file = $fopen(PARAMETERS, "r");
@@ -128,6 +133,13 @@ module llano_modulator_model #(
                     im_amps[index][point] = second;
                     im_count[index]++;
                 end
+                "cal": begin
+                    if ($sscanf(line, "%s %d %f %f %s", key, index, first, second, rest) != 4 || index < 0 || index >= TRIMS)
+                        $fatal(1, "%s:%0d: bad cal row", PARAMETERS, line_number);
+                    cal_up[index]   = first;
+                    cal_down[index] = second;
+                    cal_count[index]++;
+                end
                 default: $fatal(1, "%s:%0d: unknown key '%s'", PARAMETERS, line_number, key);
             endcase
         end
@@ -139,6 +151,9 @@ module llano_modulator_model #(
         foreach (im_count[k])
             if (im_count[k] != im_points) $fatal(1, "model parameters %s hold %0d im points at TRIM %0d, not %0d",
                                                  PARAMETERS, im_count[k], k, im_points);
+        foreach (cal_count[k])
+            if (cal_count[k] != 1) $fatal(1, "model parameters %s hold %0d cal rows at TRIM %0d, not 1",
+                                          PARAMETERS, cal_count[k], k);
         for (int curve = 0; curve < 2; curve++) begin
             last = ring_points[curve] - 1;
             for (int k = 1; k <= last; k++)
@@ -238,22 +253,25 @@ module llano_modulator_model #(
         real ring;
         real decay;
         real previous;
-        real reference;
+        real offset;
         int  setting;
 
         // unknown control bits stop the ring
         if ($isunknown(code) || $isunknown(trim) || $isunknown({range, calup, caldn}) || run !== 1'b1) begin
             ring = 0.0;
         end else begin
-            // CALUP and CALDN put VLO or VHI on the pair's reference gate
-            if (calup && !caldn)      reference = vlo;
-            else if (caldn && !calup) reference = vhi;
-            else                      reference = vref;
-
             setting = trim;
             n = UNITS + code;
             unit_current = vref / ru;
-            target = modulation_current(setting, vsub - reference);
+            offset = vsub - vref;
+
+            // reference gate on VLO or VHI, plus the real input's share
+            if (calup && !caldn)
+                target = cal_up[setting] + modulation_current(setting, offset) - modulation_current(setting, 0.0);
+            else if (caldn && !calup)
+                target = cal_down[setting] + modulation_current(setting, offset) - modulation_current(setting, 0.0);
+            else
+                target = modulation_current(setting, offset);
             decay = $exp(-2.0 * 3.14159265358979 * pole_at(code) * STEP_NS * 1e-9);
             im_filtered = target + (im_filtered - target) * decay;
             ring = ring_frequency(range, n * (unit_current + im_filtered) / md);

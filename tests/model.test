@@ -24,7 +24,8 @@ proc probe {parameters} {
         error "probe run failed: $text"
     }
     ::llano::model::read_figures $log {stopped_hz code0_hz code256_hz code256_high_hz code256_high_trim63_hz \
-        code256_calup_hz code256_both_hz code256_caldn_hz code256_range_hz}
+        code256_calup_hz code256_both_hz code256_caldn_hz code256_range_hz \
+        code256_caldn_trim63_high_hz code256_calup_trim63_high_hz}
 }
 
 proc near {value expected} {
@@ -50,12 +51,21 @@ test carrier-trim {TRIM 63 scales IM by 0.37 in this table} -body {
     near [dict get $known code256_high_trim63_hz] [expr {3e9 * sqrt(2.0 * 1.037)}]
 } -result 1
 
-test carrier-calup {CALUP reads as +200 mV with VLO at 0.2 V} -body {
-    near [dict get $known code256_calup_hz] [expr {3e9 * sqrt(2.2)}]
+test carrier-calup {CALUP takes the cal row's 0.11 mA, not the law's 0.1 mA at +200 mV} -body {
+    near [dict get $known code256_calup_hz] [expr {3e9 * sqrt(2.22)}]
 } -result 1
 
-test carrier-caldn {CALDN reads as -200 mV with VHI at 0.6 V} -body {
-    near [dict get $known code256_caldn_hz] [expr {3e9 * sqrt(1.8)}]
+test carrier-caldn {CALDN takes the cal row's -0.09 mA, not the law's -0.1 mA at -200 mV} -body {
+    near [dict get $known code256_caldn_hz] [expr {3e9 * sqrt(1.82)}]
+} -result 1
+
+# 0.11 and -0.09 mA x 0.37 from the cal rows, plus the law's 0.0185 mA at +100 mV
+test carrier-calup-trim {CALUP at TRIM 63 adds the real input's share to its own cal row} -body {
+    near [dict get $known code256_calup_trim63_high_hz] [expr {3e9 * sqrt(2.0 * 1.0592)}]
+} -result 1
+
+test carrier-caldn-trim {CALDN at TRIM 63 adds the real input's share to its own cal row} -body {
+    near [dict get $known code256_caldn_trim63_high_hz] [expr {3e9 * sqrt(2.0 * 0.9852)}]
 } -result 1
 
 test carrier-both {CALUP and CALDN together leave the gate at VREF} -body {
@@ -95,6 +105,45 @@ test parameters-short-trim {an im table that stops at TRIM 31 stops the model} -
     close $source
     probe $short
 } -returnCodes error -match glob -result {*0 im points at TRIM 32*}
+
+# a copy of the known law with its cal rows edited by a command
+proc edited_law {name edit} {
+    set source [open [file join $::cases model_power_law.txt] r]
+    set path [file join $::work $name]
+    set channel [open $path w]
+    foreach line [split [read $source] \n] {
+        if {[regexp {^cal\s+(\d+)} $line -> trim]} {
+            set line [{*}$edit $trim $line]
+            if {$line eq ""} continue
+        }
+        puts $channel $line
+    }
+    close $channel
+    close $source
+    return $path
+}
+
+test parameters-no-cal {a table without the cal row of TRIM 17 stops the model} -body {
+    probe [edited_law model_no_cal.txt {apply {{trim line} {expr {$trim == 17 ? "" : $line}}}}]
+} -returnCodes error -match glob -result {*0 cal rows at TRIM 17*}
+
+test parameters-short-cal {a cal row without its CALDN current stops the model} -body {
+    probe [edited_law model_short_cal.txt {apply {{trim line} {
+        expr {$trim == 40 ? [join [lrange $line 0 2]] : $line}
+    }}}]
+} -returnCodes error -match glob -result {*bad cal row*}
+
+test parameters-garbled-cal {a garbled cal row stops the model} -body {
+    probe [edited_law model_garbled_cal.txt {apply {{trim line} {
+        expr {$trim == 5 ? "${line}x" : $line}
+    }}}]
+} -returnCodes error -match glob -result {*bad cal row*}
+
+test parameters-twice-cal {a TRIM with two cal rows stops the model} -body {
+    probe [edited_law model_twice_cal.txt {apply {{trim line} {
+        expr {$trim == 9 ? "$line\n$line" : $line}
+    }}}]
+} -returnCodes error -match glob -result {*2 cal rows at TRIM 9*}
 
 test parameters-no-levels {a table without vlo and vhi stops the model} -body {
     set source [open [file join $cases model_power_law.txt] r]

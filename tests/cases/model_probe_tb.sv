@@ -74,7 +74,17 @@ module model_probe_tb #(
         report("code256_both");
         calup = 1'b0;
         report("code256_caldn");
+
+        // gate currents of another TRIM, with VSUB off VREF
+        trim = 6'd63;
+        vsub = 0.50;
+        report("code256_caldn_trim63_high");
         caldn = 1'b0;
+        calup = 1'b1;
+        report("code256_calup_trim63_high");
+        calup = 1'b0;
+        trim  = 6'd0;
+        vsub  = 0.40;
 
         range = 1'b1;
         report("code256_range");
