@@ -35,9 +35,22 @@ module model_tb #(
     logic       fault;
     real        carrier_hz;
     real        phase_cycles;
+    logic       gate_run;
+    logic       gate_up;
+    logic       gate_down;
+    logic       gate_pre;
+    real        gate_hz;
+    real        gate_phase;
 
     llano_modulator_model #(.PARAMETERS(PARAMETERS)) model (
         .vref, .vsub, .code, .trim, .range, .calup, .caldn, .run, .pre, .carrier_hz, .phase_cycles
+    );
+
+    // A second model reads the deviation through the reference gate, because
+    // the logic drives the first one's CALUP and CALDN.
+    llano_modulator_model #(.PARAMETERS(PARAMETERS)) gate (
+        .vref, .vsub, .code, .trim, .range, .calup(gate_up), .caldn(gate_down), .run(gate_run),
+        .pre(gate_pre), .carrier_hz(gate_hz), .phase_cycles(gate_phase)
     );
 
     llano_calibration calibration (
@@ -57,11 +70,15 @@ module model_tb #(
         int  file;
         real origin;
         real offset;
+        real up_hz;
 
-        vref  = VREF;
-        vsub  = VREF;
-        rst_n = 1'b0;
-        run   = 1'b0;
+        vref      = VREF;
+        vsub      = VREF;
+        rst_n     = 1'b0;
+        run       = 1'b0;
+        gate_run  = 1'b0;
+        gate_up   = 1'b0;
+        gate_down = 1'b0;
 
         // reset, then the ring starts as bias and ring would
         #100 rst_n = 1'b1;
@@ -84,6 +101,18 @@ module model_tb #(
         #(STEP_NS * ($floor($realtime / STEP_NS) + 1.5) - $realtime);
         repeat (LEVEL_STEPS) next_step();
         $display("centre_hz = %.6e", carrier_hz);
+
+        // deviation through the reference gate at the calibrated settings
+        gate_run = 1'b1;
+        gate_up  = 1'b1;
+        repeat (LEVEL_STEPS) next_step();
+        up_hz = gate_hz;
+        gate_up   = 1'b0;
+        gate_down = 1'b1;
+        repeat (LEVEL_STEPS) next_step();
+        $display("cal_deviation_hz = %.6e", up_hz - gate_hz);
+        gate_run  = 1'b0;
+        gate_down = 1'b0;
 
         // nine static levels, VSUB - VREF from -200 mV to +200 mV
         for (int level = 0; level < 9; level++) begin

@@ -140,6 +140,7 @@ figure trim              $trim %d
 figure range             $range %d
 figure static_deviation_mhz $staticDeviation %.2f
 figure calibration_deviation_mhz $calibrationDeviation %.2f
+figure model_calibration_deviation_mhz [expr {[dict get $model cal_deviation_hz] / 1e6}] %.2f
 figure cal_error_pct     $calibrationError %.3f
 figure trim_flag         [dict get $model fault] %d
 figure model_error_mhz   $modelError %.2f
