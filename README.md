@@ -129,16 +129,18 @@ takes more than about 22 630 (0.71 ms).
 
 ### 1.4 Real-number model
 
-model/llano_modulator_model.sv computes fc = 3 F(N (IU + IM(v)) / MD) once a step of 1 / 2.048 GHz, with IM(v)
-taken from the table of the applied TRIM and passed through one pole, and F taken from the table of the applied
-RANGE and interpolated as a cubic in log-log between table points. The plan's single RANGE factor on the ring
-current was not kept, because the factor moves from 1.31 to 1.34 with the current, which cost up to 12.3 MHz of
-model error at ss_cold (modulator bench, RANGE high) against the 10 MHz row. The V-to-I sees v = VSUB - VREF, or VSUB - VLO under CALUP and VSUB - VHI under CALDN. PRE
-toggles every 8 ring periods at the interpolated crossing time, and the phase is written against 4.0 GHz, so the
-testbench samples it directly as complex baseband. The table below lists the parameters, which
-scripts/llano/model.tcl writes from block simulations at the corner being judged, through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, on every run of the model and modulator benches. Nothing is kept between benches. The block deck
-copies the top cell's wire loads between the blocks, so its ring runs as in the whole modulator.
+model/llano_modulator_model.sv computes fc = 3 F(N (IU + IM(v)) / MD) once a step of 1 / 2.048 GHz, with IM(v) taken
+from the table of the applied TRIM and passed through one pole, and F taken from the table of the applied RANGE and
+interpolated as a cubic in log-log between table points. The plan's single RANGE factor on the ring current was not
+kept, because the factor moves from 1.31 to 1.34 with the current, which cost up to 12.3 MHz of model error at
+ss_cold (modulator bench, RANGE high) against the 10 MHz row. The V-to-I sees v = VSUB - VREF. Under CALUP alone its
+output is the CALUP current that the cal rows hold for the applied TRIM plus IM(v) - IM(0), and likewise under
+CALDN, so the trim search sees the trim switches' resistance as it moves with the reference gate. PRE toggles every
+8 ring periods at the interpolated crossing time, and the phase is written against 4.0 GHz, so the testbench samples
+it directly as complex baseband. The table below lists the parameters, which scripts/llano/model.tcl writes from
+block simulations at the corner being judged, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, on every run of the
+model and modulator benches. Nothing is kept between benches. The block deck copies the top cell's wire loads
+between the blocks, so its ring runs as in the whole modulator.
 
 | Parameter | Block simulation |
 |---|---|
@@ -146,12 +148,14 @@ copies the top cell's wire loads between the blocks, so its ring runs as in the 
 | F at codes 0, 64, ..., 448, 511, at each RANGE | 10 ns transient of the block deck (extracted ring, tripler and driver), current N (IU + IM(0)) / MD |
 | Pole against code | AC from VSUB to the ring current at codes 0, 128, 256, 384 and 511 |
 | IM(v) at each TRIM | DC sweep of VSUB from 0.20 to 0.60 V in 25 mV steps, V-to-I output plus the change of IU |
+| IM under CALUP and under CALDN at each TRIM (cal rows) | operating points with VSUB = VREF, counted as IM(v) |
 
 benches/model_tb.sv connects the model to llano_calibration, releases reset at 0.1 us and starts the ring at 1 us,
-waits for done, prints CODE, TRIM, RANGE, fault and the carrier, steps VSUB through nine static levels, then records
-16384 baseband samples of a 1 MHz full-scale triangle after two settling periods. scripts/llano/spectrum.tcl takes
-the periodogram, smooths it by a Gaussian of 10 MHz full width at half maximum, and reads the outermost -10 dB
-points and the ripple over the central 80 % of that span.
+waits for done, prints CODE, TRIM, RANGE, fault and the carrier, and the static deviation that a second model reads
+at those settings through the reference gate (carrier under CALUP less carrier under CALDN). It then steps VSUB
+through nine static levels, then records 16384 baseband samples of a 1 MHz full-scale triangle after two settling
+periods. scripts/llano/spectrum.tcl takes the periodogram, smooths it by a Gaussian of 10 MHz full width at half
+maximum, and reads the outermost -10 dB points and the ripple over the central 80 % of that span.
 
 ## 2 Results
 
