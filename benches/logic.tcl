@@ -8,7 +8,7 @@ lappend auto_path [file join $root scripts]
 package require llano::logic
 
 # real-number model, one compiled image a corner
-set corners {tt ss_cold ff_hot}
+set corners {tt ss_cold ff_hot ss_hot}
 
 # scripted PRE
 set cases {
@@ -49,10 +49,12 @@ proc run_logged {log args} {
 set sources [list [file join $root benches logic_tb.sv] [file join $root logic llano_calibration.sv]]
 set image [file join $dir logic.vvp]
 run_logged [file join $dir compile.log] iverilog -g2012 -o $image {*}$sources
-set runs {}
+set scripted {}
 foreach case $cases {
-    lappend runs $case $image
+    lappend scripted $case $image
 }
+
+set cornerRuns {}
 
 # Each corner's parameters come from the block simulations of the model
 # testbench at that corner, kept in tests/cases.
@@ -66,7 +68,7 @@ foreach corner $corners {
     run_logged [file join $dir compile_$corner.log] iverilog -g2012 \
         "-DLLANO_CORNER=\"$corner\"" "-DLLANO_MODEL=\"$parameters\"" -o $cornerImage \
         {*}$sources [file join $root model llano_modulator_model.sv]
-    lappend runs corner_$corner $cornerImage
+    lappend cornerRuns corner_$corner $cornerImage
 }
 
 #------------------------------------------------------------------------------
@@ -76,7 +78,8 @@ foreach corner $corners {
 # Three simulations run at once, the long corner cases first. Each case's
 # output is kept whole and judged in the order of the list.
 set parallel 3
-set queue [concat [lrange $runs end-5 end] [lrange $runs 0 end-6]]
+set runs [concat $cornerRuns $scripted]
+set queue $runs
 set running 0
 
 proc start_case {case image} {
