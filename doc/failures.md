@@ -274,3 +274,37 @@ that are not kept in the project), at the corner given.
   unit of IRING that the heavier taps cost (about 12 %): 26.05 to 32.16 dB over ten samples, median 28.96 dB
   (carrier bench, tt, ten samples), which meets the budget and is kept. The ring's nominal phase error at ss_cold
   rose to 2.62 ps against its 3 ps row.
+
+## 11 CI time, the fourth corner and the model's pole
+
+- **Clean-clone runs over their time.** The first clean-clone CI of the measured calibration (ccc2027) ran beside
+  `make crossings` at a load of about 16, and its modulator bench passed its 40-minute limit in the nine-level run,
+  so the run was stopped and the bench was given 60 minutes. The second (fd2ad37) was not followed to its end in
+  that session, so its verdict and time were not recorded there; the landing's own CI passed in 2805 s. The
+  crossings of that design were stopped after their modulator runs passed their limit, and gave no figure.
+- **A reset costs a third of a short run.** Each trial set CODE, TRIM and RANGE by `alterparam` and then `reset`,
+  which expands the whole deck again. On the block deck at ss_hot a 7 ns trial took 14.3 s with a reset and 9.3 s
+  with the control sources altered in place, and read the same frequency to 0.01 MHz (plain ngspice, 2026-12-21).
+  The benches now alter the sources and keep `alterparam` in step for any later reset.
+- **Trials longer than the ring needs.** The ring's period settles within 2 ns of the kick: at ss_hot, code 511
+  and RANGE high it read 1360.17 MHz from the second period on, and at code 0 and RANGE low 676.69 MHz from the
+  third, 676.81 MHz in the second (block deck, plain ngspice). Trials now run 7 ns and are read from 2.5 ns, which
+  keeps at least three rising crossings down to 444 MHz.
+- **Staircase levels not settled.** The nine-level staircase held each level 40 ns and read it over the next
+  20 ns. Every level after the first read 0.5 to 0.7 MHz above the same level run from its own operating point,
+  while the first level, which starts from an operating point in both, read the same 3726.9 MHz (modulator bench
+  at tt, before and after). Each step leaves a tail longer than 40 ns, which a staircase of rising steps adds to
+  every level. The levels now run from their own operating points for 20 ns each, read over the last 10 ns after
+  the output coupling settles: the nonlinearity at tt reads 1.559 % against 1.653 %, the deviation 519.25 MHz
+  against 519.72 MHz, and the bench took 9.3 CPU-minutes against 19.0. The static deviation is now the same
+  figure as the deviation, and the runs at -200 and +200 mV are no longer made twice.
+- **Model's pole from the wrong source.** The model's pole runs altered the AC magnitudes of the injection source
+  and of VSUB and then reset the circuit before each AC run, and a reset undoes `alter`, so the pole came from the
+  injection into UNIT and left out the V-to-I's own response. At code 511 the response from VSUB falls 3 dB at
+  17.3 MHz at ss_hot and 22.9 MHz at tt, against 25.4 and 33.0 MHz for UNIT alone (block deck in plain ngspice at
+  ss_hot; modulator bench figures ``modulation_pole_mhz`` and ``unit_pole_mhz`` at tt). The model now takes its
+  pole from VSUB, and the modulator bench prints the modulation path's pole beside UNIT's. The plan's budget of
+  25 MHz for the modulation path is therefore missed, and stands on signoff/pending.
+- **V-to-I law in finer steps than its curve needs.** The 64 sweeps of 17 points took about 2 minutes a bench under
+  load. They now take 9 points in 50 mV steps, the nine levels themselves, and the law between them bends by less
+  than 0.2 % of its span (``vtoi_nonlinearity_pct``), so linear interpolation errs by far less than a count.
