@@ -154,8 +154,9 @@ between the blocks, so its ring runs as in the whole modulator.
 | Parameter | Block simulation |
 |---|---|
 | MD, RU = VREF / IU, VLO, VHI | operating point of bias, V-to-I and DAC, TRIM 0, VSUB = VREF |
-| F at codes 0, 64, ..., 448, 511, at each RANGE | 10 ns transient of the block deck (extracted ring, tripler and driver), current N (IU + IM(0)) / MD |
-| Pole against code | AC from VSUB to the ring current at codes 0, 128, 256, 384 and 511 |
+| F at codes 0, 64, ..., 448, 511, at each RANGE | 7 ns transient of the block deck (extracted ring, tripler and driver) from its operating point, read from 2.5 ns, current N (IU + IM(0)) / MD |
+| F at code 511 with VSUB = VREF + 200 mV, at each RANGE | the same, current 767 (IU + IM(+200 mV)) / MD at TRIM 0, so that the top levels near code 511 are interpolated and not extrapolated |
+| Pole against code | AC from VSUB to the ring current at codes 0, 128, 256, 384 and 511, the V-to-I's own response included |
 | IM(v) at each TRIM | DC sweep of VSUB from 0.20 to 0.60 V in 50 mV steps, V-to-I output plus the change of IU |
 | IM under CALUP and under CALDN at each TRIM (cal rows) | operating points with VSUB = VREF, counted as IM(v) |
 
