@@ -75,9 +75,9 @@ foreach corner $corners {
 # Cases, one simulation each from the unknown start
 #------------------------------------------------------------------------------
 
-# Three simulations run at once, the long corner cases first. Each case's
+# Four simulations run at once, the long corner cases first. Each case's
 # output is kept whole and judged in the order of the list.
-set parallel 3
+set parallel 4
 set runs [concat $cornerRuns $scripted]
 set queue $runs
 set running 0

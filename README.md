@@ -263,15 +263,11 @@ of the three levels, is 26.05 to 32.16 dB (median 28.95 dB), against the locked 
 
 ### 2.4 Crossed corners
 
-`make crossings` (signoff sim of corners/crossings.toml: the modulator, bias, startup, wake-up and prescaler benches
-at the eight crossings of the specification's ranges) was started on the sources of ccc2027 beside the first
-clean-clone CI run. At a load of about 16 its eight modulator runs passed their 40-minute limit in the nine-level run
-and gave no figures, and the run was stopped before the other benches reached the crossings. No crossing figure of
-this design exists yet, so every crossing stands on signoff/pending as not run. The crossing figures of the
-previous design (fitted trim, 21-unit ring diode) no longer apply. The bias bench alone was run at the eight
-crossings on the final bias cell, before the ring's last change (`signoff sim corners/crossings.toml bias`): it met
-every bias row, with the string error from -0.109 to +0.212 % and the least string cascode headroom 221 mV, at
-ss_cold_low_passives.
+`make crossings` runs the modulator, bias, start-up, wake-up and prescaler benches at the eight crossings of the
+specification's ranges in corners/crossings.toml, outside CI. Since ss_hot became a locked corner, the crossings
+hold ss_hot with low passives in its place, where the carrier power is lowest. The crossings have not been run on
+this design, and stand on signoff/pending. The history of the stopped runs is in the design failure log,
+section 11.
 
 ### 2.5 Drawn blocks
 
@@ -329,7 +325,7 @@ seven outputs hold their reset values and stay known from then on. After done th
 
 A simulation that stops fails its case, and the bench then exits non-zero.
 
-In the three corner cases PRE comes from the real-number model with the parameters of tests/cases/model_*.txt,
+In the four corner cases PRE comes from the real-number model with the parameters of tests/cases/model_*.txt,
 which are copies of the model.txt that `signoff sim signoff/modulator.toml model` wrote at each corner on this
 revision's sources (section 2.8). They must be renewed when a block changes. A second copy of the model steps
 through every code at both ranges and, after done, through every TRIM under CALUP and CALDN at the final code.
@@ -343,11 +339,11 @@ takes up new settings 300 ns late. The idle count is 883 + 3 CODE / 2 at RANGE l
 high. CALUP adds and CALDN subtracts half of 260 - 3 TRIM, so S = 520 - 6 TRIM. This base law leaves RANGE low
 (1576 counts at code 462) and ends at CODE 300 and TRIM 28. The cases are listed below. Every case passed in the
 logic bench run of 2026-12-21 on this revision (`signoff sim signoff/modulator.toml logic --corner tt`,
-failures = 0, unknown_outputs = 0, 2.0 minutes and 5.4 CPU-minutes).
+failures = 0, unknown_outputs = 0, 3.0 minutes and 6.5 CPU-minutes with the four corner cases).
 
 | Case | What it holds |
 |---|---|
-| corner_tt, corner_ss_cold, corner_ff_hot | the model's calibration as above |
+| corner_tt, corner_ss_cold, corner_ff_hot, corner_ss_hot | the model's calibration as above; at ss_hot it ends at TRIM 0 with fault, the target lying past the trim's reach |
 | law | the base law: RANGE low, CODE 300, TRIM 28, 40 counts |
 | pre_late | PRE starting 2 us after reset is released |
 | nearer_1330_1337, nearer_1335_1327 | counts at CODE and CODE + 1 that keep CODE |

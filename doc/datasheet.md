@@ -62,7 +62,7 @@ The calibration logic, llano_calibration, has the ports below.
 | range | output | to RANGE |
 | calup, caldn | output | to CALUP and CALDN; low except in the trim search |
 | done | output | asserted when CODE, TRIM and RANGE are held |
-| fault | output | asserted with done when a count is 0, the V-to-I shows no deviation, or the deviation lies past the trim's reach |
+| fault | output | asserted with done when a count is 0, the V-to-I shows no deviation, the 4.0 GHz point lies past the DAC's ends, or the deviation lies past the trim's reach |
 
 ## 4 Operating conditions
 
@@ -79,8 +79,8 @@ loads of the testbenches, which feed VREF, VSUB and the digital inputs through 1
 | REF frequency | | 32 | | MHz |
 | Load on OUT | | 50 ohm AC-coupled, 150 fF pad | | |
 
-The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high resistors and capacitors) and ff_hot (ff,
-1.9 V, 85 C, low resistors and capacitors).
+The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high resistors and capacitors), ff_hot (ff,
+1.9 V, 85 C, low resistors and capacitors) and ss_hot (ss, 1.7 V, 85 C, high resistors and capacitors).
 
 ## 5 Calibration
 
@@ -97,8 +97,10 @@ and saturates at 4095. Each count waits 16 REF cycles after its settings are app
    TRIM + 1 to 350.
 4. CODE, TRIM and RANGE are held, CALUP and CALDN return low, and done is asserted.
 
-A count of 0, or an S of 0 or less at TRIM 0, asserts fault and leaves TRIM at 32. A final TRIM of 0 with S under
-350, or of 63 with S over 350, asserts fault and keeps that end. A calibration takes 40 counts, about 21 470 REF
+A count of 0, or an S of 0 or less at TRIM 0, asserts fault and leaves TRIM at 32. A final CODE of 511 whose last
+count is 1333 or less, or of 0 whose last count is above 1333, asserts fault, because the 4.0 GHz point then lies
+past the DAC's reach, and keeps the TRIM searched at that code. A final TRIM of 0 with S under 350, or of 63 with S
+over 350, asserts fault and keeps that end. A calibration takes 40 counts, about 21 470 REF
 cycles (0.67 ms) with PRE running, and never more than about 22 630 (0.71 ms). A stopped PRE ends it with fault
 asserted, never with a hang. The centre's search error is at most half a DAC step plus half a count, and the
 deviation's trim error at most four counts in 350 (1.1 %) plus half a trim step (1.3 %).
