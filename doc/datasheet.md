@@ -207,16 +207,17 @@ The results are listed below.
 
 | Parameter | Value | Limit |
 |---|---|---|
-| Cells, of which flops | 1627, 177 | |
-| Core | 179.9 um x 179.5 um | |
-| Worst setup slack | 1.1540 ns (slow corner) | 0 ns at least |
-| Worst hold slack | 0.0975 ns (fast corner) | 0 ns at least |
+| Cells, of which flops | 1715, 178 | |
+| Core | 184.0 um x 182.2 um | |
+| Worst setup slack | 1.2383 ns (slow corner) | 0 ns at least |
+| Worst hold slack | 0.0937 ns (fast corner) | 0 ns at least |
 | Routing and antenna violations | 0 | 0 |
 
-The logic's testbench runs 30 named cases around the model and a scripted PRE source, among them a calibration at
-the model's parameters of each corner, the RANGE count either side of 1333, counts either side of 1333.3 in both
-orders, trim sums one count either side of 350 in both orders, both ends of the trim's reach, a stopped PRE in a
-CALUP count and resets in both searches. All 30 pass, and no output is unknown after reset.
+The logic's testbench runs 36 named cases around the model and a scripted PRE source, among them a calibration at
+the model's parameters of each of the four locked corners, the RANGE count either side of 1333, counts either side
+of 1333.3 in both orders, counts either side of 1333 at both ends of the DAC, trim sums one count either side of 350
+in both orders, both ends of the trim's reach, a stopped PRE in a CALUP count and resets in both searches. All 36
+pass, and no output is unknown after reset (logic bench run of 2026-12-21).
 
 ## 12 Rows not met
 
