@@ -225,7 +225,13 @@ The rows below are not met. Each is printed by its bench.
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| Nonlinearity stretch | 1.65 % at tt, 2.07 % at ss_cold (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
+| Tuning nonlinearity | @NL_SSHOT@ % at ss_hot (extracted) | 3 % | the ring's gamma falls to 0.339 at ss_hot, where most of its period does not scale with its current |
+| Static deviation (budget) | @SD_SSHOT@ MHz at ss_hot (extracted) | 499 to 551 MHz | TRIM 0 is the end of the trim's reach at that gamma |
+| Calibration fault | set at ss_hot (model with the logic) | clear | the target deviation lies past the trim's reach |
+| Nonlinearity stretch | @NL_STRETCH@ (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
+
+Each of these stands on the project's pending list with its reason. The ring is to be redesigned for a gamma of 0.48
+or more at every corner, which the law F = 1 / (T0 + k / I) puts at about 2.2 % of nonlinearity.
 
 ## 13 Plots
 

@@ -308,3 +308,9 @@ that are not kept in the project), at the corner given.
 - **V-to-I law in finer steps than its curve needs.** The 64 sweeps of 17 points took about 2 minutes a bench under
   load. They now take 9 points in 50 mV steps, the nine levels themselves, and the law between them bends by less
   than 0.2 % of its span (``vtoi_nonlinearity_pct``), so linear interpolation errs by far less than a count.
+- **Model extrapolated past its F table.** At ss_hot the calibrated code is 467 at RANGE high, and the levels at
+  +100 to +200 mV draw more ring current than code 511 does at zero subcarrier, past the last F point. The model
+  carried the end slope straight on in log-log, while the ring's law bends down there, so it read 9.8 MHz high at
+  +200 mV and 4.5 MHz low at -200 mV (modulator bench at ss_hot). Each F table now ends with code 511 at
+  VREF + 200 mV and TRIM 0, and the largest error of the five levels fell to 4.49 MHz at ss_hot, with tt unchanged
+  at 3.03 MHz (modulator bench, signoff sim at ss_hot and tt).
