@@ -172,94 +172,100 @@ maximum, and reads the outermost -10 dB points and the ripple over the central 8
 "Extracted" below means the ring, tripler and driver as capacitance extractions of their layouts with the bias,
 V-to-I, DAC and prescaler as schematics. Schematics are simulated in ngspice 45 with junction areas and estimated
 wire loads. Every figure of this section comes from the clean-clone CI run of section 2.6 (`bash .ci/run` on
-fd2ad37, 2026-12-21), unless a sentence names another run. A figure marked "not recorded" had not been printed
-when this revision was written; that CI run prints it.
+739802b, 2026-12-21), unless a sentence names another run.
 
 ### 2.1 Locked rows
 
-The table below holds the locked rows of the specification at the three locked corners.
+The table below holds the locked rows of the specification at the four locked corners. The three rows missed at
+ss_hot stand on signoff/pending with their figures, so the modulator configuration ends at SIGNOFF OPEN.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
-|---|---|---|---|---|---|---|
-| Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | 4000.6 | 3999.4 | 4000.4 | extracted | modulator |
-| Full-scale deviation | 440 to 560 MHz | 519.7 | 523.1 | 515.4 | extracted | modulator |
-| Tuning nonlinearity | 3 % of 500 MHz at most | 1.65 | 2.07 | 1.26 | extracted | modulator |
-| Spurs, worst of nine levels | 18 dB at least | 35.5 | 35.6 | 36.8 | extracted | modulator |
-| Carrier power into 50 ohm, worst level | -15 dBm at least | -7.98 | -9.55 | -7.83 | extracted | modulator |
-| Total power | 20 mW at most, tt | 17.9 | 14.7 | 20.5 | extracted | modulator |
-| Bias loop phase margin | 60 deg at least | 77.8 | 81.0 | 74.8 | extracted | bias |
-| Bias start-up from the supply ramp | 2 us at most | 1.009 | 1.009 | not recorded | extracted | startup |
-| Ring start-up, lowest code | 2 us at most | 0.881 | 0.879 | not recorded | extracted | startup |
-| Model against transistors, largest of five levels | 10 MHz at most | 3.02 | 2.95 | 2.99 | model and extracted | modulator |
-| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | 531.4 | 535.1 | 527.0 | model | model |
-| In-band ripple | 3 dB at most | 0.84 | 1.08 | 0.74 | model | model |
-| Calibrated centre, model with the logic | 3970 to 4030 MHz | 3999.9 | 3998.9 | 3999.4 | model | model |
-| Spurs, ten mismatch samples | 18 dB at least | 26.05 (median 28.95) | | | extracted | carrier |
-| Logic bench, failed checks | 0 | 0 | | | RTL | logic |
-| Logic reset, unknown outputs | 0 | 0 | | | RTL | logic |
-| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 1.1540 | | | routed layout | flow |
-| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.0975 | | | routed layout | flow |
-| Flow routing and antenna violations | 0 | 0 | | | routed layout | flow |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | 3999.9 | 3999.0 | 3999.5 | 4000.2 | extracted | modulator |
+| Full-scale deviation | 440 to 560 MHz | 519.3 | 522.9 | 514.7 | 467.5 | extracted | modulator |
+| Tuning nonlinearity | 3 % of 500 MHz at most | 1.56 | 2.01 | 1.23 | 3.70 (missed) | extracted | modulator |
+| Spurs, worst of nine levels | 18 dB at least | 35.6 | 35.7 | 36.8 | 36.0 | extracted | modulator |
+| Carrier power into 50 ohm, worst level | -15 dBm at least | -7.98 | -9.55 | -7.82 | -11.43 | extracted | modulator |
+| Total power | 20 mW at most, tt | 17.9 | 14.7 | 20.5 | 14.8 | extracted | modulator |
+| Bias loop phase margin | 60 deg at least | 77.8 | 81.0 | 74.8 | 77.6 | schematic | bias |
+| Bias start-up from the supply ramp | 2 us at most | 1.009 | 1.009 | 1.010 | 1.016 | extracted | startup |
+| Ring start-up, lowest code | 2 us at most | 0.881 | 0.879 | 0.877 | 0.895 | extracted | startup |
+| Model against transistors, largest of five levels | 10 MHz at most | 3.03 | 2.95 | 3.07 | 4.49 | model and extracted | modulator |
+| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | 529.1 | 533.2 | 525.9 | 473.7 | model | model |
+| In-band ripple | 3 dB at most | 0.87 | 1.08 | 0.71 | 2.25 | model | model |
+| Calibrated centre, model with the logic | 3970 to 4030 MHz | 3999.9 | 3998.9 | 3999.4 | 4000.6 | model | model |
+| Spurs, ten mismatch samples | 18 dB at least | 26.07 (median 28.96) | | | | extracted | carrier |
+| Logic bench, failed checks | 0 | 0 | | | | RTL | logic |
+| Logic reset, unknown outputs | 0 | 0 | | | | RTL | logic |
+| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 1.2383 | | | | routed layout | flow |
+| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.0937 | | | | routed layout | flow |
+| Flow routing and antenna violations | 0 | 0 | | | | routed layout | flow |
 
-The model rows come from `signoff sim signoff/modulator.toml model`, one corner a run, on the same sources, the logic
-rows from the first clean-clone run (ccc2027) and the flow rows from the flow run of section 2.9. The nonlinearity
-stretch row (1.5 %) reads 1.65, 2.07 and 1.26 % at tt, ss_cold and ff_hot; it is printed
-and gates nothing. The total power row holds at tt alone, as the specification states it; ff_hot draws 20.5 mW.
+The nonlinearity stretch row (1.5 %) reads 1.56, 2.01, 1.23 and 3.70 % at tt, ss_cold, ff_hot and ss_hot; it is
+printed and gates nothing. The total power row holds at tt alone, as the specification states it; ff_hot draws
+20.5 mW. At ss_hot the ring's gamma is 0.339, so the trim reaches TRIM 0 with the deviation short of the 525 MHz
+aimed at, and the nine levels bend by 3.70 %. The ring is to be redesigned for a gamma of 0.48 or more.
 
 ### 2.2 Project rows
 
 The project holds the rows below in signoff/modulator.toml. The drawn blocks' own rows are in section 2.5.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Searched code of the 4.0 GHz point | 128 to 470 | 295 | 303 | 184 | modulator |
-| Carrier at zero subcarrier, budget | 3995 to 4005 MHz | 4000.6 | 3999.4 | 4000.4 | modulator |
-| Static deviation after calibration | 499 to 551 MHz | 519.3 | 522.9 | 514.7 | modulator |
-| Deviation under CALUP and CALDN against VSUB of 0.60 and 0.20 V | -1 to 1 % | 0.17 | -0.26 | 0.66 | modulator |
-| Carrier power, budget | -12 dBm at least | -7.98 | -9.55 | -7.83 | modulator |
-| UNIT pole at code 511 | 25 MHz at least | 33.0 | 32.4 | 33.2 | modulator |
-| Carrier moved by the trim from 0 to 63 (0 by symmetry) | 5 MHz at most | 0.000 | 0.000 | 0.000 | modulator |
-| Fault flag of the logic around the model (trim_valid) | 0 | 0 | 0 | 0 | modulator |
-| Bias start-up from all-off, held supply | 2 us at most | not recorded | not recorded | not recorded | wakeup |
-| (VHI - VLO) / VREF - 1 | -0.5 to 0.5 % | 0.030 | -0.092 | 0.149 | bias |
-| Headroom of the string copy | 50 mV at least | 459 | 624 | 274 | bias |
-| Headroom of the string cascode | 50 mV at least | 465 | 253 | 682 | bias |
-| Headroom of MB | 50 mV at least | 659 | 432 | 890 | bias |
-| Headroom of the UNIT mirror | 50 mV at least | 686 | 609 | 746 | bias |
-| Headroom of the V-to-I tails | 50 mV at least | 482 | 261 | 708 | bias |
-| Headroom of the V-to-I pair | 50 mV at least | 241 | 362 | 109 | bias |
-| Headroom of the V-to-I folded mirrors | 50 mV at least | 352 | 393 | 276 | bias |
-| Prescaler ratio at a 2.5 GHz ring | 16 | not recorded | not recorded | not recorded | prescaler |
-| Deviation, ten mismatch samples | 440 to 560 MHz | 517.6 to 536.3 | | | carrier |
-| Fault of each sample's own calibration | 0 | 0 | | | carrier |
-| Carrier moved by the trim, ten samples | 5 MHz at most | 2.08 | | | carrier |
-| DAC carry step at 4.0 GHz, ten samples | 15.6 MHz at most | 10.96 | | | carrier |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Bench |
+|---|---|---|---|---|---|---|
+| Searched code of the 4.0 GHz point | 128 to 470 | 295 | 303 | 184 | 467 | modulator |
+| Carrier at zero subcarrier, budget | 3995 to 4005 MHz | 3999.9 | 3999.0 | 3999.5 | 4000.2 | modulator |
+| Static deviation after calibration | 499 to 551 MHz | 519.3 | 522.9 | 514.7 | 467.5 (missed) | modulator |
+| Deviation under CALUP and CALDN against VSUB of 0.60 and 0.20 V | -1 to 1 % | 0.17 | -0.26 | 0.66 | 0.37 | modulator |
+| Carrier power, budget | -12 dBm at least | -7.98 | -9.55 | -7.82 | -11.43 | modulator |
+| UNIT pole at code 511 | 25 MHz at least | 33.0 | 32.4 | 33.2 | 25.2 | modulator |
+| Carrier moved by the trim from 0 to 63 (0 by symmetry) | 5 MHz at most | 0.000 | 0.000 | 0.000 | 0.000 | modulator |
+| Fault flag of the logic around the model (trim_valid) | 0 | 0 | 0 | 0 | 1 (missed) | modulator |
+| Bias start-up from all-off, held supply | 2 us at most | 0.119 | 0.126 | 0.099 | 0.168 | wakeup |
+| (VHI - VLO) / VREF - 1 | -0.5 to 0.5 % | 0.030 | -0.092 | 0.149 | 0.017 | bias |
+| Headroom of the string copy | 50 mV at least | 459 | 624 | 274 | 424 | bias |
+| Headroom of the string cascode | 50 mV at least | 465 | 253 | 682 | 392 | bias |
+| Headroom of the string's replica sink | 50 mV at least | 506 | 133 | 895 | 449 | bias |
+| Headroom of MB | 50 mV at least | 659 | 432 | 890 | 569 | bias |
+| Headroom of the UNIT mirror | 50 mV at least | 686 | 609 | 746 | 568 | bias |
+| Headroom of the V-to-I tails | 50 mV at least | 482 | 261 | 708 | 409 | bias |
+| Headroom of the V-to-I pair | 50 mV at least | 241 | 362 | 109 | 242 | bias |
+| Headroom of the V-to-I folded mirrors | 50 mV at least | 352 | 393 | 276 | 311 | bias |
+| Prescaler ratio at a 2.5 GHz ring | 15.99 to 16.01 | 16 | 16 | 16 | 16 | prescaler |
+| Deviation, ten mismatch samples | 440 to 560 MHz | 517.6 to 536.3 | | | | carrier |
+| Fault of each sample's own calibration | 0 | 0 | | | | carrier |
+| Carrier moved by the trim, ten samples | 5 MHz at most | 2.06 | | | | carrier |
+| DAC carry step at 4.0 GHz, ten samples | 15.6 MHz at most | 10.98 | | | | carrier |
 
 The modulator and bias benches also print the figures below, which no row holds.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| RANGE | 0 | 1 | 0 |
-| TRIM | 18 | 13 | 22 |
-| gamma at the searched code | 0.557 | 0.485 | 0.625 |
-| IU into UNIT (uA) | 610.6 | 537.9 | 702.8 |
-| IM,pp / IU at the calibrated TRIM | 0.244 | 0.276 | 0.222 |
-| V-to-I nonlinearity at the calibrated TRIM (%) | 0.048 | 0.069 | 0.181 |
-| DAC step at the searched code (MHz) | 4.0 | 3.4 | 5.7 |
-| Deviation read under CALUP and CALDN (MHz) | 520.1 | 521.5 | 518.1 |
-| Model centre (MHz) | 3999.9 | 3998.9 | 3999.4 |
-| VLO (V) | 0.2001 | 0.1998 | 0.2003 |
-| VHI (V) | 0.6002 | 0.5995 | 0.6009 |
+| Figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| RANGE | 0 | 1 | 0 | 1 |
+| TRIM | 18 | 13 | 22 | 0 |
+| gamma at the searched code | 0.557 | 0.485 | 0.625 | 0.339 |
+| IU into UNIT (uA) | 610.6 | 537.9 | 702.8 | 521.5 |
+| IM,pp / IU at the calibrated TRIM | 0.244 | 0.276 | 0.222 | 0.361 |
+| V-to-I nonlinearity at the calibrated TRIM (%) | 0.048 | 0.069 | 0.181 | 0.113 |
+| DAC step at the searched code (MHz) | 4.0 | 3.4 | 5.7 | 1.8 |
+| Deviation read under CALUP and CALDN, transistors (MHz) | 520.1 | 521.5 | 518.1 | 469.2 |
+| Deviation read under CALUP and CALDN, model (MHz) | 526.0 | 527.4 | 524.2 | 474.2 |
+| Model centre (MHz) | 3999.9 | 3998.9 | 3999.4 | 4000.6 |
+| Modulation path pole from VSUB at code 511 (MHz) | 22.9 | 22.1 | 23.3 | 17.2 |
+| VLO (V) | 0.2001 | 0.1998 | 0.2003 | 0.2000 |
+| VHI (V) | 0.6002 | 0.5995 | 0.6009 | 0.6001 |
+
+The model reads the deviation through the reference gate 1.1 to 1.2 % above the transistors, the same share by
+which its static deviation (section 2.8) exceeds theirs. The modulation path falls 3 dB below the plan's 25 MHz budget at every corner, because
+the V-to-I's own response adds to UNIT's pole; the model takes it in, and it stands on signoff/pending.
 
 ### 2.3 Mismatch
 
 The carrier bench calibrates each of its ten fixed-seed samples at tt on transistors, with the Tcl copy of the
 sequence in one ngspice session, and takes carrier, spur and power at -200 mV, 0 and +200 mV. The spur, the worst
-of the three levels, is 26.05 to 32.16 dB (median 28.95 dB), against the locked 18 dB and the plan's
-25 dB; at zero subcarrier alone it is 26.25 to 32.67 dB. The trimmed deviation is 517.6 to 536.3 MHz
-(sigma 5.7 MHz), the searched codes are 288 to 306 at RANGE low, the TRIMs 17 to
-18, and no sample faults. Before the PD change and the doubled taps, eight samples read 24.8 to 31.5 dB
-(design failure log, section 10).
+of the three levels, is 26.07 to 32.18 dB (median 28.96 dB), against the locked 18 dB and the plan's 25 dB; at
+zero subcarrier alone it is 26.27 to 32.65 dB. The trimmed deviation is 517.6 to 536.3 MHz (sigma 5.7 MHz), the
+searched codes are 288 to 306 at RANGE low, the TRIMs 17 to 18, the calibrated carrier 3999.4 to 4002.7 MHz, and no
+sample faults.
 
 ### 2.4 Crossed corners
 
@@ -271,44 +277,38 @@ section 11.
 
 ### 2.5 Drawn blocks
 
-The table below gives each drawn block's size, extracted wiring and own row at tt, ss_cold and ff_hot, from its
-configuration in the clean-clone CI run of section 2.6. Every block has zero DRC errors in the kit's KLayout deck and
-in Magic, and matches its schematic in LVS.
+The table below gives each drawn block's size, extracted wiring and own row at the four locked corners, from its
+configuration in the clean-clone CI run of section 2.6, where each ended at SIGNOFF PASS. Every block has zero DRC
+errors in the kit's KLayout deck and in Magic, and matches its schematic in LVS.
 
-| Block | Area (um2) | Wiring (fF) | Row on the block alone | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| llano_ring | 1316.2 | 225.3 | phase error, rises and falls, both RANGE settings, 3 ps at most | 1.89 | 2.62 | 1.41 |
-| llano_tripler | 2958.5 | 303.3 | spur with 5 fF on PD, 25 dB at least | 53.7 | 50.9 | 56.3 |
-| llano_driver | 285.7 | 26.6 | carrier power, -12 dBm at least | -7.28 | -8.70 | -7.10 |
+| Block | Area (um2) | Wiring (fF) | Row on the block alone | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|---|---|
+| llano_ring | 1316.2 | 225.3 | phase error, rises and falls, both RANGE settings, 3 ps at most | 1.89 | 2.62 | 1.41 | 2.50 |
+| llano_tripler | 2958.5 | 303.3 | spur with 5 fF on PD, 25 dB at least | 53.7 | 50.9 | 56.3 | 50.6 |
+| llano_driver | 285.7 | 26.6 | carrier power, -12 dBm at least | -7.28 | -8.70 | -7.10 | -10.24 |
 
-The ring's bias resistor sets the extracted ring near 1.33 GHz at tt, RANGE low (1334.3 MHz at 1350.9 uA), and
-1505.9 MHz at RANGE high at about the same current. The ring's taps have two fingers each and its starvers twelve,
-which the spur over mismatch needed (design failure log, section 10). The tripler bench's window opens after 30 phase
-periods, when the output coupling has settled. The planted layout fault ring_tap_swap (PB and PC labels exchanged)
-is caught by LVS.
+The ring's bias resistor sets the extracted ring near 1.33 GHz at tt, RANGE low (1334.3 MHz), and 1505.9 MHz at
+RANGE high. At ss_hot the same resistor runs it at 1027.8 MHz, far from its 4.0 GHz point, so its phase error there
+is not yet read at the current for 1.333 GHz (signoff/pending). The ring's taps have two fingers each and its
+starvers twelve, which the spur over mismatch needed (design failure log, section 10). The tripler bench's window
+opens after 30 phase periods, when the output coupling has settled. The planted layout fault ring_tap_swap (PB and
+PC labels exchanged) is caught by LVS.
 
 ### 2.6 Run time
 
-`bash .ci/run` with CI=true and an empty HOME on a clean clone of fd2ad37 (tests and every configuration) was
-started at 13:59 on 2026-12-21 on 8 cores. Its tests ended at 154 passed, 0 failed, and the ring, tripler and
-driver configurations at SIGNOFF PASS. Its modulator configuration had printed the modulator and carrier benches and
-part of the start-up bench, and was still running the others at 14:37, when this revision was written, so its
-wall time, CPU time and verdict are not recorded here. The first clean-clone run, of ccc2027 (the same circuits), had printed
-the bias figures of the string, MB and UNIT mirror rows of section 2.2 and the drawn-block figures of section
-2.5, and its logic bench read
-failures = 0 and unknown_outputs = 0.
+`bash .ci/run` with CI=true and an empty HOME on a clean clone of 739802b, alone on an 8-core machine, started at
+19:02 on 2026-12-21 and ended with exit status 0 after 24.7 minutes of wall time and 168.2 CPU-minutes (user plus
+system, from GNU time). Its tests ended at 170 passed, 0 failed, the ring, tripler and driver configurations at
+SIGNOFF PASS, and the modulator configuration at SIGNOFF OPEN, with 40 of its 43 row items met, the three missed at
+ss_hot on signoff/pending, and 3 of 3 planted faults caught.
 
-That run does not show CI within 30 minutes. `make crossings` (section 2.4) ran beside it at the lowest scheduling
-priority (nice 19) and took what CI left idle. A first clean-clone run, of ccc2027, ran beside the same crossings at
-equal priority, at a load of about 16: its modulator bench passed its 40-minute limit in the nine-level run, so that
-run was stopped, and the modulator bench now has 60 minutes. The benches' CPU time puts CI past 30 minutes even on an
-idle machine: the carrier bench takes about 8.6 CPU-minutes a sample (86.5 CPU-minutes for ten samples, in a run of
-its own at -j 3) and the modulator bench about 19 minutes a corner (one corner alone, at a load of about 5), and
-signoff starts the modulator and carrier benches first and the flow later. The start-up deck, which took 24 minutes
-a corner before, now takes about 4 (supply ramp) and 1.5 (held supply) CPU-minutes, and the logic bench about 3
-minutes on three cases at a time. Bringing CI to 30 minutes is pending (signoff/pending, ci_time).
-
-The release check, `signoff run signoff/modulator.toml --release`, was not run on this revision.
+signoff started the four modulator runs and four carrier samples at once, the model from 11 minutes in, the
+start-up from 13 and the flow 17 minutes in. The modulator runs took 10.3 to 11.8 minutes, the ten carrier samples
+5.1 to 7.8 minutes each, the model 5.3 to 7.1, the flow 5.9 and the start-up 2.7 to 4.7, with 162.5 run-minutes in
+all (from the time stamps of each run's folder). The modulator bench runs its nine levels from their own
+operating points for 20 ns each instead of a 540 ns staircase, every trial runs 7 ns from its operating point and
+is read from 2.5 ns, and the controls are set by altering their sources in place instead of a reset (design failure
+log, section 11).
 
 ### 2.7 Calibration logic
 
@@ -377,30 +377,29 @@ this revision, it failed trim_349_rising, trim_349_falling and corner_tt, seven 
 ### 2.8 Model
 
 The model bench (benches/model.tcl) gave the figures below in the CI run of section 2.6 (extracted ring, tripler and
-driver in the block simulations). Calibration by the logic around the model took 671.1 us from the release of
-reset at every corner.
+driver in the block simulations). Calibration by the logic around the model took 670.8 to 671.0 us from the release
+of reset.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Calibrated centre (MHz) | 3999.9 | 3998.9 | 3999.4 |
-| Bandwidth (MHz) | 531.4 | 535.1 | 527.0 |
-| Ripple (dB) | 0.84 | 1.08 | 0.74 |
-| Static deviation (MHz) | 525.1 | 528.8 | 520.7 |
-| Nonlinearity, nine levels (%) | 1.57 | 2.01 | 1.24 |
-| CODE | 295 | 303 | 184 |
-| TRIM | 18 | 13 | 22 |
-| Calibration (us) | 671.1 | 671.0 | 671.0 |
+| Figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| Calibrated centre (MHz) | 3999.9 | 3998.9 | 3999.4 | 4000.6 |
+| Bandwidth (MHz) | 529.1 | 533.2 | 525.9 | 473.7 |
+| Ripple (dB) | 0.87 | 1.08 | 0.71 | 2.25 |
+| Static deviation (MHz) | 525.1 | 528.8 | 520.7 | 472.5 |
+| Nonlinearity, nine levels (%) | 1.57 | 2.01 | 1.24 | 3.89 |
+| CODE | 295 | 303 | 184 | 467 |
+| TRIM | 18 | 13 | 22 | 0 |
+| fault | 0 | 0 | 0 | 1 |
 
-The model error against the transistors at five levels is 3.02, 2.95, 2.99 MHz at tt, ss_cold and ff_hot (modulator bench).
-The planted fault string_tap_to_ground puts the lower end of one of the two segments between MID and VLO on VSS, so
-VLO falls to 0.080 V and VHI to 0.440 V at tt: the bias bench's string_error reads -9.96 % on a patched copy
-(`signoff sim signoff/modulator.toml bias --corner tt`). The calibration then trims the deviation against a span of
-0.36 V, so a real 400 mV input swings about a ninth more than the 525 MHz aimed at, which moves the model's
-bandwidth with it; that model run on the patched copy was not made.
-
-`make drift` (corners/drift.toml) holds the tt calibration at 1.7 and 1.9 V and at -20 and 85 C. It was not run on
-this revision; its command names the calibration of this revision's tt run (CODE 295, TRIM 18, RANGE
-low). The figures of the previous design (about 1045 MHz/V and -4.06 MHz/C at a held code) are in the datasheet.
+The model error against the transistors at five levels is 3.03, 2.95, 3.07 and 4.49 MHz at tt, ss_cold, ff_hot and
+ss_hot (modulator bench). Before the F tables gained their point at code 511 and full scale, ss_hot read 9.80 MHz,
+because its top levels lay past the last point (design failure log, section 11). The planted fault
+string_tap_to_ground puts the lower end of one of the two segments between MID and VLO on VSS, so VLO falls to
+0.080 V and VHI to 0.440 V at tt. The calibration then trims the deviation against a span of 0.36 V, so a real
+400 mV input swings about a ninth more than the 525 MHz aimed at; that model run on the patched copy was not made.
+In the CI run of section 2.6 the patched copy's string_error read -9.96, -10.06, -9.85 and -9.97 % at tt, ss_cold,
+ff_hot and ss_hot. In the same run the planted fault miller_on_mirror took the bias loop's phase margin to 48.5,
+43.5, 52.7 and 48.5 degrees, and fault_logic failed 10 checks of the logic bench.
 
 ### 2.9 Flow of the calibration logic
 
@@ -457,7 +456,7 @@ The make targets are listed below.
 | `make layout` | the GDS of the drawn blocks, from layout/*.tcl |
 | `make flow` | the OpenROAD flow of the calibration logic, into build/flow |
 | `make test` | the tests, then `signoff run` on every configuration in signoff/ (the drawn blocks' beside the modulator's), then signoff/pending |
-| `make crossings` | the modulator, bias, startup, wake-up and prescaler benches at the eight crossings (outside CI) |
+| `make crossings` | the modulator, bias, startup, wake-up and prescaler benches at the eight crossings of corners/crossings.toml (outside CI) |
 | `make drift` | carrier, deviation and block power at the tt calibration held over supply and temperature (outside CI) |
 | `make plots`, `make layout-png` | the plots and layout pictures in doc/plots |
 
@@ -491,6 +490,9 @@ mult but multiplies current only by m.
 ## 6 Pending
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
-`make test` prints it. It holds the parts of the plan not built yet (standby, the output power steps, the four
-blocks still to be drawn, the macro and the centre's look-up table), CI's run time, and the misses at the
-crossings. The nonlinearity stretch row (1.5 %) is printed and gates nothing.
+`make test` prints it. It holds the three rows missed at ss_hot (nonlinearity, static deviation and the
+calibration's fault flag), the modulation path's pole under the plan's budget, the parts of the plan not built yet
+(the ring's redesign for its tuning law with its bench at the 1.333 GHz current and the code window's ends, the
+trim's switch placement, the string's half copy, the trim step near TRIM 0, the DAC headroom row, standby, the
+output power steps, the four blocks still to be drawn, the macro and the centre's look-up table) and the crossings,
+which have not been run on this design. The nonlinearity stretch row (1.5 %) is printed and gates nothing.
