@@ -10,8 +10,8 @@ therefore scales the centre frequency and the deviation alike. The fractional de
 degeneration RDEG to RU, both res_high_po, and by the ring's tuning exponent gamma, which a six-bit trim of RDEG
 absorbs. The calibration measures the deviation itself: the bias derives VLO = VREF / 2 and VHI = 3 VREF / 2 from
 RU, and the V-to-I's reference gate is switched to them while the carrier is counted. A RANGE input raises the
-ring's current per DAC unit by about 1.32, so the DAC's code window covers the whole supply, temperature and
-process range. A three-phase tripler combines the ring's phases into the carrier, and a resistively loaded cascode
+ring's current per DAC unit by about 1.32, which widens the DAC's reach over the supply, temperature and process
+range. A three-phase tripler combines the ring's phases into the carrier, and a resistively loaded cascode
 drives 50 ohm. A TSPC prescaler divides the ring by 16 for the calibration logic.
 
 The IP is delivered as hand-written SPICE subcircuits, with the ring, tripler and driver drawn in Magic, a
@@ -107,40 +107,43 @@ deviation's trim error at most four counts in 350 (1.1 %) plus half a trim step 
 
 ## 6 Electrical characteristics
 
-The table below gives the characteristics at the three locked corners. "Extracted" means the ring, tripler and
+The table below gives the characteristics at the four locked corners. "Extracted" means the ring, tripler and
 driver as capacitance extractions of their layouts, with the bias, V-to-I, DAC and prescaler as schematics; "model"
 means the real-number model with the calibration logic in Icarus. Every transistor figure was taken at the CODE,
 TRIM and RANGE that the model's calibration picks at that corner. The run that made each figure is listed in
 section 14.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
-|---|---|---|---|---|---|---|
-| Calibrated carrier | zero subcarrier | 4000.6 | 3999.4 | 4000.4 | 3970 to 4030 MHz | extracted |
-| Calibrated carrier | after the logic's search | 3999.9 | 3998.9 | 3999.4 | 3970 to 4030 MHz | model |
-| Full-scale deviation | +200 mV less -200 mV, staircase | 519.7 | 523.1 | 515.4 | 440 to 560 MHz | extracted |
-| Static deviation | VSUB of 0.60 V less 0.20 V | 519.3 | 522.9 | 514.7 | 499 to 551 MHz (budget) | extracted |
-| Calibration error | deviation read through CALUP and CALDN against the static one, % | 0.17 | -0.26 | 0.66 | 1 % | extracted |
-| Tuning nonlinearity | nine levels, % of 500 MHz | 1.65 | 2.07 | 1.26 | 3 % | extracted |
-| Spurs | ring fundamental and second harmonic, worst level | 35.5 | 35.6 | 36.8 | 18 dB at least | extracted |
-| Carrier power | into 50 ohm, worst level | -7.98 | -9.55 | -7.83 | -15 dBm at least | extracted |
-| Supply power | zero subcarrier | 17.9 | 14.7 | 20.5 | 20 mW at tt | extracted |
-| -10 dB bandwidth | 1 MHz full-scale triangle | 531.4 | 535.1 | 527.0 | 430 to 570 MHz | model |
-| In-band ripple | central 80 % of the -10 dB span | 0.84 | 1.08 | 0.74 | 3 dB | model |
-| Model error | largest of five levels | 3.02 | 2.95 | 2.99 | 10 MHz | model and extracted |
-| CODE | searched by the logic | 295 | 303 | 184 | 128 to 470 | model |
-| RANGE | set by the count at CODE 462 | 0 | 1 | 0 | | model |
-| TRIM | searched on the measured deviation | 18 | 13 | 22 | | model |
-| UNIT pole | code 511 | 33.0 | 32.4 | 33.2 | 25 MHz at least | schematic |
-| gamma | at CODE | 0.557 | 0.485 | 0.625 | | extracted |
-| VHI - VLO against VREF | % | 0.030 | -0.092 | 0.149 | 0.5 % | schematic |
-| Bias loop phase margin | | 77.8 | 81.0 | 74.8 | 60 deg at least | schematic |
-| Bias start-up | from the supply ramp | 1.009 | 1.009 | not recorded | 2 us | extracted |
-| Ring start-up | lowest code, to full-swing PRE | 0.881 | 0.879 | not recorded | 2 us | extracted |
-| Bias start-up | all-off, held supply | not recorded | not recorded | not recorded | 2 us | schematic |
+| Parameter | Condition | tt | ss_cold | ff_hot | ss_hot | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Calibrated carrier | zero subcarrier | 3999.9 | 3999.0 | 3999.5 | 4000.2 | 3970 to 4030 MHz | extracted |
+| Calibrated carrier | after the logic's search | 3999.9 | 3998.9 | 3999.4 | 4000.6 | 3970 to 4030 MHz | model |
+| Full-scale deviation | +200 mV less -200 mV, static | 519.3 | 522.9 | 514.7 | 467.5 | 440 to 560 MHz | extracted |
+| Static deviation | the same figure, against the budget | 519.3 | 522.9 | 514.7 | 467.5 | 499 to 551 MHz (budget) | extracted |
+| Calibration error | deviation read through CALUP and CALDN against the static one, % | 0.17 | -0.26 | 0.66 | 0.37 | 1 % | extracted |
+| Tuning nonlinearity | nine levels, % of 500 MHz | 1.56 | 2.01 | 1.23 | 3.70 | 3 % | extracted |
+| Spurs | ring fundamental and second harmonic, worst level | 35.6 | 35.7 | 36.8 | 36.0 | 18 dB at least | extracted |
+| Carrier power | into 50 ohm, worst level | -7.98 | -9.55 | -7.82 | -11.43 | -15 dBm at least | extracted |
+| Supply power | zero subcarrier | 17.9 | 14.7 | 20.5 | 14.8 | 20 mW at tt | extracted |
+| -10 dB bandwidth | 1 MHz full-scale triangle | 529.1 | 533.2 | 525.9 | 473.7 | 430 to 570 MHz | model |
+| In-band ripple | central 80 % of the -10 dB span | 0.87 | 1.08 | 0.71 | 2.25 | 3 dB | model |
+| Model error | largest of five levels | 3.03 | 2.95 | 3.07 | 4.49 | 10 MHz | model and extracted |
+| CODE | searched by the logic | 295 | 303 | 184 | 467 | 128 to 470 | model |
+| RANGE | set by the count at CODE 462 | 0 | 1 | 0 | 1 | | model |
+| TRIM | searched on the measured deviation | 18 | 13 | 22 | 0 (fault) | | model |
+| UNIT pole | code 511 | 33.0 | 32.4 | 33.2 | 25.2 | 25 MHz at least | schematic |
+| Modulation path pole | VSUB to the ring current, code 511 | 22.9 | 22.1 | 23.3 | 17.2 | | schematic |
+| gamma | at CODE | 0.557 | 0.485 | 0.625 | 0.339 | | extracted |
+| VHI - VLO against VREF | % | 0.030 | -0.092 | 0.149 | 0.017 | 0.5 % | schematic |
+| Bias loop phase margin | | 77.8 | 81.0 | 74.8 | 77.6 | 60 deg at least | schematic |
+| Bias start-up | from the supply ramp | 1.009 | 1.009 | 1.010 | 1.016 | 2 us | extracted |
+| Ring start-up | lowest code, to full-swing PRE | 0.881 | 0.879 | 0.877 | 0.895 | 2 us | extracted |
+| Bias start-up | all-off, held supply | 0.119 | 0.126 | 0.099 | 0.168 | 2 us | schematic |
 
-The model's static deviation is 525.1, 528.8, 520.7 MHz at tt, ss_cold and ff_hot, and its nonlinearity
-1.57, 2.01, 1.24 %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every corner without
-mismatch, by symmetry of RDEG; the mismatch run of section 7 shows the real shift.
+The model's static deviation is 525.1, 528.8, 520.7 and 472.5 MHz at tt, ss_cold, ff_hot and ss_hot, and its
+nonlinearity 1.57, 2.01, 1.24 and 3.89 %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every
+corner without mismatch, by symmetry of RDEG; the mismatch run of section 7 shows the real shift. At ss_hot the
+ring's gamma falls to 0.339, the trim ends at TRIM 0 with fault asserted, and the deviation and nonlinearity miss
+their limits (section 12).
 
 ## 7 Mismatch and crossed corners
 
@@ -150,15 +153,14 @@ calibration sequence, because the model does not see a sample's mismatch. Its re
 | Parameter | Range over ten samples | Limit |
 |---|---|---|
 | Deviation, trimmed | 517.6 to 536.3 MHz (sigma 5.7 MHz) | 440 to 560 MHz |
-| Spurs, worst of -200 mV, 0, +200 mV | 26.05 to 32.16 dB (median 28.95 dB) | 18 dB at least |
-| Carrier moved by TRIM 0 to 63 | up to 2.08 MHz | 5 MHz |
-| DAC carry step at 4.0 GHz | up to 10.96 MHz | 15.6 MHz |
+| Spurs, worst of -200 mV, 0, +200 mV | 26.07 to 32.18 dB (median 28.96 dB) | 18 dB at least |
+| Carrier moved by TRIM 0 to 63 | up to 2.06 MHz | 5 MHz |
+| DAC carry step at 4.0 GHz | up to 10.98 MHz | 15.6 MHz |
 | Searched CODE, TRIM | 288 to 306 at RANGE low, 17 to 18 | |
 | Calibration fault | none | |
 
-The crossings of the supply, temperature and passive ranges have not been run on this design (`make crossings` was
-stopped before it gave figures, README section 2.4). The bias bench alone met every bias row at the eight
-crossings, with the VLO/VHI string error between -0.109 and +0.212 %.
+The crossings of the supply, temperature and passive ranges have not been run on this design. ss_hot, the slow,
+hot, low-supply end of the range, is a locked corner and appears in every table above.
 
 ## 8 Supply and temperature sensitivity
 
@@ -182,8 +184,8 @@ gamma and the V-to-I ratio move too. A new calibration restores both, because it
 
 ## 9 Power
 
-The supply power of the whole modulator at zero subcarrier is 17.9, 14.7, 20.5 mW at tt, ss_cold and ff_hot (modulator
-bench, at the calibrated CODE, TRIM and RANGE). The power by block was not taken on this design. The reference
+The supply power of the whole modulator at zero subcarrier is 17.9, 14.7, 20.5 and 14.8 mW at tt, ss_cold, ff_hot
+and ss_hot (modulator bench, at the calibrated CODE, TRIM and RANGE). The power by block was not taken on this design. The reference
 string adds a copy of IU (about 1.1 mW at tt), and the ring's starvers carry 12/24 of IRING.
 
 ## 10 Drawn blocks
@@ -191,11 +193,11 @@ string adds a copy of IU (about 1.1 mW at tt), and the ring's starvers carry 12/
 The ring, tripler and driver are drawn by Magic Tcl scripts from the kit's device generators. Each has zero DRC
 errors and matches its schematic in LVS (CI run of section 14). Their sizes are listed below.
 
-| Block | Area (um2) | Extracted wiring (fF) | Own row at tt / ss_cold / ff_hot |
+| Block | Area (um2) | Extracted wiring (fF) | Own row at tt / ss_cold / ff_hot / ss_hot |
 |---|---|---|---|
-| llano_ring | 1316.2 | 225.3 | phase error 1.89 / 2.62 / 1.41 ps (3 ps at most) |
-| llano_tripler | 2958.5 | 303.3 | spur 53.7 / 50.9 / 56.3 dB with 5 fF on PD (25 dB at least) |
-| llano_driver | 285.7 | 26.6 | carrier -7.28 / -8.70 / -7.10 dBm (-12 dBm at least) |
+| llano_ring | 1316.2 | 225.3 | phase error 1.89 / 2.62 / 1.41 / 2.50 ps (3 ps at most) |
+| llano_tripler | 2958.5 | 303.3 | spur 53.7 / 50.9 / 56.3 / 50.6 dB with 5 fF on PD (25 dB at least) |
+| llano_driver | 285.7 | 26.6 | carrier -7.28 / -8.70 / -7.10 / -10.24 dBm (-12 dBm at least) |
 
 ## 11 Calibration logic implementation
 
@@ -225,10 +227,10 @@ The rows below are not met. Each is printed by its bench.
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| Tuning nonlinearity | @NL_SSHOT@ % at ss_hot (extracted) | 3 % | the ring's gamma falls to 0.339 at ss_hot, where most of its period does not scale with its current |
-| Static deviation (budget) | @SD_SSHOT@ MHz at ss_hot (extracted) | 499 to 551 MHz | TRIM 0 is the end of the trim's reach at that gamma |
+| Tuning nonlinearity | 3.70 % at ss_hot (extracted) | 3 % | the ring's gamma falls to 0.339 at ss_hot, where most of its period does not scale with its current |
+| Static deviation (budget) | 467.5 MHz at ss_hot (extracted) | 499 to 551 MHz | TRIM 0 is the end of the trim's reach at that gamma |
 | Calibration fault | set at ss_hot (model with the logic) | clear | the target deviation lies past the trim's reach |
-| Nonlinearity stretch | @NL_STRETCH@ (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
+| Nonlinearity stretch | 1.56 % at tt, 2.01 % at ss_cold, 3.70 % at ss_hot (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
 
 Each of these stands on the project's pending list with its reason. The ring is to be redesigned for a gamma of 0.48
 or more at every corner, which the law F = 1 / (T0 + k / I) puts at about 2.2 % of nonlinearity.
@@ -257,6 +259,6 @@ drift runs of section 8.
 
 | Figures | Run |
 |---|---|
-| Sections 6, 7 (mismatch), 10 and 11 | the clean-clone CI run recorded in section 2.6 of the README, 2026-12-21 |
-| Crossed corners | `make crossings`, 2026-12-21, on the same sources |
+| Sections 6, 7 (mismatch), 9, 10 and 12 | the clean-clone CI run of 739802b recorded in section 2.6 of the README, 2026-12-21 |
+| Section 11 | the flow run and logic bench run of 2026-12-21 recorded in sections 2.7 and 2.9 of the README |
 | Supply and temperature | `make drift`, 2026-12-21, on the previous design |
