@@ -9,6 +9,19 @@ package require llano::model
 namespace import ::llano::bench::*
 namespace import ::llano::measure::*
 
+# -3 dB point of the ring current's response in an AC run of the block deck
+proc response_pole {command file} {
+    global blocks
+    ::llano::spice::command blocks "$command\nac dec 40 1e5 1e10\nwrdata $file mag(i(Vmr))"
+    set response [read_columns $file]
+    set gain [dict get $response mag(i(Vmr))]
+    set edges [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
+    if {[llength $edges] == 0} {
+        error "the response in $file never falls 3 dB"
+    }
+    return [lindex $edges 0]
+}
+
 set settings [setup]
 set dir [dict get $settings dir]
 
@@ -89,26 +102,10 @@ set vtoiNonlinearity [nonlinearity_pct [dict get $law v-sweep] $vtoiCurrents [ex
 set gamma [block_gamma blocks $code $range]
 set dacStepMhz [expr {$gamma * $dacStep}]
 
-# UNIT pole at code 511
+# UNIT pole, then the modulation path from VSUB with the V-to-I, at code 511
 set poleFile [file join $dir pole.txt]
-::llano::spice::command blocks "[code_params 511]\n[mode_params 0]\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
-set response [read_columns $poleFile]
-set gain [dict get $response mag(i(Vmr))]
-set edges [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
-if {[llength $edges] == 0} {
-    error "the UNIT response never falls 3 dB"
-}
-set pole [lindex $edges 0]
-
-# modulation path from VSUB at code 511, V-to-I included
-::llano::spice::command blocks "alter @Iinj\[acmag\]=0\nalter @Vsub\[acmag\]=1\nac dec 40 1e5 1e10\nwrdata $poleFile mag(i(Vmr))"
-set response [read_columns $poleFile]
-set gain [dict get $response mag(i(Vmr))]
-set edges [crossings [dict get $response frequency] $gain [expr {[lindex $gain 0] / sqrt(2.0)}] fall]
-if {[llength $edges] == 0} {
-    error "the modulation response never falls 3 dB"
-}
-set modulationPole [lindex $edges 0]
+set pole [response_pole "[code_params 511]\n[mode_params 0]" $poleFile]
+set modulationPole [response_pole "alter @Iinj\[acmag\]=0\nalter @Vsub\[acmag\]=1" $poleFile]
 ::llano::spice::close blocks
 
 #------------------------------------------------------------------------------

@@ -272,8 +272,7 @@ sample faults.
 `make crossings` runs the modulator, bias, start-up, wake-up and prescaler benches at the eight crossings of the
 specification's ranges in corners/crossings.toml, outside CI. Since ss_hot became a locked corner, the crossings
 hold ss_hot with low passives in its place, where the carrier power is lowest. The crossings have not been run on
-this design, and stand on signoff/pending. The history of the stopped runs is in the design failure log,
-section 11.
+this design, and stand on signoff/pending.
 
 ### 2.5 Drawn blocks
 
