@@ -228,6 +228,17 @@ module llano_calibration (
     assign trim_final = take_upper ? trim_result + 6'd1 : trim_result;
     assign sum_final  = take_upper ? sum_upper : sum_lower;
 
+    // first TRIM trial, MSB set, CALUP first
+    task automatic start_trim_search();
+        stage    <= TRIAL;
+        trim     <= 6'b100000;
+        calup    <= 1'b1;
+        trim_bit <= 3'd5;
+        quarter  <= '0;
+        sum      <= '0;
+        launch   <= 1'b1;
+    endtask
+
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             stage          <= START;
@@ -301,14 +312,8 @@ module llano_calibration (
                         end else if (kept == 9'd511) begin
                             // CODE 511 is kept only on a count of 1333 or less
                             beyond_reach <= 1'b1;
-                            stage        <= TRIAL;
                             code         <= kept;
-                            trim         <= 6'b100000;
-                            calup        <= 1'b1;
-                            trim_bit     <= 3'd5;
-                            quarter      <= '0;
-                            sum          <= '0;
-                            launch       <= 1'b1;
+                            start_trim_search();
                         end else begin
                             stage  <= LOWER;
                             code   <= kept;
@@ -334,13 +339,7 @@ module llano_calibration (
                         end else begin
                             code <= result;
                         end
-                        stage    <= TRIAL;
-                        trim     <= 6'b100000;
-                        calup    <= 1'b1;
-                        trim_bit <= 3'd5;
-                        quarter  <= '0;
-                        sum      <= '0;
-                        launch   <= 1'b1;
+                        start_trim_search();
                     end
 
                 // TRIM bits MSB first, kept while the sum reaches 350
