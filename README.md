@@ -171,8 +171,8 @@ maximum, and reads the outermost -10 dB points and the ripple over the central 8
 
 "Extracted" below means the ring, tripler and driver as capacitance extractions of their layouts with the bias,
 V-to-I, DAC and prescaler as schematics. Schematics are simulated in ngspice 45 with junction areas and estimated
-wire loads. Every figure of this section comes from the clean-clone CI run of section 2.6 (`bash .ci/run` on
-739802b, 2026-12-21), unless a sentence names another run.
+wire loads. Every figure of this section comes from the clean-clone CI runs of section 2.6 (`bash .ci/run` on
+739802b and on f10fd91, 2026-12-21, which printed the same figures), unless a sentence names another run.
 
 ### 2.1 Locked rows
 
@@ -299,7 +299,9 @@ PC labels exchanged) is caught by LVS.
 19:02 on 2026-12-21 and ended with exit status 0 after 24.7 minutes of wall time and 168.2 CPU-minutes (user plus
 system, from GNU time). Its tests ended at 170 passed, 0 failed, the ring, tripler and driver configurations at
 SIGNOFF PASS, and the modulator configuration at SIGNOFF OPEN, with 40 of its 43 row items met, the three missed at
-ss_hot on signoff/pending, and 3 of 3 planted faults caught.
+ss_hot on signoff/pending, and 3 of 3 planted faults caught. A second clean-clone run, of f10fd91 (the trim
+search's start folded into one task of the logic, with the same synthesised cells and slack), started at 19:48,
+ended the same way with every figure equal, and took 26.5 minutes and 180.0 CPU-minutes.
 
 signoff started the four modulator runs and four carrier samples at once, the model from 11 minutes in, the
 start-up from 13 and the flow 17 minutes in. The modulator runs took 10.3 to 11.8 minutes, the ten carrier samples
