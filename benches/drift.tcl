@@ -34,7 +34,7 @@ set blocks {
     bias  {Xbias  vdd_bias 0 vref unit pbias vlo vhi llano_bias}
     vtoi  {Xvtoi  vdd_vtoi 0 vsub vref vlo vhi calup caldn pbias trim5 trim4 trim3 trim2 trim1 trim0 unit llano_vtoi}
     dac   {Xdac   vdd_dac 0 unit code8 code7 code6 code5 code4 code3 code2 code1 code0 iring llano_dac}
-    ring  {Xring  vdd_ring 0 range iring pa pb pc llano_ring}
+    ring  {Xring  vdd_ring 0 vdd_ring range iring pa pb pc llano_ring}
     trip  {Xtrip  vdd_trip 0 pa pb pc pd tripi llano_tripler}
     drv   {Xdrv   vdd_drv 0 tripi out llano_driver}
     pre   {Xpre   vdd_pre 0 pd pre llano_prescaler}

@@ -1,6 +1,6 @@
-* llano_ring phase spacing with its tripler loads
+* llano_ring phase spacing and tuning law at its 4.0 GHz point
 *------------------------------------------------------------------------------
-* ring.sp  tap phase error and frequency of the ring
+* ring.sp  ring gamma and tap phase error at 1.333 GHz
 *------------------------------------------------------------------------------
 .csparam rail = {vdd}
 .option num_threads=1
@@ -8,17 +8,18 @@
 *------------------------------------------------------------------------------
 * Supply and bias
 *------------------------------------------------------------------------------
-* The poly resistor sets the extracted ring near 1.33 GHz at the typical
-* corner with RANGE low, at about 1.35 mA.
+* IRING is an ideal sink, as the DAC is to the ring, and the control block
+* sets it for 1.333 GHz at each RANGE setting.
 VDD    vdd    0     {vdd}
 Vrange range  0     0
+Ven    en     0     {vdd}
 Vmeter iring  meter 0
-XRI    meter  0     0     sky130_fd_pr__res_high_po_1p41 l=2.2
+Iring  meter  0     1.4m
 
 *------------------------------------------------------------------------------
 * Ring and tripler input loads
 *------------------------------------------------------------------------------
-Xring vdd 0 range iring pa pb pc llano_ring
+Xring vdd 0 en range iring pa pb pc llano_ring
 XNA   a1  pa  0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA   a1  pa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB   b1  pb  0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,24 +31,84 @@ XPC   c1  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 .ic v(xring.n1)=0
 
 *------------------------------------------------------------------------------
-* Phase error over six periods after start-up, both edges, both RANGE levels
+* Current for 1.333 GHz, gamma and phase error, at RANGE low and high
 *------------------------------------------------------------------------------
-* Each period runs from a PA edge to the next of the same sense; the PB and PC
-* edges inside it should split it in thirds. The row takes the worst of the
-* rising and falling edges at RANGE low and high.
+* The search steps along the law F = 1 / (T0 + k / I) with the local gamma
+* of its last two runs. Gamma is then read from runs 3 % either side. Each
+* phase period runs from a PA edge to the next of the same sense, and the PB
+* and PC edges inside it should split it in thirds.
 .control
 set num_threads=1
-let half  = rail / 2
-let worst = 0
+let half    = rail / 2
+let target  = 1.3333e9
+let worst   = 0
+let lowest  = 1
 let setting = 0
+let frequency = 0
+let current   = 0
+let slope     = 0
+let gamma     = 0
+let error     = 0
+let step      = 0
+let first     = 0
+let reach     = 0
+let centre    = 0
+let last_f    = 0
+let last_i    = 0
+let third     = 0
+let e1 = 0
+let e2 = 0
+let e3 = 0
+let error_ps      = 0
 let frequency_mhz = 0
-let iring_ua = 0
+let iring_ua      = 0
+let ta = 0
+let tb = 0
+let tc = 0
+let tn = 0
+
 foreach level 0 $&rail
   alter vrange dc = $level
-  tran 1p 14n
+  let current = 1.4e-3 / (1 + 0.33 * setting)
+  let slope   = 0.5
+  let last_f  = 0
+  let last_i  = 0
+
+  * search
+  repeat 4
+    alter iring dc = $&current
+    tran 2p 8n
+    meas tran t1 when v(pa)=$&half rise=1 td=2.5n
+    meas tran t4 when v(pa)=$&half rise=4 td=2.5n
+    let frequency = 3 / (t4 - t1)
+    if last_f > 0
+      let slope = ln(frequency / last_f) / ln(current / last_i)
+    end
+    let last_f = frequency
+    let last_i = current
+    let current = current * exp(ln(target / frequency) / slope)
+  end
+
+  * local gamma at the 1.333 GHz current
+  let centre = current
+  let reach  = 0
+  foreach factor 0.97 1.03
+    let step = centre * $factor
+    alter iring dc = $&step
+    tran 2p 8n
+    meas tran t1 when v(pa)=$&half rise=1 td=2.5n
+    meas tran t4 when v(pa)=$&half rise=4 td=2.5n
+    let reach = reach + (2 * ($factor gt 1) - 1) * ln(3 / (t4 - t1))
+  end
+  let gamma = reach / ln(1.03 / 0.97)
+  let lowest = lowest + (gamma - lowest) * (gamma lt lowest)
+
+  * phase error over six periods, both edges
+  alter iring dc = $&centre
+  tran 1p 12n
   let error = 0
   foreach edge rise fall
-    meas tran ta when v(pa)=$&half $edge=1 td=4.5n
+    meas tran ta when v(pa)=$&half $edge=1 td=3n
     let first = ta
     repeat 6
       meas tran tb when v(pb)=$&half $edge=1 td=$&ta
@@ -65,24 +126,25 @@ foreach level 0 $&rail
   end
   let worst = worst + (error - worst) * (error gt worst)
   let error_ps = error * 1e12
-  let frequency = 6 / (ta - first) * 1e-6
-  meas tran iring_a avg i(vmeter) from=$&first to=$&ta
-  let current = iring_a * 1e6
+  let frequency_mhz = 6 / (ta - first) * 1e-6
+  let iring_ua = centre * 1e6
   if setting = 0
-    let frequency_mhz = frequency
-    let iring_ua = current
     echo "range0_phase_error_ps = $&error_ps"
+    echo "range0_frequency_mhz = $&frequency_mhz"
+    echo "range0_iring_ua = $&iring_ua"
+    echo "range0_gamma = $&gamma"
   else
     echo "range1_phase_error_ps = $&error_ps"
-    echo "range1_frequency_mhz = $&frequency"
-    echo "range1_iring_ua = $&current"
+    echo "range1_frequency_mhz = $&frequency_mhz"
+    echo "range1_iring_ua = $&iring_ua"
+    echo "range1_gamma = $&gamma"
   end
   let setting = setting + 1
 end
+
 let phase_error_ps = worst * 1e12
 echo "phase_error_ps = $&phase_error_ps"
-echo "frequency_mhz = $&frequency_mhz"
-echo "iring_ua = $&iring_ua"
+echo "gamma = $&lowest"
 .endc
 
 .end

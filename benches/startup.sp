@@ -31,7 +31,7 @@ Vunit   unit_bias unit 0
 Xvtoi   vdd 0 vsub vref vlo vhi calup caldn pbias code_lo code_lo code_lo code_lo code_lo code_lo unit
 +       llano_vtoi
 Xdac    vdd 0 unit code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo iring llano_dac
-Xring   vdd 0 range iring pa pb pc                 llano_ring
+Xring   vdd 0 vdd range iring pa pb pc             llano_ring
 Xtrip   vdd 0 pa pb pc pd tripi                    llano_tripler
 Xdrv    vdd 0 tripi out                            llano_driver
 Xpre    vdd 0 pd pre                               llano_prescaler

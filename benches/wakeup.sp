@@ -29,7 +29,7 @@ Vunit   unit_bias unit 0
 Xvtoi   vdd 0 vsub vref vlo vhi calup caldn pbias code_lo code_lo code_lo code_lo code_lo code_lo unit
 +       llano_vtoi
 Xdac    vdd 0 unit code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo iring llano_dac
-Xring   vdd 0 range iring pa pb pc                 llano_ring
+Xring   vdd 0 vdd range iring pa pb pc             llano_ring
 
 * wire loads between the blocks, as in the top cell
 Cw_VLO  vlo     0       5f

@@ -2,7 +2,7 @@
 * llano_modulator.spice  LLANO-TRIPLER top, leaf blocks connected
 *------------------------------------------------------------------------------
 
-.subckt llano_modulator VDD VSS VREF VSUB CODE8 CODE7 CODE6 CODE5 CODE4 CODE3
+.subckt llano_modulator VDD VSS VREF VSUB EN CODE8 CODE7 CODE6 CODE5 CODE4 CODE3
 + CODE2 CODE1 CODE0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE CALUP CALDN OUT PRE
 
 * unit current, reference levels and V-to-I
@@ -13,7 +13,7 @@ Xvtoi   VDD VSS VSUB VREF VLO VHI CALUP CALDN PBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM
 * multiplying DAC into the ring
 Xdac    VDD VSS UNIT CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 IRING
 +       llano_dac
-Xring   VDD VSS RANGE IRING PA PB PC               llano_ring
+Xring   VDD VSS EN RANGE IRING PA PB PC            llano_ring
 
 * tripler, output stage and prescaler
 Xtrip   VDD VSS PA PB PC PD TRIPI                  llano_tripler

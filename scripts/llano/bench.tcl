@@ -194,7 +194,7 @@ proc ::llano::bench::modulator_deck {path title} {
         [Header $title] \
         ".include [file join $root cells llano_modulator.spice]" \
         [Stimulus] \
-        "Xmod   vdd 0 vref vsub code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 range calup caldn out pre llano_modulator" \
+        "Xmod   vdd 0 vref vsub vdd code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 range calup caldn out pre llano_modulator" \
         ".ic v($kickNode)=0" \
         ".end" \
     ] \n]
@@ -241,7 +241,7 @@ proc ::llano::bench::block_deck {path title} {
         "Iinj   0      unit   DC 0 AC 1" \
         "Xdac   vdd 0 unit code8 code7 code6 code5 code4 code3 code2 code1 code0 iringd llano_dac" \
         "Vmr    iringr iringd 0" \
-        "Xring  vdd 0 range iringr pa pb pc llano_ring" \
+        "Xring  vdd 0 vdd range iringr pa pb pc llano_ring" \
         "Xtrip  vdd 0 pa pb pc pd tripi llano_tripler" \
         "Xdrv   vdd 0 tripi out llano_driver" \
         "Xpre   vdd 0 pd pre llano_prescaler" \
