@@ -3,6 +3,7 @@
 * bias.sp  bias loop stability, unit current and headroom
 *------------------------------------------------------------------------------
 .option num_threads=1
+.csparam rail = {vdd}
 
 *------------------------------------------------------------------------------
 * Supplies and inputs
@@ -15,10 +16,13 @@ Rsub    vsub_s  vsub    1k
 
 * CODE = 256, calibration switches open, RANGE low
 Rcode8  vdd     code8   1k
-Rcode   code_lo 0       1k
+Vcode   code_s  0       0
+Rcode   code_s  code_dac 1k
+Rtrim   code_lo 0       1k
 Rcalup  calup   0       1k
 Rcaldn  caldn   0       1k
-Rrange  range   0       1k
+Vrange  range_s 0       0
+Rrange  range_s range   1k
 
 *------------------------------------------------------------------------------
 * Blocks
@@ -28,7 +32,7 @@ Vunit   unit_bias unit 0
 * TRIM = 0, the shortest RDEG and the largest swing in the folded mirrors
 Xvtoi   vdd 0 vsub vref vlo vhi calup caldn pbias code_lo code_lo code_lo code_lo code_lo code_lo unit
 +       llano_vtoi
-Xdac    vdd 0 unit code8 code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo iring llano_dac
+Xdac    vdd 0 unit code8 code_dac code_dac code_dac code_dac code_dac code_dac code_dac code_dac iring llano_dac
 Xring   vdd 0 vdd range iring pa pb pc             llano_ring
 
 *------------------------------------------------------------------------------
@@ -116,5 +120,18 @@ foreach level 0.6 0.2
   set fold_mv = "$&fold"
 end
 echo "vtoi_fold_headroom_mv = $fold_mv"
+
+* DAC units at N = 767 with RANGE high and the top of the subcarrier
+alter vcode dc = $&rail
+alter vrange dc = $&rail
+alter vsub dc = 0.6
+op
+let fixed_mv = 1000*(@m.xdac.xfixed.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xfixed.msky130_fd_pr__nfet_01v8[vdsat])
+let bit8_mv  = 1000*(@m.xdac.xbit8.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xbit8.msky130_fd_pr__nfet_01v8[vdsat])
+let bit0_mv  = 1000*(@m.xdac.xbit0.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xbit0.msky130_fd_pr__nfet_01v8[vdsat])
+let dac_mv   = min(min(fixed_mv, bit8_mv), bit0_mv)
+let iring_v  = v(iring)
+echo "dac_unit_headroom_mv = $&dac_mv"
+echo "iring_full_v = $&iring_v"
 .endc
 .end

@@ -10,7 +10,7 @@ module logic_tb;
     localparam real WINDOW_NS        = 16000.0;
     localparam int  COUNT_FULL       = 4095;
     localparam int  COUNT_TARGET     = 1333;
-    localparam int  RANGE_CODE       = 462;
+    localparam int  RANGE_CODE       = 440;
     localparam int  TRIM_MIDDLE      = 32;
     localparam int  DEVIATION_TARGET = 350;
     localparam int  DONE_BOUND       = 25000;
@@ -203,8 +203,8 @@ module logic_tb;
     endtask
 
     // Every case starts from the base law. The idle count is 883 + 3 code / 2
-    // at RANGE 0 and 1033 + 3 code / 2 at RANGE 1, so the count at code 462
-    // (1576) leaves RANGE low and the search ends at code 300 (1333 counts,
+    // at RANGE 0 and 1033 + 3 code / 2 at RANGE 1, so the count at code 440
+    // (1543) leaves RANGE low and the search ends at code 300 (1333 counts,
     // 301 gives 1334), or at 200 with RANGE high. CALUP adds and CALDN takes
     // half of the difference 260 - 3 TRIM, so S = 520 - 6 TRIM. The trials
     // keep 16, 24 and 28 and drop 32, 30 and 29 (S = 346), and the sum at 28
@@ -802,7 +802,7 @@ module logic_tb;
 `ifdef LLANO_MODEL
     // The code must be the model's best at the range taken, or its neighbour
     // when that lies within one count (3 MHz) of the best. RANGE must agree
-    // with the model's count at code 462, and TRIM must be the one whose
+    // with the model's count at code 440, and TRIM must be the one whose
     // model sum lies nearest 350, or its neighbour. The outputs must also be
     // those that the logic's own counts give.
     task automatic check_model_results;

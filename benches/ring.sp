@@ -62,6 +62,7 @@ let e3 = 0
 let error_ps      = 0
 let frequency_mhz = 0
 let iring_ua      = 0
+let rest_error_mv = 0
 let ta = 0
 let tb = 0
 let tc = 0
@@ -145,6 +146,21 @@ end
 let phase_error_ps = worst * 1e12
 echo "phase_error_ps = $&phase_error_ps"
 echo "gamma = $&lowest"
+
+* rest state in standby: EN low and no IRING leave N1 high, N2 low, N3 high
+alter ven dc = 0
+alter iring dc = 0
+alter vrange dc = 0
+tran 20p 20n
+meas tran n1_rest find v(xring.n1) at=20n
+meas tran n2_rest find v(xring.n2) at=20n
+meas tran n3_rest find v(xring.n3) at=20n
+meas tran n1_swing pp v(xring.n1) from=15n to=20n
+let rest_error_mv = 1000 * (rail - n1_rest)
+let rest_error_mv = rest_error_mv + (1000 * n2_rest - rest_error_mv) * (1000 * n2_rest gt rest_error_mv)
+let rest_error_mv = rest_error_mv + (1000 * (rail - n3_rest) - rest_error_mv) * (1000 * (rail - n3_rest) gt rest_error_mv)
+let rest_error_mv = rest_error_mv + (1000 * n1_swing - rest_error_mv) * (1000 * n1_swing gt rest_error_mv)
+echo "rest_error_mv = $&rest_error_mv"
 .endc
 
 .end

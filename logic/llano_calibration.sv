@@ -20,7 +20,7 @@ module llano_calibration (
     localparam int WINDOW_CYCLES    = 512;
     localparam int STOP_CYCLES      = 32;
     localparam int COUNT_TARGET     = 1333;
-    localparam int RANGE_CODE       = 462;
+    localparam int RANGE_CODE       = 440;
     localparam int TRIM_MIDDLE      = 32;
 
     // two CALUP less two CALDN counts at 525 MHz
@@ -291,7 +291,7 @@ module llano_calibration (
                         start_timer <= start_timer + 7'd1;
                     end
 
-                // one count at code 462 with RANGE low
+                // one count at code 440 with RANGE low
                 RANGE_COUNT:
                     if (measured) begin
                         range     <= (count < 12'(COUNT_TARGET));

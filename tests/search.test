@@ -157,7 +157,7 @@ test search-failure {a failed carrier run fails the search} -body {
 # Range
 #------------------------------------------------------------------------------
 
-test range-below {a count of 1332 at code 462 sets RANGE} -body {
+test range-below {a count of 1332 at code 440 sets RANGE} -body {
     decide_range 1332
 } -result 1
 

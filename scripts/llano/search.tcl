@@ -13,7 +13,7 @@ namespace eval ::llano::search {
     variable countTarget 1333
     variable countFull   4095
     variable codeBits    9
-    variable rangeCode   462
+    variable rangeCode   440
 
     # deviation trim, 525 MHz over two pairs of 3 MHz counts
     variable trimBits    6
@@ -91,7 +91,7 @@ proc ::llano::search::run {carrierCommand} {
     return [dict create code $code trials $trials beyond_reach $beyond]
 }
 
-# RANGE from the count at code 462 with RANGE low: a count below 1333 means
+# RANGE from the count at code 440 with RANGE low: a count below 1333 means
 # that the low range cannot reach 4.0 GHz within the code window.
 proc ::llano::search::decide_range {value} {
     variable countTarget

@@ -48,9 +48,10 @@ The top cell's ports are listed below, in their order.
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VREF | input | reference voltage, 0.40 V |
 | VSUB | input | subcarrier, 0.20 to 0.60 V |
+| EN | input | high in use; low stops the ring at N1 high, N2 low, N3 high |
 | CODE8 .. CODE0 | input | centre DAC code, full swing |
 | TRIM5 .. TRIM0 | input | deviation trim, full swing; a higher TRIM lowers the deviation |
-| RANGE | input | high raises the ring current per DAC unit by about 1.32 |
+| RANGE | input | high raises the ring current per DAC unit by about 1.7 |
 | CALUP, CALDN | input | reference gate to VLO or VHI during calibration, low in use |
 | OUT | output | carrier into 150 fF of pad and an AC-coupled 50 ohm |
 | PRE | output | ring frequency / 16, full swing into one sky130_fd_sc_hd input |
@@ -63,7 +64,7 @@ real-number model with the calibration logic in Icarus (section 1.4), and the mo
 transistors at the CODE, TRIM and RANGE that the logic picked. The carrier bench's mismatch samples keep a Tcl copy
 of the sequence on transistors (scripts/llano/search.tcl), because the model does not see a sample's own mismatch.
 
-1. One count at CODE 462 with RANGE low. A count below 1333 sets RANGE.
+1. One count at CODE 440 with RANGE low. A count below 1333 sets RANGE.
 2. One successive-approximation search of CODE, MSB first, keeping a bit while the count is at most 1333, then the
    nearer of CODE and CODE + 1 to 1333.3 counts.
 3. A successive-approximation search of TRIM, MSB first from 0. Each trial counts CALUP, CALDN, CALUP, CALDN and
@@ -103,7 +104,7 @@ listed below, in their order.
 | ref_clk | input | REF, 32 MHz |
 | rst_n | input | active-low reset, asserted asynchronously and released through two flops in each clock domain |
 | pre | input | PRE from the prescaler, up to about 127 MHz (the RANGE count at ff_cold) |
-| code[8:0] | output | 0 from reset, 462 for the RANGE count, the trial code of each count, then the searched CODE |
+| code[8:0] | output | 0 from reset, 440 for the RANGE count, the trial code of each count, then the searched CODE |
 | trim[5:0] | output | 32 from reset until the trim search, the trial TRIM of each sum, then the final TRIM |
 | range | output | 0 from reset, set by the RANGE count and held from then on |
 | calup | output | high in the first and third count of each sum |
@@ -330,7 +331,7 @@ In the four corner cases PRE comes from the real-number model with the parameter
 which are copies of the model.txt that `signoff sim signoff/modulator.toml model` wrote at each corner on this
 revision's sources (section 2.8). They must be renewed when a block changes. A second copy of the model steps
 through every code at both ranges and, after done, through every TRIM under CALUP and CALDN at the final code.
-RANGE must agree with the model's count at code 462, the code must be the one nearest 4.0 GHz at that range or its
+RANGE must agree with the model's count at code 440, the code must be the one nearest 4.0 GHz at that range or its
 neighbour within one count, each count must be the floor of fc / 3 MHz or one more, TRIM must be the one whose
 model sum, 2 (fc,up - fc,dn) / 3 MHz, lies nearest 350 or its neighbour, and the outputs must be those that the
 logic's own counts give.
@@ -338,7 +339,7 @@ logic's own counts give.
 In the other cases PRE comes from a scripted source whose period is exactly 16 us over the wanted count, and which
 takes up new settings 300 ns late. The idle count is 883 + 3 CODE / 2 at RANGE low and 1033 + 3 CODE / 2 at RANGE
 high. CALUP adds and CALDN subtracts half of 260 - 3 TRIM, so S = 520 - 6 TRIM. This base law leaves RANGE low
-(1576 counts at code 462) and ends at CODE 300 and TRIM 28. The cases are listed below. Every case passed in the
+(1543 counts at code 440) and ends at CODE 300 and TRIM 28. The cases are listed below. Every case passed in the
 logic bench run of 2026-12-21 on this revision (`signoff sim signoff/modulator.toml logic --corner tt`,
 failures = 0, unknown_outputs = 0, 3.0 minutes and 6.5 CPU-minutes with the four corner cases).
 
@@ -360,7 +361,7 @@ failures = 0, unknown_outputs = 0, 3.0 minutes and 6.5 CPU-minutes with the four
 | code_511_recount | the same law with the nearer step counting 511 as 1333: CODE 511, fault |
 | code_0_1334 | 1334 + CODE: CODE 0 at 1334 (1335 at CODE 1), fault |
 | code_0_1333 | 1333 + CODE: CODE 0 at 1333 (1334 at CODE 1), no fault |
-| range_1332, range_1333 | 1332 at code 462 sets RANGE (CODE 200); 1333 does not (CODE 300) |
+| range_1332, range_1333 | 1332 at code 440 sets RANGE (CODE 200); 1333 does not (CODE 300) |
 | trim_349_rising, trim_349_falling | S = 820 - 10 TRIM, with the trial at TRIM 48 summing 349 (pairs 170 then 179, and 179 then 170): bit dropped, TRIM 47 |
 | trim_351_rising, trim_351_falling | the same trial summing 351 (pairs 171 and 180): bit kept, TRIM 48 |
 | trim_nearer_tie | last sum 354 at TRIM 28 against 346 at 29: TRIM 28 |

@@ -10,7 +10,7 @@ therefore scales the centre frequency and the deviation alike. The fractional de
 degeneration RDEG to RU, both res_high_po, and by the ring's tuning exponent gamma, which a six-bit trim of RDEG
 absorbs. The calibration measures the deviation itself: the bias derives VLO = VREF / 2 and VHI = 3 VREF / 2 from
 RU, and the V-to-I's reference gate is switched to them while the carrier is counted. A RANGE input raises the
-ring's current per DAC unit by about 1.32, which widens the DAC's reach over the supply, temperature and process
+ring's current per DAC unit by about 1.7, which widens the DAC's reach over the supply, temperature and process
 range. A three-phase tripler combines the ring's phases into the carrier, and a resistively loaded cascode
 drives 50 ohm. A TSPC prescaler divides the ring by 16 for the calibration logic.
 
@@ -43,9 +43,10 @@ The analog top cell, llano_modulator, has the ports below, in this order.
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VREF | input | reference voltage, 0.40 V |
 | VSUB | input | subcarrier, 0.20 to 0.60 V; zero subcarrier is VSUB = VREF |
+| EN | input | high in use; low stops the ring at N1 high, N2 low, N3 high (the other blocks' standby is not built yet) |
 | CODE8 .. CODE0 | input | centre DAC code, full swing |
 | TRIM5 .. TRIM0 | input | deviation trim, full swing; a higher TRIM lowers the deviation |
-| RANGE | input | high raises the ring current per DAC unit by about 1.32 |
+| RANGE | input | high raises the ring current per DAC unit by about 1.7 (24/14 less the switch's drop) |
 | CALUP, CALDN | input | reference gate of the V-to-I to VLO or VHI; both low in use |
 | OUT | output | carrier into 150 fF of pad and an AC-coupled 50 ohm |
 | PRE | output | ring frequency / 16 (fc / 48), full swing into one sky130_fd_sc_hd input |
@@ -88,7 +89,7 @@ Calibration runs at zero subcarrier after every reset. The logic waits 128 REF c
 then runs the sequence below. A count is the number of PRE cycles in 512 REF cycles, fc / 3 MHz, 1333.3 at 4.0 GHz,
 and saturates at 4095. Each count waits 16 REF cycles after its settings are applied.
 
-1. One count at CODE 462 with RANGE low. A count below 1333 sets RANGE.
+1. One count at CODE 440 with RANGE low. A count below 1333 sets RANGE.
 2. One successive-approximation search of CODE, MSB first, keeping a bit while the count is at most 1333, then the
    nearer of CODE and CODE + 1 to 1333.3 counts.
 3. A successive-approximation search of TRIM, MSB first from 0. Each trial counts with CALUP, CALDN, CALUP and
@@ -128,7 +129,7 @@ section 14.
 | In-band ripple | central 80 % of the -10 dB span | 0.87 | 1.08 | 0.71 | 2.25 | 3 dB | model |
 | Model error | largest of five levels | 3.03 | 2.95 | 3.07 | 4.49 | 10 MHz | model and extracted |
 | CODE | searched by the logic | 295 | 303 | 184 | 467 | 128 to 470 | model |
-| RANGE | set by the count at CODE 462 | 0 | 1 | 0 | 1 | | model |
+| RANGE | set by the count at CODE 440 | 0 | 1 | 0 | 1 | | model |
 | TRIM | searched on the measured deviation | 18 | 13 | 22 | 0 (fault) | | model |
 | UNIT pole | code 511 | 33.0 | 32.4 | 33.2 | 25.2 | 25 MHz at least | schematic |
 | Modulation path pole | VSUB to the ring current, code 511 | 22.9 | 22.1 | 23.3 | 17.2 | | schematic |

@@ -314,3 +314,53 @@ that are not kept in the project), at the corner given.
   +200 mV and 4.5 MHz low at -200 mV (modulator bench at ss_hot). Each F table now ends with code 511 at
   VREF + 200 mV and TRIM 0, and the largest error of the five levels fell to 4.49 MHz at ss_hot, with tt unchanged
   at 3.03 MHz (modulator bench, signoff sim at ss_hot and tt).
+
+## 12 Ring tuning law at the slow, hot end
+
+- **Where T0 came from.** The ring's law F = 1 / (T0 + k / I) gives gamma = 1 - F T0, so at 1.333 GHz each
+  picosecond of T0 costs 0.0013 of gamma. The landed drawn ring read T0 = 497 ps (gamma 0.338 at 1.987 mA) at
+  ss_hot. Each cause was priced on its extracted netlist with one group of devices or capacitors changed, the
+  current searched again for 1.333 GHz and gamma read from runs 3 % either side (ring bench deck in plain ngspice,
+  RANGE low). The causes overlap, so the prices do not add up.
+
+  | Change at ss_hot | T0, ps | Change, ps | IRING, mA |
+  |---|---|---|---|
+  | Landed ring | 497 | | 1.99 |
+  | Both starvers ideal (50 mV knee, no device charge on P and Q) | 236 | -261 | 1.33 |
+  | Top starvers ideal | 312 | -185 | 1.41 |
+  | Bottom starvers ideal | 317 | -180 | 1.45 |
+  | Both ideal, the starvers' P and Q charge put back (15 and 8 fF) | 265 | -232 | 1.25 |
+  | Both ideal with a 0.3 V knee | 381 | -116 | 2.15 |
+  | Taps at half size | 442 | -55 | 1.46 |
+  | Node wiring removed (13.7 to 14.4 fF each) | 406 | -91 | 1.19 |
+  | 10 fF added on each node | 563 | +66 | 2.84 |
+  | Helpers removed | 470 | -27 | 1.80 |
+  | NMOS switches twice as wide | 442 | -55 | 2.03 |
+  | PMOS switches at half width | 582 | +85 | 1.97 |
+  | PMOS switches 1.5 times as wide | 498 | +1 | 2.52 |
+  | lvt PMOS switches replaced by pfet_01v8 w=16 l=0.15 | 387 | -110 | 1.19 |
+  | NMOS starvers alone (PMOS switches on VDD) | | gamma 0.312, phase error 3.17 ps | 0.75 |
+  | PMOS starvers alone (NMOS switches on VSS) | | gamma 0.383, phase error 2.09 ps | 0.95 |
+
+  The starvers' headroom is the largest part. At ss_hot, 1.7 V, each stage carries about 1 mA, and the starver
+  leaves saturation for part of each edge, where its current falls with the output and no longer scales with
+  IRING. Each femtofarad on a node costs about 6.6 ps, because a lighter node needs less current for 1.333 GHz
+  and so keeps the starvers saturated longer. The lvt PMOS switch (w=16, l=0.35) is the largest gate on each node
+  after the taps, and the standard-threshold device at l=0.15 carries the same current with half the gate area.
+  Starving one side alone leaves the other side's edges outside the law and gave both a lower gamma and a larger
+  phase error.
+- **Wider starvers started worse.** Starvers and diode 1.5 and 2 times as wide (same finger count) gained 13 to
+  25 ps of T0 in schematic runs, but their charge on P and Q adds the phase lead that holds the mid-rail state,
+  and the ring no longer started from its operating point at ff_hot at half its 1.333 GHz current, even with
+  helpers 3.5 times as wide. They were not kept.
+- **Short PMOS switches widen the current spread.** With pfet_01v8 switches the ring needs 1.82 mA for 1.333 GHz
+  at ss_cold and 0.94 mA at ff_cold (schematic with the old ring's node wiring), a ratio of 1.96 against 1.64 for
+  the lvt switches, because the standard threshold moves more with process and temperature. Hybrids of lvt and
+  standard fingers kept the spread near 1.64 but read gamma 0.43 to 0.45 at ss_hot. RANGE therefore switches 10
+  of the 24 diode units (a factor of 24/14), and the RANGE count moves from code 462 to 440, so that the highest
+  code at RANGE low and the lowest at RANGE high both keep about 20 codes inside the window.
+- **Helpers against gamma.** The short PMOS switches leave the mid-rail state at ff_hot stable at low current.
+  With the old helpers the ring started from its operating point only above about 0.75 of its 1.333 GHz current,
+  and the lowest code asks for about 0.5. Helpers 2.5 times as wide started it down to 0.55, and 3.5 times as wide
+  down to 0.45 (9.6 ns), at a cost of about 25 ps of T0 at ss_hot (schematic, gamma 0.453 against 0.478). The
+  3.5-times helpers were kept, because a ring that holds at mid-rail stops the calibration.
