@@ -26,7 +26,7 @@ set nwTop       5.8
 set nRingTop    6.8
 set pwBottom    10.0
 set pStrap      [expr {$pwBottom + 4.4}]
-set psBottom    [expr {$pwBottom + 4.8}]
+set psBottom    [expr {$pwBottom + 4.85}]
 set vddRail     [expr {$psBottom + 5.0}]
 set vssLine     2.0
 set vddLine     [expr {$psBottom + 2.0}]
@@ -104,12 +104,19 @@ proc tag {text layer x y} {
 # below it by the gate extension or by the poly contact row. The last two
 # arguments give the metal1 cover of the even and odd columns in percent of
 # the column, held at the bottom with + and at the top with -.
+#
+# Below 0.26 um the generator puts the gate contacts of a multi-finger
+# device on alternate sides, finger 0 at the bottom. Such a device gets no
+# gate metal from the generator. A poly bar joins the fingers on the pads
+# side, and mcon is added on that side's pads only, so that source and drain
+# metal1 can pass over the other side's pads.
 
 proc device {name type w l nf pads x y {evenVia 100} {oddVia 100}} {
     global dev internalPerUm
     set pmos [string match p* $type]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
     set mx [expr {$pmos ? 0.18 : 0.0}]
-    if {$pads eq "top"} {
+    if {$pads eq "top" && !$alternate} {
         set my [expr {$pmos ? 0.31 : 0.13}]
     } else {
         set my [expr {$pmos ? 0.5 : 0.44}]
@@ -122,6 +129,7 @@ proc device {name type w l nf pads x y {evenVia 100} {oddVia 100}} {
     set p [dict merge $p [dict create w $w l $l nf $nf guard 0 \
         topc [expr {$pads eq "top"}] botc [expr {$pads eq "bottom"}] \
         viadrn $evenVia viasrc $oddVia]]
+    if {$alternate} { dict set p viagate 0 }
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
 
     set b [box values]
@@ -130,6 +138,16 @@ proc device {name type w l nf pads x y {evenVia 100} {oddVia 100}} {
     set pad [expr {$pads eq "top" ? $y + $w + $gap + 0.115 : $y - $gap - 0.115}]
     set dev($name) [dict create x $x y $y w $w nf $nf pad $pad \
         pitch [expr {($width - 0.29) / $nf}] half [expr {max($l - 0.04, 0.29) / 2}]]
+
+    if {$alternate} {
+        set near [expr {$pads eq "top" ? $y + $w + 0.11 : $y - 0.11}]
+        set far  [expr {$pads eq "top" ? $pad + 0.165 : $pad - 0.165}]
+        rect poly [expr {[gate $name 0] - 0.165}] $near [expr {[gate $name [expr {$nf - 1}]] + 0.165}] $far
+        for {set i [expr {$pads eq "top"}]} {$i < $nf} {incr i 2} {
+            rect mcon [expr {[gate $name $i] - 0.085}] [expr {$pad - 0.085}] \
+                      [expr {[gate $name $i] + 0.085}] [expr {$pad + 0.085}]
+        }
+    }
 }
 
 proc field {name key} {
@@ -246,29 +264,31 @@ proc ring {x0 y0 x1 y1 tap contact metalSides} {
 #------------------------------------------------------------------------------
 # Ring stage
 #------------------------------------------------------------------------------
-# Switch rows, left to right: helper, switch, input spine, output spine, tap,
-# tap spine. The input spine sits on the switches' last gate, next to the
-# output spine, so that the node tracks need span only two pitches and the
-# spine gaps. The tap spine lies right of the tap's output, away from the
-# output spine, because in two columns the two carry different nodes. Placed
-# between them it added 0.6 fF between N2 and N3 and 2.4 ps of phase error.
-# Source and drain columns keep only the metal1 stub that their via or strap
-# needs, at the end facing it: full-height metal1 beside the gates and the
-# next columns loads each ring node by about 3 fF more.
+# Switch rows, left to right: standby device, helper, switch, input spine,
+# output spine, tap, tap spine. The input spine sits on the switches' last
+# gate, next to the output spine, so that the node tracks need span only two
+# pitches and the spine gaps. The tap spine lies right of the tap's output,
+# away from the output spine, because in two columns the two carry different
+# nodes. Placed between them it added 0.6 fF between N2 and N3 and 2.4 ps of
+# phase error. Source and drain columns keep only the metal1 stub that their
+# via or strap needs, at the end facing it: full-height metal1 beside the
+# gates and the next columns loads each ring node by about 3 fF more.
+# The standby gates of XKE and XKH share a spine at the left of the column,
+# which the top cell ties to EN or to VDD, so that the three columns are
+# drawn alike.
 
 load llano_ring_stage
 device XNS  nfet_01v8     2    0.5  12 bottom 0.3 $nsBottom 27 -27
-device XKN  nfet_01v8     0.84 0.5  1  top    0.3 [expr {$nwTop - 0.84}] 100 -1
-set x [expr {[rightEdge XKN] + 0.8}]
-foreach name {XNWA XNWB XNWC} {
-    device $name nfet_01v8_lvt 2 0.15 1 top $x $nwBottom +30 -1
-    set x [expr {[rightEdge $name] + 0.6}]
-}
-set pinIn [gate XNWC 0]
+device XKE  nfet_01v8     2    0.15 2  top    0.3 $nwBottom +60 -30
+device XKN  nfet_01v8     1.47 0.5  2  top    [expr {[rightEdge XKE] + 0.3}] [expr {$nwTop - 1.47}] +50 -1
+device XNW  nfet_01v8_lvt 2    0.15 6  top    [expr {[rightEdge XKN] + 0.3}] $nwBottom +30 -1
+set pinIn [gate XNW 5]
+set pinEnable [gate XKE 1]
 
 device XPS  pfet_01v8_lvt 4    0.35 12 top    0.3 $psBottom 15 +15
-device XKP  pfet_01v8     0.84 0.5  1  bottom 0.3 $pwBottom 100 +1
-device XPW  pfet_01v8_lvt 4    0.35 4  bottom [expr {$pinIn - 0.145 - 3.5 * 0.64}] $pwBottom -15 +1
+device XKH  pfet_01v8     0.42 0.15 1  bottom [expr {$pinEnable - 0.365}] $pwBottom
+device XKP  pfet_01v8     1.47 0.5  2  bottom [expr {[rightEdge XKH] + 0.3}] $pwBottom -40 +1
+device XPW  pfet_01v8     4    0.15 5  bottom [expr {$pinIn - 0.145 - 4.5 * [field XNW pitch]}] $pwBottom -15 +1
 set pinOut [expr {$pinIn + 1.045}]
 set x [expr {$pinOut + 0.72}]
 device XTN  nfet_01v8     2    0.3  2  top    $x $nwBottom +27 -1
@@ -282,30 +302,32 @@ toline XNS [evens 12] $vssLine $vssLine
 toline XPS [evens 12] $vddLine $vddLine
 torail XNS [odds 12] $qStrap
 torail XPS [odds 12] $pStrap
-torail XNWA 0 $qStrap
-torail XNWB 0 $qStrap
-torail XNWC 0 $qStrap
-torail XPW [evens 4] $pStrap
+torail XNW [evens 6] $qStrap
+torail XPW [evens 5] $pStrap
 hbar m1 $qStrap [sd XNS 1] [sd XNS 11] 0.15
 hbar m1 $pStrap [sd XPS 1] [sd XPS 11] 0.15
 
-# helpers and taps to the supply lines
+# helper sources and taps to the supply lines
 set yN [expr {$nwTop - 0.23}]
 set yP [expr {$pwBottom + 0.23}]
-toline XKN 0 $yN $vssLine
-toline XKP 0 $yP $vddLine
+hbar m1 [expr {$nwTop - 1.2}] [sd XKE 0] [sd XKN 2]
+toline XKE 1 [expr {$nwTop - 0.3}] $vssLine
+toline XKH 0 $yP $vddLine
+toline XKP {0 2} [expr {$pwBottom + 1.22}] $vddLine
 toline XTN {0 2} [expr {$nwBottom + 0.3}] $vssLine
 toline XTP {0 2} [expr {$pwBottom + 2.65}] $vddLine
 
 # switch drains onto the output straps
 hbar m2 $yN [sd XKN 1] $pinOut
-hbar m2 $yP [sd XKP 1] $pinOut
-foreach name {XKN XNWA XNWB XNWC} { via1 [sd $name 1] $yN }
+hbar m2 $yP [sd XKH 1] $pinOut
+via1 [sd XKN 1] $yN
+tovia XNW [odds 6] $yN
+via1 [sd XKH 1] $yP
 via1 [sd XKP 1] $yP
-tovia XPW [odds 4] $yP
+tovia XPW [odds 5] $yP
 
 # gates
-gatebar XKN XNWC
+gatebar XKN XNW
 gatebar XKP XPW
 foreach name {XTN XTP} {
     set y [field $name pad]
@@ -314,8 +336,11 @@ foreach name {XTN XTP} {
 }
 
 # spines across the channel
-vbar m2 $pinIn [field XNWC pad] [field XPW pad]
-via1 $pinIn [field XNWC pad] h
+vbar m2 $pinEnable [field XKE pad] [field XKH pad]
+via1 $pinEnable [field XKE pad] h
+via1 $pinEnable [field XKH pad] h
+vbar m2 $pinIn [field XNW pad] [field XPW pad]
+via1 $pinIn [field XNW pad] h
 via1 $pinIn [field XPW pad] h
 vbar m2 $pinOut $yN $yP
 vbar m2 $pinTapIn [field XTN pad] [field XTP pad]
@@ -346,20 +371,21 @@ set dummyWidth [expr {[rightEdge XDSN] + 0.8}]
 # Top cell: bias mirrors
 #------------------------------------------------------------------------------
 # The diode row holds a dummy pair, the 24 diode units, the NMOS diode's
-# mirror and a dummy pair. The diode's drains are its even columns, so that
-# the switched units (columns 6, 12 and 18) sit symmetrically about the
-# centre. The range switch lies under the diode row, and its two nets climb
+# mirror and a dummy pair. The diode's drains are its even columns, and the
+# switched units take columns 4, 8, 12, 16 and 20, two fingers each, so that
+# they sit symmetrically about the centre. The range switch spans the diode
+# row from below, and its two nets climb
 # over the VDD line on metal3. NBIAS runs on metal1 from the mirror's drains
 # down past the NMOS diode to the bottom starvers' gate row.
 
 load llano_ring
-set switched {6 12 18}
+set switched {4 8 12 16 20}
 device XDDL     pfet_01v8_lvt 4 0.35 2  top 1.0 $psBottom
 device XPDIODE  pfet_01v8_lvt 4 0.35 24 top [expr {[rightEdge XDDL] + 0.5}] $psBottom
 device XPMIRROR pfet_01v8_lvt 4 0.35 4  top [expr {[rightEdge XPDIODE] + 0.8}] $psBottom
 device XDDR     pfet_01v8_lvt 4 0.35 2  top [expr {[rightEdge XPMIRROR] + 0.8}] $psBottom
 device XNDIODE  nfet_01v8     2 0.5  4  top [field XPMIRROR x] $nsBottom
-device XPRANGE  pfet_01v8_lvt 4 0.35 16 bottom [field XPDIODE x] $pwBottom
+device XPRANGE  pfet_01v8_lvt 4 0.35 24 bottom [field XPDIODE x] $pwBottom
 
 gatebar XPDIODE XPMIRROR
 gatebar XNDIODE XNDIODE
@@ -388,8 +414,8 @@ via1 [sd XPDIODE 2] [field XPDIODE pad] h
 # range switch: sources on IRSW, drains on IRING, each to its diode strap
 set yLow  [expr {$pwBottom + 1.0}]
 set yHigh [expr {$pwBottom + 3.0}]
-strap XPRANGE [evens 16] $yLow
-strap XPRANGE [odds 16] $yHigh
+strap XPRANGE [evens 24] $yLow
+strap XPRANGE [odds 24] $yHigh
 riser [sd XPDIODE 7]  $yLow  $ySwitch
 riser [sd XPDIODE 12] $yHigh $yDiode
 
@@ -426,6 +452,17 @@ for {set k 0} {$k < 3} {incr k} {
     set y [expr {$pwBottom - 0.6}]
     rect m2 [expr {$x + $pinTap - 0.14}] [expr {$y - 0.2}] [expr {$x + $pinTap + 0.14}] [expr {$y + 0.2}]
     tag [lindex $tapPort $k] metal2 [expr {$x + $pinTap}] $y
+
+    # standby gates: EN in the first column, VDD through XKH's source after it
+    if {$k == 0} {
+        rect m2 [expr {$x + $pinEnable - 0.14}] [expr {$y - 0.2}] [expr {$x + $pinEnable + 0.14}] [expr {$y + 0.2}]
+        tag EN metal2 [expr {$x + $pinEnable}] $y
+    } else {
+        set source [expr {$x + [sd XKH 0]}]
+        set pad [field XKH pad]
+        rect m1 [expr {$source - 0.115}] [expr {$pad - 0.115}] [expr {$x + $pinEnable}] [expr {$pad + 0.115}]
+        rect m1 [expr {$source - 0.115}] [expr {$pad - 0.115}] [expr {$source + 0.115}] [expr {$yP + 0.1}]
+    }
 }
 
 #------------------------------------------------------------------------------
