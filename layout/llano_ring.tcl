@@ -295,7 +295,7 @@ device XTN  nfet_01v8     2    0.3  2  top    $x $nwBottom +27 -1
 device XTP  pfet_01v8     3    0.3  2  bottom $x $pwBottom -18 +1
 set pinTap [sd XTP 1]
 set pinTapIn [expr {[sd XTP 2] + 0.65}]
-set pitch [expr {max($pinTapIn + 0.635, [rightEdge XNS] + 0.5)}]
+set pitch [expr {max($pinTapIn + 0.3, [rightEdge XNS] + 0.5)}]
 
 # starvers: sources to the supply lines, drains on metal1 to the P and Q straps
 toline XNS [evens 12] $vssLine $vssLine
