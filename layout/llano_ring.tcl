@@ -17,6 +17,8 @@ set internalPerUm [lindex [box values] 2]
 # middle track couples to both others, about 1 fF more than the outer two,
 # and the phase row reads about 1 ps for it, while shields would load every
 # node with more than they remove. The stage's width sets the pitch.
+# The top starvers sit 4.85 um over the PMOS switch row, which leaves poly
+# spacing between their gates and the switch's upper gate contacts.
 
 set vssRail     0.0
 set nsBottom    1.0
@@ -307,7 +309,7 @@ torail XPW [evens 5] $pStrap
 hbar m1 $qStrap [sd XNS 1] [sd XNS 11] 0.15
 hbar m1 $pStrap [sd XPS 1] [sd XPS 11] 0.15
 
-# helper sources and taps to the supply lines
+# helper sources onto K, standby and tap sources to the supply lines
 set yN [expr {$nwTop - 0.23}]
 set yP [expr {$pwBottom + 0.23}]
 hbar m1 [expr {$nwTop - 1.2}] [sd XKE 0] [sd XKN 2]
