@@ -280,17 +280,17 @@ proc ring {x0 y0 x1 y1 tap contact metalSides} {
 # drawn alike.
 
 load llano_ring_stage
-device XNS  nfet_01v8     2    0.5  12 bottom 0.3 $nsBottom 27 -27
-device XKE  nfet_01v8     2    0.15 2  top    0.3 $nwBottom +60 -30
-device XKN  nfet_01v8     1.47 0.5  2  top    [expr {[rightEdge XKE] + 0.3}] [expr {$nwTop - 1.47}] +50 -1
-device XNW  nfet_01v8_lvt 2    0.15 6  top    [expr {[rightEdge XKN] + 0.3}] $nwBottom +30 -1
-set pinIn [gate XNW 5]
+device XNS  nfet_01v8     2    0.35 12 bottom 0.3 $nsBottom 27 -27
+device XKE  nfet_01v8     2    0.15 2  top    0.3 $nwBottom +60 -5
+device XKN  nfet_01v8     0.84 0.5  1  top    [expr {[rightEdge XKE] + 0.3}] [expr {$nwTop - 0.84}] +50 -1
+device XNW  nfet_01v8_lvt 2    0.2  8  top    [expr {[rightEdge XKN] + 0.3}] $nwBottom +30 -1
+set pinIn [gate XNW 7]
 set pinEnable [gate XKE 1]
 
 device XPS  pfet_01v8_lvt 4    0.35 12 top    0.3 $psBottom 15 +15
-device XKH  pfet_01v8     0.42 0.15 1  bottom [expr {$pinEnable - 0.365}] $pwBottom
-device XKP  pfet_01v8     1.47 0.5  2  bottom [expr {[rightEdge XKH] + 0.3}] $pwBottom -40 +1
-device XPW  pfet_01v8     4    0.15 5  bottom [expr {$pinIn - 0.145 - 4.5 * [field XNW pitch]}] $pwBottom -15 +1
+device XKH  pfet_01v8     1    0.15 1  bottom [expr {$pinEnable - 0.365}] $pwBottom
+device XKP  pfet_01v8     0.84 0.5  1  bottom [expr {[rightEdge XKH] + 0.3}] $pwBottom -40 +1
+device XPW  pfet_01v8     4    0.15 5  bottom [expr {$pinIn - 0.145 - 4.5 * ([field XNW pitch] - 0.05)}] $pwBottom -15 +1
 set pinOut [expr {$pinIn + 1.045}]
 set x [expr {$pinOut + 0.72}]
 device XTN  nfet_01v8     2    0.3  2  top    $x $nwBottom +27 -1
@@ -304,7 +304,7 @@ toline XNS [evens 12] $vssLine $vssLine
 toline XPS [evens 12] $vddLine $vddLine
 torail XNS [odds 12] $qStrap
 torail XPS [odds 12] $pStrap
-torail XNW [evens 6] $qStrap
+torail XNW [evens 8] $qStrap
 torail XPW [evens 5] $pStrap
 hbar m1 $qStrap [sd XNS 1] [sd XNS 11] 0.15
 hbar m1 $pStrap [sd XPS 1] [sd XPS 11] 0.15
@@ -312,10 +312,10 @@ hbar m1 $pStrap [sd XPS 1] [sd XPS 11] 0.15
 # helper sources onto K, standby and tap sources to the supply lines
 set yN [expr {$nwTop - 0.23}]
 set yP [expr {$pwBottom + 0.23}]
-hbar m1 [expr {$nwTop - 1.2}] [sd XKE 0] [sd XKN 2]
-toline XKE 1 [expr {$nwTop - 0.3}] $vssLine
+hbar m1 [expr {$nwTop - 0.76}] [sd XKE 0] [sd XKN 0] 0.14
+toline XKE 1 [expr {$nwTop - 0.2}] $vssLine
 toline XKH 0 $yP $vddLine
-toline XKP {0 2} [expr {$pwBottom + 1.22}] $vddLine
+toline XKP 0 [expr {$pwBottom + 0.7}] $vddLine
 toline XTN {0 2} [expr {$nwBottom + 0.3}] $vssLine
 toline XTP {0 2} [expr {$pwBottom + 2.65}] $vddLine
 
@@ -323,7 +323,7 @@ toline XTP {0 2} [expr {$pwBottom + 2.65}] $vddLine
 hbar m2 $yN [sd XKN 1] $pinOut
 hbar m2 $yP [sd XKH 1] $pinOut
 via1 [sd XKN 1] $yN
-tovia XNW [odds 6] $yN
+tovia XNW [odds 8] $yN
 via1 [sd XKH 1] $yP
 via1 [sd XKP 1] $yP
 tovia XPW [odds 5] $yP
@@ -358,7 +358,7 @@ via1 $pinTap $yP
 # One column at each end of the row, each device shorted to its supply.
 
 load llano_ring_dummy
-device XDSN nfet_01v8     2 0.5  2 top    0.3 $nsBottom
+device XDSN nfet_01v8     2 0.35 2 top    0.3 $nsBottom
 device XDTN nfet_01v8     2 0.3  2 top    0.3 $nwBottom
 device XDTP pfet_01v8     3 0.3  2 bottom 0.3 $pwBottom
 device XDSP pfet_01v8_lvt 4 0.35 2 bottom 0.3 $psBottom
@@ -386,7 +386,7 @@ device XDDL     pfet_01v8_lvt 4 0.35 2  top 1.0 $psBottom
 device XPDIODE  pfet_01v8_lvt 4 0.35 24 top [expr {[rightEdge XDDL] + 0.5}] $psBottom
 device XPMIRROR pfet_01v8_lvt 4 0.35 4  top [expr {[rightEdge XPDIODE] + 0.8}] $psBottom
 device XDDR     pfet_01v8_lvt 4 0.35 2  top [expr {[rightEdge XPMIRROR] + 0.8}] $psBottom
-device XNDIODE  nfet_01v8     2 0.5  4  top [field XPMIRROR x] $nsBottom
+device XNDIODE  nfet_01v8     2 0.35 4  top [field XPMIRROR x] $nsBottom
 device XPRANGE  pfet_01v8_lvt 4 0.35 24 bottom [field XPDIODE x] $pwBottom
 
 gatebar XPDIODE XPMIRROR
