@@ -269,7 +269,7 @@ and the power steps are not built yet and stand on signoff/pending.
        falling mid-calibration keeps a half calibration; the logic's clock exceeds 10 uW; self-heating after
        wake-up; ss_hot reads -12.04 dBm; two end rules at TRIM 0 overlapped.
      - minor
-     - 1.1 % budgeted; RANGE decided at code 462; recentring by the ring's diode share, RU unchanged; the zero
+     - 1.1 % budgeted; RANGE decided at code 462 (code 440 since the ring's redesign); recentring by the ring's diode share, RU unchanged; the zero
        rule takes precedence over the end rule. The prescaler keepers, EN, the logic's standby and self-heating
        come with standby (not built).
      - logic bench cases ``range_1332``, ``range_1333``, ``trim_flat``, ``trim_end_0``; search tests
@@ -358,24 +358,26 @@ ss_hot. Every finding below was taken into the plan.
        F = 1 / (T0 + k / I), and the drawn ring's phase error follows (1 - gamma) / gamma.
      - serious
      - Gamma of 0.48 or more at every corner and crossing, nonlinearity budget 2.6 %; the ring's configuration
-       takes ss_hot. The ring's redesign is not built yet.
-     - ``nonlinearity`` row at four corners; ``phase_error`` row (ring configuration) at four corners; modulator
-       bench figure ``gamma``; signoff/pending (``ring_tuning_law``)
+       takes ss_hot. The redesigned ring (short PMOS switches, NMOS switches at l=0.2, bottom starvers at
+       l=0.35) reads gamma 0.498 at ss_hot at its 1.333 GHz current.
+     - ``gamma`` and ``phase_error`` rows (ring configuration) at four corners; ``nonlinearity`` row at four
+       corners; ``make crossings`` for the crossings
    * - G2
      - The levers on T0 pull against each other: undoing the doubled taps returns the 24.8 dB spur, wider switches
        add load, wider starvers add junction, and weaker helpers remove the cure of the ff_hot mid-rail state.
      - serious
-     - Each lever priced in picoseconds of T0 from ring runs at ss_hot before the layout changes; the helpers kept
-       when the starvers widen; a start from the operating point with a small nudge on every attempt. Not built
-       yet.
-     - signoff/pending (``ring_tuning_law``); ``spurs_mismatch`` row
+     - Each lever priced in picoseconds of T0 from ring runs at ss_hot (failure log, section 12); wider starvers
+       rejected because they held the mid-rail state; the helpers kept at their size, with NMOS switches at l=0.2
+       for the gain at mid-rail; a start from the operating point with about 1 mV on N1 at the lowest and highest
+       ring current.
+     - ``ring_start`` row (start deck) at four corners; ``spurs_mismatch`` row; carrier bench worst spur
    * - G3
      - At the real passives the code window is at its ends: ss_hot searches CODE 467 at RANGE 1 and ff_cold with
        low passives 131, with about 9 codes of mismatch spread either way.
      - serious
-     - Both ends to be held with the mismatch spread, RANGE widened and the codes recentred if the new ring does
-       not bring both inside. Not built yet.
-     - ``code_window`` row at four corners; ``make crossings``; signoff/pending (``code_window_ends``)
+     - RANGE switches 10 of the 24 diode units (24/14) and the RANGE count moves to code 440, so the highest code at
+       RANGE low and the lowest at RANGE high keep about 20 codes inside the window.
+     - ``code_window`` row at four corners; the modulator bench at ff_cold with low passives; ``make crossings``
    * - G4
      - The CPU budget did not fit what the benches simulate, about 260 core-minutes and 36 minutes of wall time.
      - serious
@@ -385,14 +387,17 @@ ss_hot. Every finding below was taken into the plan.
    * - G5
      - The order of work changed the ring's helpers twice, once for the tuning law and once for standby.
      - serious
-     - The ring's standby is designed and drawn with the ring's redesign. Not built yet.
-     - signoff/pending (``standby``, ``ring_tuning_law``)
+     - The ring's standby (a NAND helper with EN in the first stage, matching devices in the other two) is
+       designed and drawn with the ring's redesign. The other blocks' standby is not built yet.
+     - ``rest_state`` row (ring configuration) at four corners; signoff/pending (``standby``)
    * - G6
      - Minor: the ring bench's fixed bias resistor runs the ring far from its 4.0 GHz current at ss_hot; nine levels
        read about 1.2 times five; the carrier power is lowest at ss, 1.7 V, 85 C with low resistors; the V-to-I
        adds up to 0.18 %; no row holds the DAC units' headroom at ss_hot with RANGE high; a ring without a kick
        stayed near mid-rail for more than 20 ns at one hot, low-supply setting under CALDN.
      - minor
-     - The crossing ss_hot_low_passives is added to ``make crossings``. The ring bench at the 1.333 GHz current, the
-       DAC headroom row and the start from the operating point are not built yet.
-     - ``make crossings``; signoff/pending (``ring_bench_current``, ``dac_headroom``)
+     - The crossing ss_hot_low_passives is added to ``make crossings``. The ring bench searches the current for
+       1.333 GHz at each corner and RANGE setting; a DAC headroom row at N = 767 with RANGE high; a start deck from
+       the operating point.
+     - ring bench ``gamma`` and ``phase_error``; ``dac_unit_headroom`` row (bias bench); ``ring_start`` row;
+       ``make crossings``

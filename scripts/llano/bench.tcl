@@ -265,13 +265,24 @@ proc ::llano::bench::ring_frequency {sessionName node name} {
     variable trialStop
     variable trialFrom
     set file [file join [dict get $settings dir] $name.txt]
-    ::llano::spice::command session [join [list \
-        "tran 2p [format %g $trialStop] 0 5p" \
-        "wrdata $file v($node)" \
-    ] \n]
-    set waves [::llano::measure::read_columns $file]
     set level [expr {[dict get $settings vdd] / 2.0}]
-    return [::llano::measure::frequency [dict get $waves time] [dict get $waves v($node)] $level $trialFrom]
+
+    # A ring under about 450 MHz, at the lowest codes of the slow corners,
+    # runs again three times as long.
+    foreach stop [list $trialStop [expr {3 * $trialStop}]] {
+        ::llano::spice::command session [join [list \
+            "tran 2p [format %g $stop] 0 5p" \
+            "wrdata $file v($node)" \
+        ] \n]
+        set waves [::llano::measure::read_columns $file]
+        if {![catch {::llano::measure::frequency [dict get $waves time] [dict get $waves v($node)] $level $trialFrom} hz]} {
+            return $hz
+        }
+        if {![string match "*three rising crossings*" $hz]} {
+            error $hz
+        }
+    }
+    error $hz
 }
 
 # Carrier in Hz at a code, range, trim and reference-gate setting, from a

@@ -154,9 +154,11 @@ that are not kept in the project), at the corner given.
   via1 boxes 0.6 um tall lacked end enclosure and are 0.64 um. Separate n-wells of each PMOS in the ring's stage
   cell broke the well spacing; one well covers the stage. The driver's OUT label sat over a via array and was taken
   to the via layer; it sits on bare metal1.
-- **Generator finger layout.** The kit's generator alternates the gate contacts of multi-finger l = 0.15 devices,
-  so the ring's NMOS switches (w=6) are drawn as three single fingers and its PMOS switches (w=16) as four fingers;
-  LVS merges them. Short contact stubs over the source and drain strips disconnected devices, because the
+- **Generator finger layout.** The kit's generator alternates the gate contacts of multi-finger devices shorter
+  than 0.26 um. The first ring drew its NMOS switches as single fingers for that reason. The redesigned ring draws
+  its short switches and the standby series device as multi-finger devices, joins their gates with a poly bar on
+  the channel side and contacts that side only, because single fingers widened each stage by 2 to 2.5 um and
+  added drain columns to every node. Short contact stubs over the source and drain strips disconnected devices, because the
   generator's drain setting covers the even columns and its source setting the odd ones; the script maps them.
 
 ## 6 Testbench slips
@@ -349,18 +351,40 @@ that are not kept in the project), at the corner given.
   after the taps, and the standard-threshold device at l=0.15 carries the same current with half the gate area.
   Starving one side alone leaves the other side's edges outside the law and gave both a lower gamma and a larger
   phase error.
+- **Short PMOS switches widen the current spread.** With pfet_01v8 switches and the old NMOS switches the ring
+  needed 1.82 mA for 1.333 GHz at ss_cold and 0.94 mA at ff_cold (schematic with the old ring's node wiring), a
+  ratio of 1.96 against 1.64 for the lvt switches, because the standard threshold moves more with process and
+  temperature. Hybrids of lvt and standard fingers kept the spread near 1.64 but read gamma 0.43 to 0.45 at
+  ss_hot. The NMOS switches at l=0.2 (below) load every corner alike and bring the ratio of the drawn ring back to
+  1.58 (2.25 mA at ss_cold, 1.43 mA at ff_hot, RANGE low). RANGE now switches 10 of the 24 diode units (24/14,
+  1.65 to 1.69 with the switch's drop), and the RANGE count moves from code 462 to 440, so that the highest code
+  at RANGE low and the lowest at RANGE high both keep about 20 codes inside the window.
 - **Wider starvers started worse.** Starvers and diode 1.5 and 2 times as wide (same finger count) gained 13 to
   25 ps of T0 in schematic runs, but their charge on P and Q adds the phase lead that holds the mid-rail state,
-  and the ring no longer started from its operating point at ff_hot at half its 1.333 GHz current, even with
-  helpers 3.5 times as wide. They were not kept.
-- **Short PMOS switches widen the current spread.** With pfet_01v8 switches the ring needs 1.82 mA for 1.333 GHz
-  at ss_cold and 0.94 mA at ff_cold (schematic with the old ring's node wiring), a ratio of 1.96 against 1.64 for
-  the lvt switches, because the standard threshold moves more with process and temperature. Hybrids of lvt and
-  standard fingers kept the spread near 1.64 but read gamma 0.43 to 0.45 at ss_hot. RANGE therefore switches 10
-  of the 24 diode units (a factor of 24/14), and the RANGE count moves from code 462 to 440, so that the highest
-  code at RANGE low and the lowest at RANGE high both keep about 20 codes inside the window.
-- **Helpers against gamma.** The short PMOS switches leave the mid-rail state at ff_hot stable at low current.
-  With the old helpers the ring started from its operating point only above about 0.75 of its 1.333 GHz current,
-  and the lowest code asks for about 0.5. Helpers 2.5 times as wide started it down to 0.55, and 3.5 times as wide
-  down to 0.45 (9.6 ns), at a cost of about 25 ps of T0 at ss_hot (schematic, gamma 0.453 against 0.478). The
-  3.5-times helpers were kept, because a ring that holds at mid-rail stops the calibration.
+  and the ring no longer started from its operating point at ff_hot at half its 1.333 GHz current. They were not
+  kept.
+- **The short PMOS switches' mid-rail state.** A stronger PMOS switch at mid-rail gives the starved P node more
+  lead, so the ring with the old helpers started from its operating point at ff_hot only above about 0.75 of its
+  1.333 GHz current (schematic), while the lowest code asks for about 0.5. Helpers 3.5 times as wide started it
+  down to 0.45 at a cost of about 25 ps of T0 at ss_hot. NMOS switches at l=0.2 instead add intrinsic gain and
+  started it down to 0.45 with the old helpers, at a smaller cost, and were kept.
+- **Three drawn attempts.** Each was drawn and extracted and read on the ring bench at its 1.333 GHz current
+  (`signoff run signoff/ring.toml`, 2026-12-21). The row takes the lower of RANGE low and high.
+
+  | Attempt | Change | gamma at ss_hot, RANGE low / high | Node wiring, fF |
+  |---|---|---|---|
+  | Landed | lvt PMOS switches w=16, NMOS w=6 at l=0.15, bottom starvers l=0.5 | 0.338 / 0.334 | 13.7 to 14.4 |
+  | 1 | pfet_01v8 switches w=20 l=0.15, NMOS w=12 l=0.15, helpers 3.5 times as wide, standby NAND | 0.459 / 0.449 | 17.0 to 17.6 |
+  | 2 | NMOS switches w=16 l=0.2, helpers back to w=0.84 | 0.467 / 0.456 | 17.2 to 17.8 |
+  | 3 | bottom starvers and the NMOS diode at l=0.35 | 0.510 / 0.498 | about the same |
+
+  The third attempt meets the row. Shortening the bottom starvers from l=0.5 to 0.35 lowers their saturation
+  voltage by about a sixth, at the same width and so the same charge on Q, and priced at -44 ps of T0 on the
+  second attempt's netlist (l=0.25 gave -72 ps but halves the gate area that sets their matching). The ring
+  starts from its operating point at ff_hot from 0.4 of its 1.333 GHz current in 3.4 ns (extracted netlist,
+  plain ngspice).
+- **Standby hold against leakage.** With EN low and no IRING the rest state read N1 82 mV under VDD at ff_hot
+  (ring bench operating point). The lvt PMOS mirror that feeds NBIAS leaks at 85 C, NBIAS rises to 0.55 V, and
+  the bottom starvers pull N1 through its NMOS switch against the standby PMOS of w=0.42. A hold device of w=1
+  leaves 33 mV. The leakage itself, 14.6 uA from VDD at ff_hot and 0.13 uA at tt (same operating point on the
+  extracted ring), is left for the standby of the other blocks, which must clamp NBIAS when EN is low.
