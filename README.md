@@ -22,7 +22,8 @@ carrier, with N = 256 + CODE and MD = 256, and the tripler combines the three ri
  TRIM[5:0] ---------------------^   ^-- reference gate on VREF, VLO (CALUP) or VHI (CALDN)
                                      UNIT = NMOS diode of 256 units
  CODE[8:0] --[llano_dac: 256 fixed units + bits of 1..256]--> IRING
- RANGE ------[llano_ring: input diode of 24 units, 6 switched out by RANGE; 3 starved stages] --> PA PB PC
+ RANGE ------[llano_ring: input diode of 24 units, 10 switched out by RANGE; 3 starved stages] --> PA PB PC
+ EN ---------^ (stage 1's helper a NAND with EN: rest at N1 high, N2 low, N3 high)
              [llano_tripler: matched predrivers, stacks A.B B.C C.A] --> TRIPI
              [llano_driver: NMOS cascode, 150 ohm poly load] --> OUT --> 50 ohm
         replica inverter on predriver A (copies on B, C) --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
@@ -38,8 +39,18 @@ leaves the zero-subcarrier carrier where the search put it.
 The bias copies IU into a cascoded string of RU segments, VSS - RU/2 - VLO - RU/2 - MID - RU/2 - VHI, so that
 VLO = VREF / 2 and VHI = 3 VREF / 2 (0.20 and 0.60 V). CALUP switches the pair's reference gate from VREF to VLO and
 CALDN to VHI, which gives the carrier of VSUB = 0.60 V and of VSUB = 0.20 V while VSUB stays at VREF. Both low or
-both high leave the gate on VREF. RANGE switches 6 of the 24 units of the ring's input diode out, which raises the
-stage current per unit of IRING by 24/18.
+both high leave the gate on VREF. RANGE switches 10 of the 24 units of the ring's input diode out, which raises the
+stage current per unit of IRING by 24/14 (1.65 to 1.69 with the switch's drop).
+
+Each ring stage is a starved inverter: an lvt PMOS starver (l=0.35), a pfet_01v8 switch (w=20, l=0.15), an lvt
+NMOS switch (w=16, l=0.2) and an NMOS starver (l=0.35), with a weak inverter across it that lifts the ring out of
+its mid-rail state at the lowest code. The short PMOS switch carries the stage current with half the gate area of
+an lvt one, the NMOS switch's length gives the gain that starts the ring from mid-rail, and the short NMOS starver
+keeps its saturation voltage low at ss, 1.7 V, 85 C, so the ring's gamma at its 1.333 GHz current stays at 0.48 or
+more at every locked corner. Stage 1's weak inverter is a NAND with EN, and the other two carry matching devices
+that are always on or off, so the three stages stay identical and EN low leaves the ring at rest with N1 high, N2
+low and N3 high. The other blocks' standby is not built yet, so EN is tied high in every bench but the ring
+bench's rest case.
 
 The top cell's ports are listed below, in their order.
 
@@ -88,8 +99,10 @@ bench of signoff/modulator.toml, and the modulator and carrier benches stop when
 schematic. The three ring stages with their taps, and the three predriver chains, are identical cells in one
 orientation with a dummy at each end. Each ring node runs on its own full-length metal3 track at 1.2 um pitch, with
 no shields between the tracks, and the taps leave the row in the order PA, PB, PC, which the tripler takes in the
-same order. The 24 units of the ring's input diode, the 6 switched ones among them, sit in one row with two dummy
-fingers at each end. The tripler's phase tracks cross all six stacks. PD is driven by a replica inverter on chain A
+same order. The 24 units of the ring's input diode, the 10 switched ones among them at symmetric columns, sit in
+one row with two dummy fingers at each end. The short switches are multi-finger devices whose gates a poly bar
+joins on the channel side, and each stage column carries one standby gate wire that the top cell ties to EN in
+the first column and to VDD in the other two. The tripler's phase tracks cross all six stacks. PD is driven by a replica inverter on chain A
 that chains B and C carry too, so the wire to the prescaler loads no phase. The wire loads between the blocks are
 estimated in the top cell from the drawn pins, with the ring placed below the tripler (PA, PB and PC 20 um each,
 PD 10 um). Pictures are in doc/plots (`make layout-png`).
@@ -273,7 +286,11 @@ sample faults.
 `make crossings` runs the modulator, bias, start-up, wake-up and prescaler benches at the eight crossings of the
 specification's ranges in corners/crossings.toml, outside CI. Since ss_hot became a locked corner, the crossings
 hold ss_hot with low passives in its place, where the carrier power is lowest. The crossings have not been run on
-this design, and stand on signoff/pending.
+this design, and stand on signoff/pending, except ff_cold (ff, 1.9 V, -20 C, low passives), the low end of the code
+window, which the modulator bench read once on the redesigned ring (`signoff sim corners/crossings.toml modulator
+--corner ff_cold`, 2026-12-21): CODE 234 at RANGE low, TRIM 30, centre 4000.45 MHz, static deviation 519.60 MHz,
+nonlinearity 0.659 %, carrier -3.76 dBm, UNIT pole 42.96 MHz and fault low. Its supply power of 23.7 mW lies over
+the 20 mW that the specification states at the typical corner.
 
 ### 2.5 Drawn blocks
 
