@@ -185,40 +185,40 @@ maximum, and reads the outermost -10 dB points and the ripple over the central 8
 
 "Extracted" below means the ring, tripler and driver as capacitance extractions of their layouts with the bias,
 V-to-I, DAC and prescaler as schematics. Schematics are simulated in ngspice 45 with junction areas and estimated
-wire loads. Every figure of this section comes from the clean-clone CI runs of section 2.6 (`bash .ci/run` on
-739802b and on f10fd91, 2026-12-21, which printed the same figures), unless a sentence names another run.
+wire loads. Every figure of this section comes from the clean-clone CI run of section 2.6 (`bash .ci/run` on
+3d7685a, 2026-12-21), unless a sentence names another run.
 
 ### 2.1 Locked rows
 
-The table below holds the locked rows of the specification at the four locked corners. The three rows missed at
-ss_hot stand on signoff/pending with their figures, so the modulator configuration ends at SIGNOFF OPEN.
+The table below holds the locked rows of the specification at the four locked corners. Every row is met, and the
+modulator configuration ends at SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | 3999.9 | 3999.0 | 3999.5 | 4000.2 | extracted | modulator |
-| Full-scale deviation | 440 to 560 MHz | 519.3 | 522.9 | 514.7 | 467.5 | extracted | modulator |
-| Tuning nonlinearity | 3 % of 500 MHz at most | 1.56 | 2.01 | 1.23 | 3.70 (missed) | extracted | modulator |
-| Spurs, worst of nine levels | 18 dB at least | 35.6 | 35.7 | 36.8 | 36.0 | extracted | modulator |
-| Carrier power into 50 ohm, worst level | -15 dBm at least | -7.98 | -9.55 | -7.82 | -11.43 | extracted | modulator |
-| Total power | 20 mW at most, tt | 17.9 | 14.7 | 20.5 | 14.8 | extracted | modulator |
+| Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | 4001.8 | 4000.7 | 3999.0 | 3999.1 | extracted | modulator |
+| Full-scale deviation | 440 to 560 MHz | 522.7 | 522.6 | 513.5 | 516.9 | extracted | modulator |
+| Tuning nonlinearity | 3 % of 500 MHz at most | 0.95 | 1.56 | 0.66 | 2.12 | extracted | modulator |
+| Spurs, worst of nine levels | 18 dB at least | 38.1 | 39.2 | 38.3 | 38.5 | extracted | modulator |
+| Carrier power into 50 ohm, worst level | -15 dBm at least | -7.91 | -9.34 | -7.73 | -11.16 | extracted | modulator |
+| Total power | 20 mW at most, tt | 18.6 | 15.2 | 20.6 | 14.3 | extracted | modulator |
 | Bias loop phase margin | 60 deg at least | 77.8 | 81.0 | 74.8 | 77.6 | schematic | bias |
 | Bias start-up from the supply ramp | 2 us at most | 1.009 | 1.009 | 1.010 | 1.016 | extracted | startup |
-| Ring start-up, lowest code | 2 us at most | 0.881 | 0.879 | 0.877 | 0.895 | extracted | startup |
-| Model against transistors, largest of five levels | 10 MHz at most | 3.03 | 2.95 | 3.07 | 4.49 | model and extracted | modulator |
-| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | 529.1 | 533.2 | 525.9 | 473.7 | model | model |
-| In-band ripple | 3 dB at most | 0.87 | 1.08 | 0.71 | 2.25 | model | model |
-| Calibrated centre, model with the logic | 3970 to 4030 MHz | 3999.9 | 3998.9 | 3999.4 | 4000.6 | model | model |
-| Spurs, ten mismatch samples | 18 dB at least | 26.07 (median 28.96) | | | | extracted | carrier |
+| Ring start-up, lowest code | 2 us at most | 0.898 | 0.877 | 0.900 | 0.894 | extracted | startup |
+| Model against transistors, largest of five levels | 10 MHz at most | 2.88 | 4.02 | 3.18 | 5.09 | model and extracted | modulator |
+| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | 533.7 | 534.4 | 524.6 | 527.9 | model | model |
+| In-band ripple | 3 dB at most | 0.62 | 0.83 | 0.49 | 1.08 | model | model |
+| Calibrated centre, model with the logic | 3970 to 4030 MHz | 4001.8 | 4000.8 | 3999.0 | 3999.1 | model | model |
+| Spurs, ten mismatch samples | 18 dB at least | 26.09 (median 31.26) | | | | extracted | carrier |
 | Logic bench, failed checks | 0 | 0 | | | | RTL | logic |
 | Logic reset, unknown outputs | 0 | 0 | | | | RTL | logic |
-| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 1.2383 | | | | routed layout | flow |
-| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.0937 | | | | routed layout | flow |
+| Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 1.4202 | | | | routed layout | flow |
+| Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.1002 | | | | routed layout | flow |
 | Flow routing and antenna violations | 0 | 0 | | | | routed layout | flow |
 
-The nonlinearity stretch row (1.5 %) reads 1.56, 2.01, 1.23 and 3.70 % at tt, ss_cold, ff_hot and ss_hot; it is
+The nonlinearity stretch row (1.5 %) reads 0.95, 1.56, 0.66 and 2.12 % at tt, ss_cold, ff_hot and ss_hot; it is
 printed and gates nothing. The total power row holds at tt alone, as the specification states it; ff_hot draws
-20.5 mW. At ss_hot the ring's gamma is 0.339, so the trim reaches TRIM 0 with the deviation short of the 525 MHz
-aimed at, and the nine levels bend by 3.70 %. The ring is to be redesigned for a gamma of 0.48 or more.
+20.6 mW. The redesigned ring reads gamma 0.502 at ss_hot at its searched code, against 0.339 before, so the trim
+lands inside its reach (TRIM 12) and the nine levels bend by 2.12 %.
 
 ### 2.2 Project rows
 
@@ -226,49 +226,51 @@ The project holds the rows below in signoff/modulator.toml. The drawn blocks' ow
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Bench |
 |---|---|---|---|---|---|---|
-| Searched code of the 4.0 GHz point | 128 to 470 | 295 | 303 | 184 | 467 | modulator |
-| Carrier at zero subcarrier, budget | 3995 to 4005 MHz | 3999.9 | 3999.0 | 3999.5 | 4000.2 | modulator |
-| Static deviation after calibration | 499 to 551 MHz | 519.3 | 522.9 | 514.7 | 467.5 (missed) | modulator |
-| Deviation under CALUP and CALDN against VSUB of 0.60 and 0.20 V | -1 to 1 % | 0.17 | -0.26 | 0.66 | 0.37 | modulator |
-| Carrier power, budget | -12 dBm at least | -7.98 | -9.55 | -7.82 | -11.43 | modulator |
+| Searched code of the 4.0 GHz point | 128 to 470 | 441 | 405 | 239 | 347 | modulator |
+| Carrier at zero subcarrier, budget | 3995 to 4005 MHz | 4001.8 | 4000.7 | 3999.0 | 3999.1 | modulator |
+| Static deviation after calibration | 499 to 551 MHz | 522.7 | 522.6 | 513.5 | 516.9 | modulator |
+| Deviation under CALUP and CALDN against VSUB of 0.60 and 0.20 V | -1 to 1 % | 0.15 | -0.35 | 0.65 | 0.23 | modulator |
+| Carrier power, budget | -12 dBm at least | -7.91 | -9.34 | -7.73 | -11.16 | modulator |
 | UNIT pole at code 511 | 25 MHz at least | 33.0 | 32.4 | 33.2 | 25.2 | modulator |
 | Carrier moved by the trim from 0 to 63 (0 by symmetry) | 5 MHz at most | 0.000 | 0.000 | 0.000 | 0.000 | modulator |
-| Fault flag of the logic around the model (trim_valid) | 0 | 0 | 0 | 0 | 1 (missed) | modulator |
+| Fault flag of the logic around the model (trim_valid) | 0 | 0 | 0 | 0 | 0 | modulator |
+| Ring from its operating point with about 1 mV on N1, lowest and highest current | 20 ns at most | 1.27 | 2.27 | 2.03 | 1.58 | ringstart |
 | Bias start-up from all-off, held supply | 2 us at most | 0.119 | 0.126 | 0.099 | 0.168 | wakeup |
 | (VHI - VLO) / VREF - 1 | -0.5 to 0.5 % | 0.030 | -0.092 | 0.149 | 0.017 | bias |
 | Headroom of the string copy | 50 mV at least | 459 | 624 | 274 | 424 | bias |
 | Headroom of the string cascode | 50 mV at least | 465 | 253 | 682 | 392 | bias |
 | Headroom of the string's replica sink | 50 mV at least | 506 | 133 | 895 | 449 | bias |
+| Headroom of the DAC units at N = 767, RANGE high, VSUB 0.6 V | 50 mV at least | 307 | 204 | 383 | 139 | bias |
 | Headroom of MB | 50 mV at least | 659 | 432 | 890 | 569 | bias |
 | Headroom of the UNIT mirror | 50 mV at least | 686 | 609 | 746 | 568 | bias |
 | Headroom of the V-to-I tails | 50 mV at least | 482 | 261 | 708 | 409 | bias |
 | Headroom of the V-to-I pair | 50 mV at least | 241 | 362 | 109 | 242 | bias |
 | Headroom of the V-to-I folded mirrors | 50 mV at least | 352 | 393 | 276 | 311 | bias |
 | Prescaler ratio at a 2.5 GHz ring | 15.99 to 16.01 | 16 | 16 | 16 | 16 | prescaler |
-| Deviation, ten mismatch samples | 440 to 560 MHz | 517.6 to 536.3 | | | | carrier |
+| Deviation, ten mismatch samples | 440 to 560 MHz | 519.2 to 529.6 | | | | carrier |
 | Fault of each sample's own calibration | 0 | 0 | | | | carrier |
-| Carrier moved by the trim, ten samples | 5 MHz at most | 2.06 | | | | carrier |
-| DAC carry step at 4.0 GHz, ten samples | 15.6 MHz at most | 10.98 | | | | carrier |
+| Carrier moved by the trim, ten samples | 5 MHz at most | 2.29 | | | | carrier |
+| DAC carry step at 4.0 GHz, ten samples | 15.6 MHz at most | 10.70 | | | | carrier |
 
 The modulator and bias benches also print the figures below, which no row holds.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
 | RANGE | 0 | 1 | 0 | 1 |
-| TRIM | 18 | 13 | 22 | 0 |
-| gamma at the searched code | 0.557 | 0.485 | 0.625 | 0.339 |
+| TRIM | 24 | 20 | 29 | 12 |
+| gamma at the searched code | 0.623 | 0.556 | 0.694 | 0.502 |
 | IU into UNIT (uA) | 610.6 | 537.9 | 702.8 | 521.5 |
-| IM,pp / IU at the calibrated TRIM | 0.244 | 0.276 | 0.222 | 0.361 |
-| V-to-I nonlinearity at the calibrated TRIM (%) | 0.048 | 0.069 | 0.181 | 0.113 |
-| DAC step at the searched code (MHz) | 4.0 | 3.4 | 5.7 | 1.8 |
-| Deviation read under CALUP and CALDN, transistors (MHz) | 520.1 | 521.5 | 518.1 | 469.2 |
-| Deviation read under CALUP and CALDN, model (MHz) | 526.0 | 527.4 | 524.2 | 474.2 |
-| Model centre (MHz) | 3999.9 | 3998.9 | 3999.4 | 4000.6 |
-| Modulation path pole from VSUB at code 511 (MHz) | 22.9 | 22.1 | 23.3 | 17.2 |
+| IM,pp / IU at the calibrated TRIM | 0.221 | 0.241 | 0.200 | 0.273 |
+| V-to-I nonlinearity at the calibrated TRIM (%) | 0.042 | 0.066 | 0.166 | 0.085 |
+| DAC step at the searched code (MHz) | 3.6 | 3.4 | 5.6 | 3.3 |
+| Deviation read under CALUP and CALDN, transistors (MHz) | 523.5 | 520.8 | 516.9 | 518.0 |
+| Deviation read under CALUP and CALDN, model (MHz) | 529.2 | 527.7 | 523.1 | 527.8 |
+| Model centre (MHz) | 4001.8 | 4000.8 | 3999.0 | 3999.1 |
+| Modulation path pole from VSUB at code 511 (MHz) | 23.2 | 22.5 | 23.8 | 17.3 |
 | VLO (V) | 0.2001 | 0.1998 | 0.2003 | 0.2000 |
 | VHI (V) | 0.6002 | 0.5995 | 0.6009 | 0.6001 |
 
-The model reads the deviation through the reference gate 1.1 to 1.2 % above the transistors, the same share by
+The model reads the deviation through the reference gate 1.1 to 1.9 % above the transistors, the same share by
 which its static deviation (section 2.8) exceeds theirs. The modulation path falls 3 dB below the plan's 25 MHz budget at every corner, because
 the V-to-I's own response adds to UNIT's pole; the model takes it in, and it stands on signoff/pending.
 
@@ -276,10 +278,11 @@ the V-to-I's own response adds to UNIT's pole; the model takes it in, and it sta
 
 The carrier bench calibrates each of its ten fixed-seed samples at tt on transistors, with the Tcl copy of the
 sequence in one ngspice session, and takes carrier, spur and power at -200 mV, 0 and +200 mV. The spur, the worst
-of the three levels, is 26.07 to 32.18 dB (median 28.96 dB), against the locked 18 dB and the plan's 25 dB; at
-zero subcarrier alone it is 26.27 to 32.65 dB. The trimmed deviation is 517.6 to 536.3 MHz (sigma 5.7 MHz), the
-searched codes are 288 to 306 at RANGE low, the TRIMs 17 to 18, the calibrated carrier 3999.4 to 4002.7 MHz, and no
-sample faults.
+of the three levels, is 26.09 to 35.00 dB (median 31.26 dB), against the locked 18 dB and the plan's 25 dB; at
+zero subcarrier alone it is 26.30 to 35.04 dB. The trimmed deviation is 519.2 to 529.6 MHz (sigma 3.9 MHz), the
+calibrated carrier 3999.1 to 4004.6 MHz, the TRIMs 23 to 24, and no sample faults. The tt corner lies at the RANGE
+decision, so six samples search CODE 418 to 439 at RANGE low and four CODE 155 to 159 at RANGE high, all inside the
+window with at least 27 codes to spare.
 
 ### 2.4 Crossed corners
 
@@ -300,34 +303,34 @@ errors in the kit's KLayout deck and in Magic, and matches its schematic in LVS.
 
 | Block | Area (um2) | Wiring (fF) | Row on the block alone | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|---|---|
-| llano_ring | 1316.2 | 225.3 | phase error, rises and falls, both RANGE settings, 3 ps at most | 1.89 | 2.62 | 1.41 | 2.50 |
+| llano_ring | 1339.2 | 247.5 | phase error, rises and falls, both RANGE settings, 3 ps at most | 1.04 | 0.94 | 1.18 | 0.95 |
+| llano_ring | | | gamma at the 1.333 GHz current, lower RANGE setting, 0.48 at least | 0.613 | 0.552 | 0.691 | 0.498 |
+| llano_ring | | | rest state with EN low and no IRING, 50 mV at most | 0.37 | 0.00 | 33.2 | 0.88 |
 | llano_tripler | 2958.5 | 303.3 | spur with 5 fF on PD, 25 dB at least | 53.7 | 50.9 | 56.3 | 50.6 |
 | llano_driver | 285.7 | 26.6 | carrier power, -12 dBm at least | -7.28 | -8.70 | -7.10 | -10.24 |
 
-The ring's bias resistor sets the extracted ring near 1.33 GHz at tt, RANGE low (1334.3 MHz), and 1505.9 MHz at
-RANGE high. At ss_hot the same resistor runs it at 1027.8 MHz, far from its 4.0 GHz point, so its phase error there
-is not yet read at the current for 1.333 GHz (signoff/pending). The ring's taps have two fingers each and its
-starvers twelve, which the spur over mismatch needed (design failure log, section 10). The tripler bench's window
-opens after 30 phase periods, when the output coupling has settled. The planted layout fault ring_tap_swap (PB and
-PC labels exchanged) is caught by LVS.
+The ring bench searches IRING for 1.333 GHz at each RANGE setting along the law F = 1 / (T0 + k / I), reads gamma
+from runs 3 % either side and the phase error over six periods there. The ring needs 1694, 2252, 1434 and 2087 uA
+at RANGE low and 1000, 1362, 854 and 1244 uA at RANGE high at tt, ss_cold, ff_hot and ss_hot. Each ring node
+carries 17.1 to 17.7 fF of extracted wiring, about 3 fF more than the first ring's, because the switches and the
+standby devices widen each stage. The ring's taps have two fingers each and its starvers twelve, which the spur
+over mismatch needed (design failure log, section 10), and the redesign for gamma is recorded in section 12 of the
+same log. The tripler bench's window opens after 30 phase periods, when the output coupling has settled. The
+planted layout fault ring_tap_swap (PB and PC labels exchanged) is caught by LVS.
 
 ### 2.6 Run time
 
-`bash .ci/run` with CI=true and an empty HOME on a clean clone of 739802b, alone on an 8-core machine, started at
-19:02 on 2026-12-21 and ended with exit status 0 after 24.7 minutes of wall time and 168.2 CPU-minutes (user plus
-system, from GNU time). Its tests ended at 170 passed, 0 failed, the ring, tripler and driver configurations at
-SIGNOFF PASS, and the modulator configuration at SIGNOFF OPEN, with 40 of its 43 row items met, the three missed at
-ss_hot on signoff/pending, and 3 of 3 planted faults caught. A second clean-clone run, of f10fd91 (the trim
-search's start folded into one task of the logic, with the same synthesised cells and slack), started at 19:48,
-ended the same way with every figure equal, and took 26.5 minutes and 180.0 CPU-minutes.
+`bash .ci/run` with CI=true and an empty HOME on a clean clone of 3d7685a, alone on an 8-core machine, started at
+22:13 on 2026-12-21 and ended with exit status 0 after 17.1 minutes of wall time and 120.3 CPU-minutes (user plus
+system, from GNU time). Its tests ended at 170 passed, 0 failed, and the modulator, ring, tripler and driver
+configurations at SIGNOFF PASS, the modulator with 45 of its 45 row items met and 3 of 3 planted faults caught.
 
-signoff started the four modulator runs and four carrier samples at once, the model from 11 minutes in, the
-start-up from 13 and the flow 17 minutes in. The modulator runs took 10.3 to 11.8 minutes, the ten carrier samples
-5.1 to 7.8 minutes each, the model 5.3 to 7.1, the flow 5.9 and the start-up 2.7 to 4.7, with 162.5 run-minutes in
-all (from the time stamps of each run's folder). The modulator bench runs its nine levels from their own
-operating points for 20 ns each instead of a 540 ns staircase, every trial runs 7 ns from its operating point and
-is read from 2.5 ns, and the controls are set by altering their sources in place instead of a reset (design failure
-log, section 11).
+signoff started the four modulator runs and four carrier samples at once, the model from 8.5 minutes in, the
+start-up from 9.6 and the flow 12.4 minutes in. The modulator runs took 7.3 to 8.8 minutes, the ten carrier samples
+4.3 to 5.2 minutes each, the model 3.7 to 4.5, the flow 3.6, the start-up 1.9 to 2.9 and the ring start 0.5, with
+117.3 run-minutes in all (from the time stamps of each run's folder). The modulator bench runs its nine levels from
+their own operating points for 20 ns each, every trial runs 7 ns from its operating point and is read from 2.5 ns,
+and the controls are set by altering their sources in place instead of a reset (design failure log, section 11).
 
 ### 2.7 Calibration logic
 
@@ -357,12 +360,12 @@ In the other cases PRE comes from a scripted source whose period is exactly 16 u
 takes up new settings 300 ns late. The idle count is 883 + 3 CODE / 2 at RANGE low and 1033 + 3 CODE / 2 at RANGE
 high. CALUP adds and CALDN subtracts half of 260 - 3 TRIM, so S = 520 - 6 TRIM. This base law leaves RANGE low
 (1543 counts at code 440) and ends at CODE 300 and TRIM 28. The cases are listed below. Every case passed in the
-logic bench run of 2026-12-21 on this revision (`signoff sim signoff/modulator.toml logic --corner tt`,
-failures = 0, unknown_outputs = 0, 3.0 minutes and 6.5 CPU-minutes with the four corner cases).
+logic bench of the clean-clone CI run of section 2.6 (failures = 0, unknown_outputs = 0, 1.2 minutes), with the
+corner cases on the model parameters that the model bench wrote from the redesigned ring at each corner.
 
 | Case | What it holds |
 |---|---|
-| corner_tt, corner_ss_cold, corner_ff_hot, corner_ss_hot | the model's calibration as above; at ss_hot it ends at TRIM 0 with fault, the target lying past the trim's reach |
+| corner_tt, corner_ss_cold, corner_ff_hot, corner_ss_hot | the model's calibration as above, without fault at every corner |
 | law | the base law: RANGE low, CODE 300, TRIM 28, 40 counts |
 | pre_late | PRE starting 2 us after reset is released |
 | nearer_1330_1337, nearer_1335_1327 | counts at CODE and CODE + 1 that keep CODE |
@@ -390,27 +393,27 @@ failures = 0, unknown_outputs = 0, 3.0 minutes and 6.5 CPU-minutes with the four
 | pre_gap_calup | PRE held through the first CALUP count of the third trial only: fault, TRIM 32 |
 
 The planted fault fault_logic keeps a TRIM bit only while S is above 350. Applied with `patch -p1` to a copy of
-this revision, it failed trim_349_rising, trim_349_falling and corner_tt, seven checks in all (logic bench run of
-2026-12-21 on the patched copy).
+this revision, it failed trim_349_rising and trim_349_falling, four checks in all (planted fault run of the
+clean-clone CI run of section 2.6).
 
 ### 2.8 Model
 
 The model bench (benches/model.tcl) gave the figures below in the CI run of section 2.6 (extracted ring, tripler and
-driver in the block simulations). Calibration by the logic around the model took 670.8 to 671.0 us from the release
+driver in the block simulations). Calibration by the logic around the model took 671.0 to 671.1 us from the release
 of reset.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| Calibrated centre (MHz) | 3999.9 | 3998.9 | 3999.4 | 4000.6 |
-| Bandwidth (MHz) | 529.1 | 533.2 | 525.9 | 473.7 |
-| Ripple (dB) | 0.87 | 1.08 | 0.71 | 2.25 |
-| Static deviation (MHz) | 525.1 | 528.8 | 520.7 | 472.5 |
-| Nonlinearity, nine levels (%) | 1.57 | 2.01 | 1.24 | 3.89 |
-| CODE | 295 | 303 | 184 | 467 |
-| TRIM | 18 | 13 | 22 | 0 |
-| fault | 0 | 0 | 0 | 1 |
+| Calibrated centre (MHz) | 4001.8 | 4000.8 | 3999.0 | 3999.1 |
+| Bandwidth (MHz) | 533.7 | 534.4 | 524.6 | 527.9 |
+| Ripple (dB) | 0.62 | 0.83 | 0.49 | 1.08 |
+| Static deviation (MHz) | 528.4 | 529.6 | 519.7 | 526.6 |
+| Nonlinearity, nine levels (%) | 1.03 | 1.51 | 0.65 | 2.10 |
+| CODE | 441 | 405 | 239 | 347 |
+| TRIM | 24 | 20 | 29 | 12 |
+| fault | 0 | 0 | 0 | 0 |
 
-The model error against the transistors at five levels is 3.03, 2.95, 3.07 and 4.49 MHz at tt, ss_cold, ff_hot and
+The model error against the transistors at five levels is 2.88, 4.02, 3.18 and 5.09 MHz at tt, ss_cold, ff_hot and
 ss_hot (modulator bench). Before the F tables gained their point at code 511 and full scale, ss_hot read 9.80 MHz,
 because its top levels lay past the last point (design failure log, section 11). The planted fault
 string_tap_to_ground puts the lower end of one of the two segments between MID and VLO on VSS, so VLO falls to
@@ -418,7 +421,7 @@ string_tap_to_ground puts the lower end of one of the two segments between MID a
 400 mV input swings about a ninth more than the 525 MHz aimed at; that model run on the patched copy was not made.
 In the CI run of section 2.6 the patched copy's string_error read -9.96, -10.06, -9.85 and -9.97 % at tt, ss_cold,
 ff_hot and ss_hot. In the same run the planted fault miller_on_mirror took the bias loop's phase margin to 48.5,
-43.5, 52.7 and 48.5 degrees, and fault_logic failed 10 checks of the logic bench.
+43.5, 52.7 and 48.5 degrees, and fault_logic failed 4 checks of the logic bench.
 
 ### 2.9 Flow of the calibration logic
 
@@ -449,19 +452,19 @@ After the flow, flow/timing.tcl reads the final database with both Liberty views
 parasitics that OpenRCX extracted from the routed layout, and writes the worst setup and hold slack over both
 corners. The flow bench (benches/flow.tcl) reads that report, counts the markers of the detailed router's DRC report
 and the nets of the final antenna check, and prints their sum as violations. A failed step, or a report that is
-missing or unread, stops the bench with an error. A flow run of this revision's logic gave the figures below.
+missing or unread, stops the bench with an error. The flow bench in the clean-clone CI run of section 2.6, on this
+revision's logic (RANGE count at code 440), gave the figures below.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 1.2383 (flow run of 2026-12-21, below) |
-| hold_slack_ns | 0.0937 (same run) |
-| violations | 0 (same run) |
+| setup_slack_ns | 1.4202 |
+| hold_slack_ns | 0.1002 |
+| violations | 0 |
 
-Synthesis gives 1715 cells, 178 of them flops (175 dfrtp_1, 3 dfstp_1), and the core is 184.0 um by 182.2 um at
-40 % utilisation (flow run of 2026-12-21 with `tclsh flow/flow.tcl`, NUM_CORES = 3, 6.0 minutes and 11.4
-CPU-minutes). The detailed router's six iterations left 1073, 587, 454, 55, 1 and 0 markers. The worst setup path
-runs from the gate's synchroniser into the PRE counter's middle nibble (gate_chain[1] to count_middle[3]) at the
-slow corner, and the worst hold check is the removal check of ref_reset_chain[1] into sum[0] at the fast corner.
+Synthesis gives 1618 cells, 178 of them flops (175 dfrtp_1, 3 dfstp_1), and the core is 32536 um2 at 40 %
+utilisation (same run, synth_stat.txt and the floorplan log). The detailed router's five iterations left 895, 463,
+440, 6 and 0 markers. The two worst paths of the timing report end at low_top in the PRE domain, a recovery check
+from pre_reset_chain[1] and a setup check from the gate's synchroniser gate_chain[1].
 
 ## 3 Use
 
@@ -509,9 +512,8 @@ mult but multiplies current only by m.
 ## 6 Pending
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
-`make test` prints it. It holds the three rows missed at ss_hot (nonlinearity, static deviation and the
-calibration's fault flag), the modulation path's pole under the plan's budget, the parts of the plan not built yet
-(the ring's redesign for its tuning law with its bench at the 1.333 GHz current and the code window's ends, the
-trim's switch placement, the string's half copy, the trim step near TRIM 0, the DAC headroom row, standby, the
-output power steps, the four blocks still to be drawn, the macro and the centre's look-up table) and the crossings,
-which have not been run on this design. The nonlinearity stretch row (1.5 %) is printed and gates nothing.
+`make test` prints it. No locked or project row is missed at the four locked corners. It holds the modulation
+path's pole under the plan's budget, the parts of the plan not built yet (the trim's switch placement, the
+string's half copy, the trim step near TRIM 0, the standby of every block but the ring, the output power steps,
+the four blocks still to be drawn, the macro and the centre's look-up table) and the crossings, of which only
+ff_cold has been run on the redesigned ring. The nonlinearity stretch row (1.5 %) is printed and gates nothing.

@@ -116,35 +116,34 @@ section 14.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | ss_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Calibrated carrier | zero subcarrier | 3999.9 | 3999.0 | 3999.5 | 4000.2 | 3970 to 4030 MHz | extracted |
-| Calibrated carrier | after the logic's search | 3999.9 | 3998.9 | 3999.4 | 4000.6 | 3970 to 4030 MHz | model |
-| Full-scale deviation | +200 mV less -200 mV, static | 519.3 | 522.9 | 514.7 | 467.5 | 440 to 560 MHz | extracted |
-| Static deviation | the same figure, against the budget | 519.3 | 522.9 | 514.7 | 467.5 | 499 to 551 MHz (budget) | extracted |
-| Calibration error | deviation read through CALUP and CALDN against the static one, % | 0.17 | -0.26 | 0.66 | 0.37 | 1 % | extracted |
-| Tuning nonlinearity | nine levels, % of 500 MHz | 1.56 | 2.01 | 1.23 | 3.70 | 3 % | extracted |
-| Spurs | ring fundamental and second harmonic, worst level | 35.6 | 35.7 | 36.8 | 36.0 | 18 dB at least | extracted |
-| Carrier power | into 50 ohm, worst level | -7.98 | -9.55 | -7.82 | -11.43 | -15 dBm at least | extracted |
-| Supply power | zero subcarrier | 17.9 | 14.7 | 20.5 | 14.8 | 20 mW at tt | extracted |
-| -10 dB bandwidth | 1 MHz full-scale triangle | 529.1 | 533.2 | 525.9 | 473.7 | 430 to 570 MHz | model |
-| In-band ripple | central 80 % of the -10 dB span | 0.87 | 1.08 | 0.71 | 2.25 | 3 dB | model |
-| Model error | largest of five levels | 3.03 | 2.95 | 3.07 | 4.49 | 10 MHz | model and extracted |
-| CODE | searched by the logic | 295 | 303 | 184 | 467 | 128 to 470 | model |
+| Calibrated carrier | zero subcarrier | 4001.8 | 4000.7 | 3999.0 | 3999.1 | 3970 to 4030 MHz | extracted |
+| Calibrated carrier | after the logic's search | 4001.8 | 4000.8 | 3999.0 | 3999.1 | 3970 to 4030 MHz | model |
+| Full-scale deviation | +200 mV less -200 mV, static | 522.7 | 522.6 | 513.5 | 516.9 | 440 to 560 MHz | extracted |
+| Static deviation | the same figure, against the budget | 522.7 | 522.6 | 513.5 | 516.9 | 499 to 551 MHz (budget) | extracted |
+| Calibration error | deviation read through CALUP and CALDN against the static one, % | 0.15 | -0.35 | 0.65 | 0.23 | 1 % | extracted |
+| Tuning nonlinearity | nine levels, % of 500 MHz | 0.95 | 1.56 | 0.66 | 2.12 | 3 % | extracted |
+| Spurs | ring fundamental and second harmonic, worst level | 38.1 | 39.2 | 38.3 | 38.5 | 18 dB at least | extracted |
+| Carrier power | into 50 ohm, worst level | -7.91 | -9.34 | -7.73 | -11.16 | -15 dBm at least | extracted |
+| Supply power | zero subcarrier | 18.6 | 15.2 | 20.6 | 14.3 | 20 mW at tt | extracted |
+| -10 dB bandwidth | 1 MHz full-scale triangle | 533.7 | 534.4 | 524.6 | 527.9 | 430 to 570 MHz | model |
+| In-band ripple | central 80 % of the -10 dB span | 0.62 | 0.83 | 0.49 | 1.08 | 3 dB | model |
+| Model error | largest of five levels | 2.88 | 4.02 | 3.18 | 5.09 | 10 MHz | model and extracted |
+| CODE | searched by the logic | 441 | 405 | 239 | 347 | 128 to 470 | model |
 | RANGE | set by the count at CODE 440 | 0 | 1 | 0 | 1 | | model |
-| TRIM | searched on the measured deviation | 18 | 13 | 22 | 0 (fault) | | model |
+| TRIM | searched on the measured deviation | 24 | 20 | 29 | 12 | | model |
 | UNIT pole | code 511 | 33.0 | 32.4 | 33.2 | 25.2 | 25 MHz at least | schematic |
-| Modulation path pole | VSUB to the ring current, code 511 | 22.9 | 22.1 | 23.3 | 17.2 | | schematic |
-| gamma | at CODE | 0.557 | 0.485 | 0.625 | 0.339 | | extracted |
+| Modulation path pole | VSUB to the ring current, code 511 | 23.2 | 22.5 | 23.8 | 17.3 | | schematic |
+| gamma | at CODE | 0.623 | 0.556 | 0.694 | 0.502 | | extracted |
 | VHI - VLO against VREF | % | 0.030 | -0.092 | 0.149 | 0.017 | 0.5 % | schematic |
 | Bias loop phase margin | | 77.8 | 81.0 | 74.8 | 77.6 | 60 deg at least | schematic |
 | Bias start-up | from the supply ramp | 1.009 | 1.009 | 1.010 | 1.016 | 2 us | extracted |
-| Ring start-up | lowest code, to full-swing PRE | 0.881 | 0.879 | 0.877 | 0.895 | 2 us | extracted |
+| Ring start-up | lowest code, to full-swing PRE | 0.898 | 0.877 | 0.900 | 0.894 | 2 us | extracted |
+| Ring start | from its operating point with about 1 mV on N1, ns | 1.27 | 2.27 | 2.03 | 1.58 | 20 ns | extracted |
 | Bias start-up | all-off, held supply | 0.119 | 0.126 | 0.099 | 0.168 | 2 us | schematic |
 
-The model's static deviation is 525.1, 528.8, 520.7 and 472.5 MHz at tt, ss_cold, ff_hot and ss_hot, and its
-nonlinearity 1.57, 2.01, 1.24 and 3.89 %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every
-corner without mismatch, by symmetry of RDEG; the mismatch run of section 7 shows the real shift. At ss_hot the
-ring's gamma falls to 0.339, the trim ends at TRIM 0 with fault asserted, and the deviation and nonlinearity miss
-their limits (section 12).
+The model's static deviation is 528.4, 529.6, 519.7 and 526.6 MHz at tt, ss_cold, ff_hot and ss_hot, and its
+nonlinearity 1.03, 1.51, 0.65 and 2.10 %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every
+corner without mismatch, by symmetry of RDEG; the mismatch run of section 7 shows the real shift.
 
 ## 7 Mismatch and crossed corners
 
@@ -153,15 +152,17 @@ calibration sequence, because the model does not see a sample's mismatch. Its re
 
 | Parameter | Range over ten samples | Limit |
 |---|---|---|
-| Deviation, trimmed | 517.6 to 536.3 MHz (sigma 5.7 MHz) | 440 to 560 MHz |
-| Spurs, worst of -200 mV, 0, +200 mV | 26.07 to 32.18 dB (median 28.96 dB) | 18 dB at least |
-| Carrier moved by TRIM 0 to 63 | up to 2.06 MHz | 5 MHz |
-| DAC carry step at 4.0 GHz | up to 10.98 MHz | 15.6 MHz |
-| Searched CODE, TRIM | 288 to 306 at RANGE low, 17 to 18 | |
+| Deviation, trimmed | 519.2 to 529.6 MHz (sigma 3.9 MHz) | 440 to 560 MHz |
+| Spurs, worst of -200 mV, 0, +200 mV | 26.09 to 35.00 dB (median 31.26 dB) | 18 dB at least |
+| Carrier moved by TRIM 0 to 63 | up to 2.29 MHz | 5 MHz |
+| DAC carry step at 4.0 GHz | up to 10.70 MHz | 15.6 MHz |
+| Searched CODE, TRIM | 418 to 439 at RANGE low, 155 to 159 at RANGE high, 23 to 24 | |
 | Calibration fault | none | |
 
-The crossings of the supply, temperature and passive ranges have not been run on this design. ss_hot, the slow,
-hot, low-supply end of the range, is a locked corner and appears in every table above.
+The crossings of the supply, temperature and passive ranges have not been run on this design, except ff_cold (ff,
+1.9 V, -20 C, low passives), which searched CODE 234 at RANGE low with the centre at 4000.45 MHz, the deviation at
+519.60 MHz, the nonlinearity at 0.659 % and fault low (modulator bench, `signoff sim` of 2026-12-21). ss_hot, the
+slow, hot, low-supply end of the range, is a locked corner and appears in every table above.
 
 ## 8 Supply and temperature sensitivity
 
@@ -185,7 +186,7 @@ gamma and the V-to-I ratio move too. A new calibration restores both, because it
 
 ## 9 Power
 
-The supply power of the whole modulator at zero subcarrier is 17.9, 14.7, 20.5 and 14.8 mW at tt, ss_cold, ff_hot
+The supply power of the whole modulator at zero subcarrier is 18.6, 15.2, 20.6 and 14.3 mW at tt, ss_cold, ff_hot
 and ss_hot (modulator bench, at the calibrated CODE, TRIM and RANGE). The power by block was not taken on this design. The reference
 string adds a copy of IU (about 1.1 mW at tt), and the ring's starvers carry 12/24 of IRING.
 
@@ -196,7 +197,7 @@ errors and matches its schematic in LVS (CI run of section 14). Their sizes are 
 
 | Block | Area (um2) | Extracted wiring (fF) | Own row at tt / ss_cold / ff_hot / ss_hot |
 |---|---|---|---|
-| llano_ring | 1316.2 | 225.3 | phase error 1.89 / 2.62 / 1.41 / 2.50 ps (3 ps at most) |
+| llano_ring | 1339.2 | 247.5 | phase error 1.04 / 0.94 / 1.18 / 0.95 ps (3 ps at most); gamma 0.613 / 0.552 / 0.691 / 0.498 at 1.333 GHz (0.48 at least) |
 | llano_tripler | 2958.5 | 303.3 | spur 53.7 / 50.9 / 56.3 / 50.6 dB with 5 fF on PD (25 dB at least) |
 | llano_driver | 285.7 | 26.6 | carrier -7.28 / -8.70 / -7.10 / -10.24 dBm (-12 dBm at least) |
 
@@ -210,31 +211,24 @@ The results are listed below.
 
 | Parameter | Value | Limit |
 |---|---|---|
-| Cells, of which flops | 1715, 178 | |
-| Core | 184.0 um x 182.2 um | |
-| Worst setup slack | 1.2383 ns (slow corner) | 0 ns at least |
-| Worst hold slack | 0.0937 ns (fast corner) | 0 ns at least |
+| Cells, of which flops | 1618, 178 | |
+| Core | 32536 um2 | |
+| Worst setup slack | 1.4202 ns (slow corner) | 0 ns at least |
+| Worst hold slack | 0.1002 ns (fast corner) | 0 ns at least |
 | Routing and antenna violations | 0 | 0 |
 
 The logic's testbench runs 36 named cases around the model and a scripted PRE source, among them a calibration at
 the model's parameters of each of the four locked corners, the RANGE count either side of 1333, counts either side
 of 1333.3 in both orders, counts either side of 1333 at both ends of the DAC, trim sums one count either side of 350
 in both orders, both ends of the trim's reach, a stopped PRE in a CALUP count and resets in both searches. All 36
-pass, and no output is unknown after reset (logic bench run of 2026-12-21).
+pass, and no output is unknown after reset (logic bench of the CI run of section 14).
 
 ## 12 Rows not met
 
-The rows below are not met. Each is printed by its bench.
-
-| Row | Figure | Limit | Reason |
-|---|---|---|---|
-| Tuning nonlinearity | 3.70 % at ss_hot (extracted) | 3 % | the ring's gamma falls to 0.339 at ss_hot, where most of its period does not scale with its current |
-| Static deviation (budget) | 467.5 MHz at ss_hot (extracted) | 499 to 551 MHz | TRIM 0 is the end of the trim's reach at that gamma |
-| Calibration fault | set at ss_hot (model with the logic) | clear | the target deviation lies past the trim's reach |
-| Nonlinearity stretch | 1.56 % at tt, 2.01 % at ss_cold, 3.70 % at ss_hot (extracted) | 1.5 % | the ring's gamma rises as its current falls; the stretch gates nothing |
-
-Each of these stands on the project's pending list with its reason. The ring is to be redesigned for a gamma of 0.48
-or more at every corner, which the law F = 1 / (T0 + k / I) puts at about 2.2 % of nonlinearity.
+Every locked row is met at the four locked corners. The nonlinearity stretch goal (1.5 %) reads 1.56 % at ss_cold
+and 2.12 % at ss_hot (extracted) and gates nothing. The modulation path from VSUB to the ring current falls 3 dB
+at 17.3 to 23.8 MHz at code 511, under the plan's 25 MHz budget, and stands on the project's pending list with the
+parts not built yet.
 
 ## 13 Plots
 
@@ -247,7 +241,7 @@ lines and tuning law of the previous design; `make plots` has not been rerun on 
 
 ![output lines](plots/lines.png)
 
-The drawn ring, tripler and driver:
+The drawn ring (redesigned, with its standby), tripler and driver:
 
 ![ring](plots/llano_ring.png)
 ![tripler](plots/llano_tripler.png)
@@ -260,6 +254,6 @@ drift runs of section 8.
 
 | Figures | Run |
 |---|---|
-| Sections 6, 7 (mismatch), 9, 10 and 12 | the clean-clone CI run of 739802b recorded in section 2.6 of the README, 2026-12-21 |
-| Section 11 | the flow run and logic bench run of 2026-12-21 recorded in sections 2.7 and 2.9 of the README |
+| Sections 6, 7 (mismatch), 9, 10, 11 and 12 | the clean-clone CI run of 3d7685a recorded in section 2.6 of the README, 2026-12-21 |
+| Section 7, ff_cold | `signoff sim corners/crossings.toml modulator --corner ff_cold`, 2026-12-21, on the sources of 3d7685a |
 | Supply and temperature | `make drift`, 2026-12-21, on the previous design |

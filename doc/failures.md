@@ -388,3 +388,7 @@ that are not kept in the project), at the corner given.
   the bottom starvers pull N1 through its NMOS switch against the standby PMOS of w=0.42. A hold device of w=1
   leaves 33 mV. The leakage itself, 14.6 uA from VDD at ff_hot and 0.13 uA at tt (same operating point on the
   extracted ring), is left for the standby of the other blocks, which must clamp NBIAS when EN is low.
+- **Slow points of the model's F table.** The redesigned ring needs more current at ss_cold, so at code 0 and RANGE
+  low it ran under 444 MHz, and the 7 ns trial held only two rising crossings after 2.5 ns. The model's block runs
+  stopped with an error at ss_cold (model and modulator benches, `signoff sim` of 2026-12-21). A point that shows
+  fewer than three crossings now runs again three times as long.
