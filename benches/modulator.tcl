@@ -71,6 +71,15 @@ set calibrationLow [static_carrier session $code $range $trim 0.0 down]
 set calibrationDeviation [expr {($calibrationHigh - $calibrationLow) / 1e6}]
 set calibrationError [expr {100.0 * ($calibrationDeviation / $deviation - 1.0)}]
 
+# the same comparison at both ends of the trim, every carrier from a short run
+foreach end {0 63} {
+    set up [static_carrier session $code $range $end 0.0 up]
+    set down [static_carrier session $code $range $end 0.0 down]
+    set high [static_carrier session $code $range $end 0.2]
+    set low [static_carrier session $code $range $end -0.2]
+    set endError($end) [expr {100.0 * (($up - $down) / ($high - $low) - 1.0)}]
+}
+
 # zero-subcarrier carrier at both ends of the trim
 set trimShift [expr {abs([static_carrier session $code $range 63 0.0] - [static_carrier session $code $range 0 0.0]) / 1e6}]
 ::llano::spice::close session
@@ -126,6 +135,8 @@ figure static_deviation_mhz $deviation %.2f
 figure calibration_deviation_mhz $calibrationDeviation %.2f
 figure model_calibration_deviation_mhz [expr {[dict get $model cal_deviation_hz] / 1e6}] %.2f
 figure cal_error_pct     $calibrationError %.3f
+figure cal_error_trim0_pct $endError(0) %.3f
+figure cal_error_trim63_pct $endError(63) %.3f
 figure trim_flag         [dict get $model fault] %d
 figure model_error_mhz   $modelError %.2f
 figure model_centre_mhz  [expr {[dict get $model centre_hz] / 1e6}] %.2f

@@ -36,23 +36,18 @@ XCOPY   UNIT    PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   
 *------------------------------------------------------------------------------
 * Reference levels VLO and VHI
 *------------------------------------------------------------------------------
-* A full copy of IU runs through three segments of two RU in parallel, so
-* VLO = VREF/2 and VHI = 3 VREF/2. A half copy into single segments would save
-* 0.5 mW, but the V-to-I's reference gate then took 46 ns at ss_cold to settle
-* within 0.4 mV of VHI after a switch from VLO, against 29 ns with the full copy.
+* Half a copy of IU runs through three single RU segments, so VLO = VREF/2
+* and VHI = 3 VREF/2. The V-to-I's reference gate still settles within
+* 0.4 mV of VHI or VLO far inside the logic's 500 ns wait (reference-gate
+* deck), and the half copy saves about 0.5 mW against the full one.
 *
-* RU and the six string segments are one row of equal res_high_po_2p85
-* segments, drawn as dummy, XSTRA1, XSTRB1, XSTRC1, XRU, XSTRC2, XSTRB2, XSTRA2,
-* dummy, so that every pair is centred on RU.
-XSCOPY  SDRAIN  PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=16 mult=16 $ 1:1 copy of XDIODE
-XSCASC  VHI     CASC    SDRAIN  SDRAIN  sky130_fd_pr__pfet_01v8_lvt w=80  l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58 m=16 mult=16 $ holds SDRAIN at PBIAS, own n-well
-XSTRA1  VLO     VSS     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
-XSTRA2  VLO     VSS     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
-XSTRB1  MID     VLO     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
-XSTRB2  MID     VLO     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
-XSTRC1  VHI     MID     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
-XSTRC2  VHI     MID     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
-
+* RU and the three string segments are one row of equal res_high_po_2p85
+* segments, drawn as dummy, XSTRA, XSTRB, XRU, XSTRC, dummy.
+XSCOPY  SDRAIN  PBIAS   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=160 l=2   ad=46.4  as=46.4  pd=320.58 ps=320.58 m=8 mult=8   $ half copy of XDIODE
+XSCASC  VHI     CASC    SDRAIN  SDRAIN  sky130_fd_pr__pfet_01v8_lvt w=80  l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58 m=8 mult=8   $ holds SDRAIN at PBIAS, own n-well
+XSTRA   VLO     VSS     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
+XSTRB   MID     VLO     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
+XSTRC   VHI     MID     VSS     sky130_fd_pr__res_high_po_2p85 l=4.6                                                        $ RU segment
 * cascode gate replica
 * An XDIODE unit over an XSCASC unit at one bias unit's current sets CASC one
 * cascode VSG under PBIAS, so SDRAIN tracks PBIAS and the copy sees no

@@ -55,31 +55,35 @@ XSWHI   REFG    SELHI   VHI     VSS     sky130_fd_pr__nfet_01v8     w=2   l=0.15
 *------------------------------------------------------------------------------
 * The fixed part is short enough that TRIM 0 reaches the lowest gamma of the
 * crossings (near 0.38). The half segment is two RU segments in parallel.
+* The trim sits between 3 RU on SOURCES and 2.5 RU on SOURCER, near the middle
+* of RDEG. There its switches swing by about half of VSUB in use and by about
+* half of the reference gate's step under CALUP and CALDN, so their resistance
+* is the same in calibration and in use, whatever the TRIM.
 XRDEG1  SOURCES DEG1    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
 XRDEG2  DEG1    DEG2    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
-XRDEG3  DEG2    DEG3    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
-XRDEG4  DEG3    DEG4    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
+XRDEG3  DEG2    TRIMS5  VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
+XRDEG4  TRIMEND DEG4    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
 XRDEG5  DEG4    DEG5    VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
-XRDEG6A DEG5    TRIMS5  VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
-XRDEG6B DEG5    TRIMS5  VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
+XRDEG6A DEG5    SOURCER VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
+XRDEG6B DEG5    SOURCER VSS     sky130_fd_pr__res_high_po_2p85 l=4.6
 
 * A trim bit at 1 opens its switch and puts its segment in series, which
 * lowers the deviation. No current flows in RDEG at VSUB = VREF, so the trim
 * leaves the zero-subcarrier carrier where the search put it. Each segment is
 * 2^k RU/4 plus the 40 ohm of its switch, so the steps stay binary when the
-* switch is on; the switches sit next to SOURCER, where the swing is least.
+* switch is on.
 XRT5    TRIMS5  TRIMS4  VSS     sky130_fd_pr__res_high_po_2p85 l=45.08                                                 $ 32 steps of RU/4 plus Ron
 XRT4    TRIMS4  TRIMS3  VSS     sky130_fd_pr__res_high_po_2p85 l=22.17                                                 $ 16 steps plus Ron
 XRT3    TRIMS3  TRIMS2  VSS     sky130_fd_pr__res_high_po_2p85 l=10.69                                                 $ 8 steps plus Ron
 XRT2    TRIMS2  TRIMS1  VSS     sky130_fd_pr__res_high_po_2p85 l=4.95                                                  $ 4 steps plus Ron
 XRT1    TRIMS1  TRIMS0  VSS     sky130_fd_pr__res_high_po_2p85 l=2.08                                                  $ 2 steps plus Ron
-XRT0    TRIMS0  SOURCER VSS     sky130_fd_pr__res_high_po_2p85 l=0.64                                                  $ 1 step plus Ron
+XRT0    TRIMS0  TRIMEND VSS     sky130_fd_pr__res_high_po_2p85 l=0.64                                                  $ 1 step plus Ron
 XST5    TRIMS5  TRIM5   TRIMS4  TRIMS5  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
 XST4    TRIMS4  TRIM4   TRIMS3  TRIMS4  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
 XST3    TRIMS3  TRIM3   TRIMS2  TRIMS3  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
 XST2    TRIMS2  TRIM2   TRIMS1  TRIMS2  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
 XST1    TRIMS1  TRIM1   TRIMS0  TRIMS1  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
-XST0    TRIMS0  TRIM0   SOURCER TRIMS0  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
+XST0    TRIMS0  TRIM0   TRIMEND TRIMS0  sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ 40 ohm at 1.0 V, own well
 
 *------------------------------------------------------------------------------
 * Drain diodes
@@ -112,7 +116,7 @@ Cw_SOURCES  SOURCES VSS  3f     $ 30 um
 Cw_SOURCER  SOURCER VSS  3f     $ 30 um
 Cw_DEG1     DEG1    VSS  0.5f   $ 5 um
 Cw_DEG2     DEG2    VSS  0.5f   $ 5 um
-Cw_DEG3     DEG3    VSS  0.5f   $ 5 um
+Cw_TRIMEND  TRIMEND VSS  2f     $ 20 um
 Cw_DEG4     DEG4    VSS  0.5f   $ 5 um
 Cw_DEG5     DEG5    VSS  0.5f   $ 5 um
 Cw_TRIMS5   TRIMS5  VSS  2f     $ 20 um

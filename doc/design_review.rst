@@ -244,7 +244,7 @@ and the power steps are not built yet and stand on signoff/pending.
      - The string's copy is cascoded at the diode's voltage by a replica stack; the model reads VLO and VHI from
        the bias operating point.
      - ``string_error``, ``string_copy_headroom`` and ``string_cascode_headroom`` rows (bias bench); ``cal_error``
-       row at every corner; model test ``parameters-no-levels``; planted fault ``string_tap_to_ground``
+       row at every corner; model test ``parameters-no-levels``; planted fault ``string_segment_short`` (``string_tap_to_ground`` before the half copy)
    * - C2
      - The trim cannot reach ss_hot: TRIM 0 reached gamma 0.394 to 0.448, and ss_hot needs gamma r = 0.131.
      - serious
@@ -298,10 +298,10 @@ that no bench runs. Every finding below was taken into the design or stands on s
        real input, so their resistance differs between calibration and use. The error grows with the number of
        switches on, about -0.9 % at TRIM 0, where no row looks; ff_hot reads +0.66 %, which this does not explain.
      - serious
-     - Not built yet. The trim is to be placed where its switches see the same potential in calibration and in
-       use, with ``cal_error`` at TRIM 0, the calibrated TRIM and TRIM 63.
-     - ``cal_error`` row at the calibrated TRIM, every corner; the rest stands on signoff/pending
-       (``trim_switch_potential``)
+     - The trim sits between 3 RU and 2.5 RU of the fixed degeneration, near the middle of RDEG, where its
+       switches swing by about half the step in both cases. The ff_hot figure comes from the tails' output
+       conductance, which an ideal tail removes (failure log, section 13).
+     - ``cal_error``, ``cal_error_trim0`` and ``cal_error_trim63`` rows (modulator bench) at every corner
    * - M2
      - The model read IM from a VSUB sweep with the gate at VREF, so its deviation under CALUP and CALDN equalled
        its real deviation by construction, and the modulator bench judged the deviation rows at a TRIM that the
@@ -333,9 +333,10 @@ that no bench runs. Every finding below was taken into the design or stands on s
        reaches about 127 MHz in the RANGE count at ff_cold; the README recorded figures as not recorded.
      - minor
      - A row on the replica sink headroom; PRE's figure corrected; the README's results taken from one complete
-       clean-clone run. The half copy and the trim step near TRIM 0 are not built yet.
-     - ``string_replica_headroom`` row (bias bench); README; signoff/pending (``string_half_copy``,
-       ``trim_step``)
+       clean-clone run. The string runs on half a copy of IU through single RU segments, and the reference gate
+       settles in a deck of its own. The trim step near TRIM 0 is not mended yet.
+     - ``string_replica_headroom``, ``string_error`` and ``refgate_settling`` rows; planted fault
+       ``string_segment_short``; README; signoff/pending (``trim_step``)
 
 6 Tuning law at the slow, hot end and the fourth corner
 =======================================================

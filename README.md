@@ -32,11 +32,13 @@ carrier, with N = 256 + CODE and MD = 256, and the tripler combines the three ri
 The carrier is fc = 3 F(N (IU + IM) / MD), with F the ring frequency against IRING at the applied RANGE, and the
 deviation is gamma (IM,pp / IU) fc. The V-to-I output is folded into UNIT by a sink and a source mirror of gain
 1.6, the sink cascoded at the voltage of the pair's drain diodes. TRIM puts binary RDEG segments of 2^k RU/4 in
-series, each shorted by an lvt PMOS switch when its bit is low, so IM,pp / IU runs from 0.359 at TRIM 0 to 0.134 at
-TRIM 63 (tt), which covers gamma from 0.37 to 0.98 for 525 MHz. RDEG carries no current at VSUB = VREF, so the trim
+series, each shorted by an lvt PMOS switch when its bit is low. IM,pp / IU runs from 0.359 at TRIM 0 to 0.134 at
+TRIM 63 (tt), which covers gamma from 0.37 to 0.98 for 525 MHz. The trim chain sits between 3 RU of the fixed
+degeneration on the VSUB side and 2.5 RU on the reference side, so its switches swing by about half the step both
+in use and under CALUP and CALDN, and their resistance is the same in calibration and in use at every TRIM. RDEG carries no current at VSUB = VREF, so the trim
 leaves the zero-subcarrier carrier where the search put it.
 
-The bias copies IU into a cascoded string of RU segments, VSS - RU/2 - VLO - RU/2 - MID - RU/2 - VHI, so that
+The bias copies half of IU into a cascoded string of RU segments, VSS - RU - VLO - RU - MID - RU - VHI, so that
 VLO = VREF / 2 and VHI = 3 VREF / 2 (0.20 and 0.60 V). CALUP switches the pair's reference gate from VREF to VLO and
 CALDN to VHI, which gives the carrier of VSUB = 0.60 V and of VSUB = 0.20 V while VSUB stays at VREF. Both low or
 both high leave the gate on VREF. RANGE switches 10 of the 24 units of the ring's input diode out, which raises the

@@ -392,3 +392,26 @@ that are not kept in the project), at the corner given.
   low it ran under 444 MHz, and the 7 ns trial held only two rising crossings after 2.5 ns. The model's block runs
   stopped with an error at ss_cold (model and modulator benches, `signoff sim` of 2026-12-21). A point that shows
   fewer than three crossings now runs again three times as long.
+
+## 13 Calibration error over the trim and the string's half copy
+
+- **Trim switches at SOURCER.** The calibration reads the deviation through the reference gate, which moves
+  SOURCER by about 0.2 V, while a real input moves SOURCES and leaves SOURCER nearly still. With the trim chain's
+  switches next to SOURCER their resistance therefore differed between the two, by more switches the lower the
+  TRIM. A DC deck of the bias and V-to-I alone (UNIT held at 0.7 V, plain ngspice) compared the UNIT current step
+  under CALUP and CALDN with that of VSUB at 0.60 and 0.20 V. At TRIM 0 it read -0.28, -0.68, +0.07 and -0.32 %
+  at tt, ss_cold, ff_hot and ss_hot, and at TRIM 63, with every switch open, +0.39, -0.39, +0.86 and +0.37 %.
+  With the chain between 3 RU on SOURCES and 2.5 RU on SOURCER, TRIM 0 reads +0.15, -0.23, +0.43 and +0.13 %, and
+  TRIM 63 is unchanged.
+- **The ff_hot figure.** The part that does not depend on the switches comes from the tails' output conductance.
+  A real input moves SOURCES and the tail under it, the calibration moves SOURCER and the other tail, and the two
+  tails' current changes reach UNIT through different mirrors. It is largest at TRIM 63, where RDEG is longest and
+  the sources follow their gates most closely, and largest at ff_hot, where the lvt tails' output resistance is
+  lowest. With ideal tails in the same deck ff_hot reads +0.15 % at TRIM 0 and +0.16 % at TRIM 63, and tt +0.01
+  and +0.03 %. The +0.66 % that the modulator bench read at ff_hot (TRIM 22, before the move) lies between this
+  deck's +0.07 % at TRIM 0 and +0.86 % at TRIM 63 there.
+- **Half copy for the string.** The full copy of IU through segments of two RU in parallel settled the reference
+  gate in 29 ns at ss_cold. Half a copy through single segments takes 31 to 37 ns to come within 0.4 mV of VHI and
+  23 to 27 ns of VLO at the four locked corners (reference-gate deck, plain ngspice with the schematics), far inside
+  the logic's 500 ns wait, and saves about 0.5 mW. The planted string fault moved with it: the two-segment fault
+  had nothing to act on, so one segment is now drawn a tenth short.
