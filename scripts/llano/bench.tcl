@@ -22,7 +22,10 @@ namespace eval ::llano::bench {
     variable levelStop  20e-9
     variable levelFrom  10e-9
 
-    # kick node of the ring, held low during the first operating point
+    # Ring node that a 2 mA, 60 ps current pulse pulls low at the start of
+    # every run. An .ic there left the first operating point unfinished for
+    # over 20 minutes at ss, 1.7 V, -20 C with low passives, under the
+    # run's ngspice settings.
     variable kickNode   xmod.xring.n1
 
     # drawn blocks, simulated only as extracted layout
@@ -195,7 +198,7 @@ proc ::llano::bench::modulator_deck {path title} {
         ".include [file join $root cells llano_modulator.spice]" \
         [Stimulus] \
         "Xmod   vdd 0 vref vsub vdd code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 range calup caldn out pre llano_modulator" \
-        ".ic v($kickNode)=0" \
+        "Ikick  0 $kickNode pulse(0 2m 0 10p 10p 50p 1)" \
         ".end" \
     ] \n]
     return [write_file $path "$text\n"]
@@ -245,7 +248,7 @@ proc ::llano::bench::block_deck {path title} {
         "Xtrip  vdd 0 pa pb pc pd tripi llano_tripler" \
         "Xdrv   vdd 0 tripi out llano_driver" \
         "Xpre   vdd 0 pd pre llano_prescaler" \
-        ".ic v($kick)=0" \
+        "Ikick  0 $kick pulse(0 2m 0 10p 10p 50p 1)" \
         ".end" \
     ] \n]
     return [write_file $path "$text\n"]
