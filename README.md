@@ -290,12 +290,37 @@ window with at least 27 codes to spare.
 
 `make crossings` runs the modulator, bias, start-up, wake-up and prescaler benches at the eight crossings of the
 specification's ranges in corners/crossings.toml, outside CI. Since ss_hot became a locked corner, the crossings
-hold ss_hot with low passives in its place, where the carrier power is lowest. The crossings have not been run on
-this design, and stand on signoff/pending, except ff_cold (ff, 1.9 V, -20 C, low passives), the low end of the code
-window, which the modulator bench read once on the redesigned ring (`signoff sim corners/crossings.toml modulator
---corner ff_cold`, 2026-12-21): CODE 234 at RANGE low, TRIM 30, centre 4000.45 MHz, static deviation 519.60 MHz,
-nonlinearity 0.659 %, carrier -3.76 dBm, UNIT pole 42.96 MHz and fault low. Its supply power of 23.7 mW lies over
-the 20 mW that the specification states at the typical corner.
+hold ss_hot with low passives in its place, where the carrier power is lowest. The table below comes from one run
+of `make crossings JOBS=8` on a61e246, alone on the machine (2026-12-21, 11.7 minutes of wall time and 89.7
+CPU-minutes).
+
+| Figure | Limit | ss_hot, low passives | ff_cold | ff_hot, 1.7 V | ss_cold, 1.9 V | ff_hot, high passives | ss_cold, low passives | sf | fs |
+|---|---|---|---|---|---|---|---|---|---|
+| CODE | 128 to 470 | 208 | 234 | 267 | 267 | 388 | 250 | 177 | 412 |
+| RANGE | | 1 | 0 | 0 | 1 | 0 | 1 | 1 | 0 |
+| TRIM | | 11 | 30 | 21 | 27 | 30 | 19 | 25 | 22 |
+| Fault | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Carrier at zero subcarrier (MHz) | 3995 to 4005 | 3999.34 | 4000.46 | 3998.47 | 4001.63 | 3998.29 | 4000.99 | 4001.66 | 3998.53 |
+| Static deviation (MHz) | 499 to 551 | 504.08 | 519.49 | 519.06 | 521.06 | 515.83 | 517.46 | 516.53 | 515.21 |
+| Nonlinearity (%) | 3 at most | 2.115 | 0.642 | 0.930 | 0.896 | 0.653 | 1.490 | 0.913 | 0.828 |
+| Carrier power (dBm) | -12 at least | -11.67 | -3.77 | -10.03 | -6.69 | -7.31 | -9.87 | -7.34 | -8.52 |
+| UNIT pole (MHz) | 25 at least | 27.79 | 42.95 | 32.58 | 33.30 | 29.87 | 36.42 | 32.80 | 32.89 |
+| gamma at the searched code | | 0.502 | 0.677 | 0.624 | 0.624 | 0.694 | 0.556 | 0.617 | 0.612 |
+| Calibration error, calibrated TRIM (%) | -1 to 1 | 0.332 | 0.356 | 0.401 | 0.247 | 0.908 | -0.301 | 0.211 | 0.406 |
+| Calibration error, TRIM 0 (%) | -1 to 1 | 0.595 | 0.368 | 0.600 | 0.275 | 0.856 | 0.006 | 0.290 | 0.619 |
+| Calibration error, TRIM 63 (%) | -1 to 1 | 0.152 | 0.423 | 0.412 | 0.334 | 1.118 (missed) | -0.573 | 0.316 | 0.406 |
+| Model error (MHz) | 10 at most | 9.68 | 2.64 | 3.71 | 2.59 | 2.88 | 4.64 | 2.67 | 3.94 |
+| Supply power (mW) | | 14.92 | 23.06 | 16.03 | 18.26 | 18.76 | 15.82 | 17.14 | 17.63 |
+| DAC unit headroom, N = 767, RANGE high (mV) | 50 at least | 9.8 (missed) | 455 | 211 | 373 | 506 | 93 | 252 | 256 |
+
+Every crossing holds its code inside the window, its carrier within 2 MHz of 4.0 GHz, its static deviation,
+nonlinearity, carrier power and UNIT pole inside their limits, and fault low. Two project rows are missed and
+stand on signoff/pending: the calibration error at TRIM 63 at ff_hot with high passives, from the V-to-I tails'
+output conductance (design failure log, section 13), and the DAC units' headroom at their top current at ss_hot
+with low passives, where the calibration searches CODE 208. ff_cold draws 23.1 mW, over the 20 mW that the
+specification states at the typical corner only. The model error at ss_hot with low passives is 9.68 MHz against
+10 MHz. The bias, start-up, wake-up and prescaler rows are met at every crossing; the V-to-I pair's headroom is
+smallest at fs (57 mV against 50 mV).
 
 ### 2.5 Drawn blocks
 
@@ -515,7 +540,7 @@ mult but multiplies current only by m.
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and
 `make test` prints it. No locked or project row is missed at the four locked corners. It holds the modulation
-path's pole under the plan's budget, the parts of the plan not built yet (the trim's switch placement, the
-string's half copy, the trim step near TRIM 0, the standby of every block but the ring, the output power steps,
-the four blocks still to be drawn, the macro and the centre's look-up table) and the crossings, of which only
-ff_cold has been run on the redesigned ring. The nonlinearity stretch row (1.5 %) is printed and gates nothing.
+path's pole under the plan's budget, the parts of the plan not built yet (the trim step near TRIM 0, the standby
+of every block but the ring, the output power steps,
+the four blocks still to be drawn, the macro and the centre's look-up table), and the two project rows missed at
+crossed corners (section 2.4). The nonlinearity stretch row (1.5 %) is printed and gates nothing.

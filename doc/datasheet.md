@@ -159,10 +159,13 @@ calibration sequence, because the model does not see a sample's mismatch. Its re
 | Searched CODE, TRIM | 418 to 439 at RANGE low, 155 to 159 at RANGE high, 23 to 24 | |
 | Calibration fault | none | |
 
-The crossings of the supply, temperature and passive ranges have not been run on this design, except ff_cold (ff,
-1.9 V, -20 C, low passives), which searched CODE 234 at RANGE low with the centre at 4000.45 MHz, the deviation at
-519.60 MHz, the nonlinearity at 0.659 % and fault low (modulator bench, `signoff sim` of 2026-12-21). ss_hot, the
-slow, hot, low-supply end of the range, is a locked corner and appears in every table above.
+The eight crossings of the supply, temperature and passive ranges were run once on this design (`make crossings`
+on a61e246). Every crossing searches a code of 177 to 412, calibrates the carrier within 2 MHz of 4.0 GHz with
+fault low, and holds the static deviation at 504.1 to 521.1 MHz, the nonlinearity at 2.12 % or less, the carrier
+at -11.67 dBm or more and the UNIT pole at 27.8 MHz or more. The calibration error at TRIM 63 reads 1.118 % at ff,
+1.9 V, 85 C with high passives, and the DAC units keep 9.8 mV over saturation at their top current at ss, 1.7 V,
+85 C with low passives (section 12). ss_hot, the slow, hot, low-supply end of the range, is a locked corner and
+appears in every table above.
 
 ## 8 Supply and temperature sensitivity
 
@@ -228,7 +231,10 @@ pass, and no output is unknown after reset (logic bench of the CI run of section
 Every locked row is met at the four locked corners. The nonlinearity stretch goal (1.5 %) reads 1.56 % at ss_cold
 and 2.12 % at ss_hot (extracted) and gates nothing. The modulation path from VSUB to the ring current falls 3 dB
 at 17.3 to 23.8 MHz at code 511, under the plan's 25 MHz budget, and stands on the project's pending list with the
-parts not built yet.
+parts not built yet. At the crossings (section 7), the calibration error at TRIM 63 reads 1.118 % against 1 % at
+ff, 1.9 V, 85 C with high passives, from the V-to-I tails' output conductance, and the DAC units' headroom at
+N = 767 with RANGE high reads 9.8 mV against 50 mV at ss, 1.7 V, 85 C with low passives, where the calibration
+searches CODE 208.
 
 ## 13 Plots
 
@@ -255,5 +261,5 @@ drift runs of section 8.
 | Figures | Run |
 |---|---|
 | Sections 6, 7 (mismatch), 9, 10, 11 and 12 | the clean-clone CI run of 3d7685a recorded in section 2.6 of the README, 2026-12-21 |
-| Section 7, ff_cold | `signoff sim corners/crossings.toml modulator --corner ff_cold`, 2026-12-21, on the sources of 3d7685a |
+| Section 7, crossings | `make crossings JOBS=8` on a61e246, 2026-12-21, alone on the machine |
 | Supply and temperature | `make drift`, 2026-12-21, on the previous design |

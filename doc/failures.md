@@ -415,3 +415,10 @@ that are not kept in the project), at the corner given.
   23 to 27 ns of VLO at the four locked corners (reference-gate deck, plain ngspice with the schematics), far inside
   the logic's 500 ns wait, and saves about 0.5 mW. The planted string fault moved with it: the two-segment fault
   had nothing to act on, so one segment is now drawn a tenth short.
+- **A kick that hung the crossing.** The block and modulator decks started the ring with `.ic` on N1. At ss_cold
+  with low passives, code 0 and RANGE low, the operating point under that initial condition never finished: the
+  first `make crossings` run of this design sat in its first ring trial for 24 minutes at full CPU and was stopped,
+  and a run of that crossing alone did the same. The deck and commands replayed in plain ngspice finished in
+  6.7 s without the run's .spiceinit and hung with it (ngbehavior=hsa among its settings). A 2 mA, 60 ps current
+  pulse on N1 now starts every run from the plain operating point. It moved the model's F table at tt by under
+  0.001 % (model bench at tt, before and after).
