@@ -371,7 +371,9 @@ ss_hot. Every finding below was taken into the plan.
        rejected because they held the mid-rail state; the helpers kept at their size, with NMOS switches at l=0.2
        for the gain at mid-rail; a start from the operating point with about 1 mV on N1 at the lowest and highest
        ring current.
-     - ``ring_start`` row (start deck) at four corners; ``spurs_mismatch`` row; carrier bench worst spur
+     - ``ring_start`` row (start deck) at four corners; ``spurs_mismatch`` row; carrier bench worst spur, which
+       read 26.09 dB and then 23.58 dB with other draws, under the plan's 25 dB (signoff/pending,
+       ``spur_mismatch_budget``)
    * - G3
      - At the real passives the code window is at its ends: ss_hot searches CODE 467 at RANGE 1 and ff_cold with
        low passives 131, with about 9 codes of mismatch spread either way.

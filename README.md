@@ -188,7 +188,7 @@ maximum, and reads the outermost -10 dB points and the ripple over the central 8
 "Extracted" below means the ring, tripler and driver as capacitance extractions of their layouts with the bias,
 V-to-I, DAC and prescaler as schematics. Schematics are simulated in ngspice 45 with junction areas and estimated
 wire loads. Every figure of this section comes from the clean-clone CI run of section 2.6 (`bash .ci/run` on
-3d7685a, 2026-12-21), unless a sentence names another run.
+0149a43, 2026-12-21), unless a sentence names another run.
 
 ### 2.1 Locked rows
 
@@ -198,29 +198,30 @@ modulator configuration ends at SIGNOFF PASS.
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | 4001.8 | 4000.7 | 3999.0 | 3999.1 | extracted | modulator |
-| Full-scale deviation | 440 to 560 MHz | 522.7 | 522.6 | 513.5 | 516.9 | extracted | modulator |
-| Tuning nonlinearity | 3 % of 500 MHz at most | 0.95 | 1.56 | 0.66 | 2.12 | extracted | modulator |
-| Spurs, worst of nine levels | 18 dB at least | 38.1 | 39.2 | 38.3 | 38.5 | extracted | modulator |
-| Carrier power into 50 ohm, worst level | -15 dBm at least | -7.91 | -9.34 | -7.73 | -11.16 | extracted | modulator |
-| Total power | 20 mW at most, tt | 18.6 | 15.2 | 20.6 | 14.3 | extracted | modulator |
-| Bias loop phase margin | 60 deg at least | 77.8 | 81.0 | 74.8 | 77.6 | schematic | bias |
-| Bias start-up from the supply ramp | 2 us at most | 1.009 | 1.009 | 1.010 | 1.016 | extracted | startup |
-| Ring start-up, lowest code | 2 us at most | 0.898 | 0.877 | 0.900 | 0.894 | extracted | startup |
-| Model against transistors, largest of five levels | 10 MHz at most | 2.88 | 4.02 | 3.18 | 5.09 | model and extracted | modulator |
-| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | 533.7 | 534.4 | 524.6 | 527.9 | model | model |
-| In-band ripple | 3 dB at most | 0.62 | 0.83 | 0.49 | 1.08 | model | model |
+| Full-scale deviation | 440 to 560 MHz | 514.3 | 522.4 | 513.4 | 516.3 | extracted | modulator |
+| Tuning nonlinearity | 3 % of 500 MHz at most | 0.89 | 1.50 | 0.63 | 2.05 | extracted | modulator |
+| Spurs, worst of nine levels | 18 dB at least | 37.8 | 38.7 | 38.2 | 37.9 | extracted | modulator |
+| Carrier power into 50 ohm, worst level | -15 dBm at least | -7.91 | -9.34 | -7.74 | -11.16 | extracted | modulator |
+| Total power | 20 mW at most, tt | 18.1 | 14.7 | 20.0 | 13.9 | extracted | modulator |
+| Bias loop phase margin | 60 deg at least | 77.0 | 80.4 | 73.7 | 77.0 | schematic | bias |
+| Bias start-up from the supply ramp | 2 us at most | 1.008 | 1.007 | 1.008 | 1.014 | extracted | startup |
+| Ring start-up, lowest code | 2 us at most | 0.892 | 0.870 | 0.903 | 0.884 | extracted | startup |
+| Model against transistors, largest of five levels | 10 MHz at most | 2.84 | 4.03 | 3.19 | 5.10 | model and extracted | modulator |
+| -10 dB bandwidth, 1 MHz triangle | 430 to 570 MHz | 524.3 | 533.6 | 524.6 | 527.5 | model | model |
+| In-band ripple | 3 dB at most | 0.61 | 0.79 | 0.48 | 1.04 | model | model |
 | Calibrated centre, model with the logic | 3970 to 4030 MHz | 4001.8 | 4000.8 | 3999.0 | 3999.1 | model | model |
-| Spurs, ten mismatch samples | 18 dB at least | 26.09 (median 31.26) | | | | extracted | carrier |
+| Spurs, ten mismatch samples | 18 dB at least | 23.58 (median 30.34) | | | | extracted | carrier |
 | Logic bench, failed checks | 0 | 0 | | | | RTL | logic |
 | Logic reset, unknown outputs | 0 | 0 | | | | RTL | logic |
 | Flow setup slack, slow and fast Liberty, 5 % derate | 0 ns at least | 1.4202 | | | | routed layout | flow |
 | Flow hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | 0.1002 | | | | routed layout | flow |
 | Flow routing and antenna violations | 0 | 0 | | | | routed layout | flow |
 
-The nonlinearity stretch row (1.5 %) reads 0.95, 1.56, 0.66 and 2.12 % at tt, ss_cold, ff_hot and ss_hot; it is
+The nonlinearity stretch row (1.5 %) reads 0.89, 1.50, 0.63 and 2.05 % at tt, ss_cold, ff_hot and ss_hot; it is
 printed and gates nothing. The total power row holds at tt alone, as the specification states it; ff_hot draws
-20.6 mW. The redesigned ring reads gamma 0.502 at ss_hot at its searched code, against 0.339 before, so the trim
-lands inside its reach (TRIM 12) and the nine levels bend by 2.12 %.
+20.0 mW. The redesigned ring reads gamma 0.502 at ss_hot at its searched code, against 0.339 before, so the trim
+lands inside its reach (TRIM 12) and the nine levels bend by 2.05 %. The worst mismatch spur, 23.58 dB, meets the
+locked 18 dB but misses the plan's 25 dB budget (section 2.3).
 
 ### 2.2 Project rows
 
@@ -230,45 +231,48 @@ The project holds the rows below in signoff/modulator.toml. The drawn blocks' ow
 |---|---|---|---|---|---|---|
 | Searched code of the 4.0 GHz point | 128 to 470 | 441 | 405 | 239 | 347 | modulator |
 | Carrier at zero subcarrier, budget | 3995 to 4005 MHz | 4001.8 | 4000.7 | 3999.0 | 3999.1 | modulator |
-| Static deviation after calibration | 499 to 551 MHz | 522.7 | 522.6 | 513.5 | 516.9 | modulator |
-| Deviation under CALUP and CALDN against VSUB of 0.60 and 0.20 V | -1 to 1 % | 0.15 | -0.35 | 0.65 | 0.23 | modulator |
-| Carrier power, budget | -12 dBm at least | -7.91 | -9.34 | -7.73 | -11.16 | modulator |
+| Static deviation after calibration | 499 to 551 MHz | 514.3 | 522.4 | 513.4 | 516.3 | modulator |
+| Deviation under CALUP and CALDN against VSUB of 0.60 and 0.20 V | -1 to 1 % | 0.27 | -0.23 | 0.70 | 0.40 | modulator |
+| The same at TRIM 0, short runs | -1 to 1 % | 0.39 | 0.03 | 0.74 | 0.61 | modulator |
+| The same at TRIM 63, short runs | -1 to 1 % | 0.34 | -0.42 | 0.84 | 0.34 | modulator |
+| Carrier power, budget | -12 dBm at least | -7.91 | -9.34 | -7.74 | -11.16 | modulator |
 | UNIT pole at code 511 | 25 MHz at least | 33.0 | 32.4 | 33.2 | 25.2 | modulator |
 | Carrier moved by the trim from 0 to 63 (0 by symmetry) | 5 MHz at most | 0.000 | 0.000 | 0.000 | 0.000 | modulator |
 | Fault flag of the logic around the model (trim_valid) | 0 | 0 | 0 | 0 | 0 | modulator |
-| Ring from its operating point with about 1 mV on N1, lowest and highest current | 20 ns at most | 1.27 | 2.27 | 2.03 | 1.58 | ringstart |
-| Bias start-up from all-off, held supply | 2 us at most | 0.119 | 0.126 | 0.099 | 0.168 | wakeup |
+| Ring from its operating point with about 1 mV on N1, lowest and highest current | 20 ns at most | 1.27 | 2.26 | 2.03 | 1.58 | ringstart |
+| Reference gate within 0.4 mV after a CALUP-CALDN step | 100 ns at most | 31.2 | 31.8 | 30.6 | 36.7 | refgate |
+| Bias start-up from all-off, held supply | 2 us at most | 0.113 | 0.120 | 0.094 | 0.159 | wakeup |
 | (VHI - VLO) / VREF - 1 | -0.5 to 0.5 % | 0.030 | -0.092 | 0.149 | 0.017 | bias |
 | Headroom of the string copy | 50 mV at least | 459 | 624 | 274 | 424 | bias |
 | Headroom of the string cascode | 50 mV at least | 465 | 253 | 682 | 392 | bias |
 | Headroom of the string's replica sink | 50 mV at least | 506 | 133 | 895 | 449 | bias |
-| Headroom of the DAC units at N = 767, RANGE high, VSUB 0.6 V | 50 mV at least | 307 | 204 | 383 | 139 | bias |
+| Headroom of the DAC units at N = 767, RANGE high, VSUB 0.6 V | 50 mV at least | 306 | 204 | 382 | 139 | bias |
 | Headroom of MB | 50 mV at least | 659 | 432 | 890 | 569 | bias |
 | Headroom of the UNIT mirror | 50 mV at least | 686 | 609 | 746 | 568 | bias |
 | Headroom of the V-to-I tails | 50 mV at least | 482 | 261 | 708 | 409 | bias |
 | Headroom of the V-to-I pair | 50 mV at least | 241 | 362 | 109 | 242 | bias |
 | Headroom of the V-to-I folded mirrors | 50 mV at least | 352 | 393 | 276 | 311 | bias |
 | Prescaler ratio at a 2.5 GHz ring | 15.99 to 16.01 | 16 | 16 | 16 | 16 | prescaler |
-| Deviation, ten mismatch samples | 440 to 560 MHz | 519.2 to 529.6 | | | | carrier |
+| Deviation, ten mismatch samples | 440 to 560 MHz | 514.8 to 532.0 | | | | carrier |
 | Fault of each sample's own calibration | 0 | 0 | | | | carrier |
-| Carrier moved by the trim, ten samples | 5 MHz at most | 2.29 | | | | carrier |
-| DAC carry step at 4.0 GHz, ten samples | 15.6 MHz at most | 10.70 | | | | carrier |
+| Carrier moved by the trim, ten samples | 5 MHz at most | 2.11 | | | | carrier |
+| DAC carry step at 4.0 GHz, ten samples | 15.6 MHz at most | 12.09 | | | | carrier |
 
 The modulator and bias benches also print the figures below, which no row holds.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
 | RANGE | 0 | 1 | 0 | 1 |
-| TRIM | 24 | 20 | 29 | 12 |
+| TRIM | 25 | 20 | 29 | 12 |
 | gamma at the searched code | 0.623 | 0.556 | 0.694 | 0.502 |
 | IU into UNIT (uA) | 610.6 | 537.9 | 702.8 | 521.5 |
-| IM,pp / IU at the calibrated TRIM | 0.221 | 0.241 | 0.200 | 0.273 |
-| V-to-I nonlinearity at the calibrated TRIM (%) | 0.042 | 0.066 | 0.166 | 0.085 |
+| IM,pp / IU at the calibrated TRIM | 0.217 | 0.241 | 0.200 | 0.273 |
+| V-to-I nonlinearity at the calibrated TRIM (%) | 0.082 | 0.117 | 0.196 | 0.179 |
 | DAC step at the searched code (MHz) | 3.6 | 3.4 | 5.6 | 3.3 |
-| Deviation read under CALUP and CALDN, transistors (MHz) | 523.5 | 520.8 | 516.9 | 518.0 |
-| Deviation read under CALUP and CALDN, model (MHz) | 529.2 | 527.7 | 523.1 | 527.8 |
+| Deviation read under CALUP and CALDN, transistors (MHz) | 515.6 | 521.1 | 517.0 | 518.3 |
+| Deviation read under CALUP and CALDN, model (MHz) | 521.3 | 528.0 | 523.2 | 528.1 |
 | Model centre (MHz) | 4001.8 | 4000.8 | 3999.0 | 3999.1 |
-| Modulation path pole from VSUB at code 511 (MHz) | 23.2 | 22.5 | 23.8 | 17.3 |
+| Modulation path pole from VSUB at code 511 (MHz) | 23.5 | 22.6 | 24.2 | 17.6 |
 | VLO (V) | 0.2001 | 0.1998 | 0.2003 | 0.2000 |
 | VHI (V) | 0.6002 | 0.5995 | 0.6009 | 0.6001 |
 
@@ -280,11 +284,17 @@ the V-to-I's own response adds to UNIT's pole; the model takes it in, and it sta
 
 The carrier bench calibrates each of its ten fixed-seed samples at tt on transistors, with the Tcl copy of the
 sequence in one ngspice session, and takes carrier, spur and power at -200 mV, 0 and +200 mV. The spur, the worst
-of the three levels, is 26.09 to 35.00 dB (median 31.26 dB), against the locked 18 dB and the plan's 25 dB; at
-zero subcarrier alone it is 26.30 to 35.04 dB. The trimmed deviation is 519.2 to 529.6 MHz (sigma 3.9 MHz), the
-calibrated carrier 3999.1 to 4004.6 MHz, the TRIMs 23 to 24, and no sample faults. The tt corner lies at the RANGE
-decision, so six samples search CODE 418 to 439 at RANGE low and four CODE 155 to 159 at RANGE high, all inside the
-window with at least 27 codes to spare.
+of the three levels, is 23.58 to 37.79 dB (median 30.34 dB), against the locked 18 dB and the plan's 25 dB; at
+zero subcarrier alone it is 24.03 to 39.03 dB. The trimmed deviation is 514.8 to 532.0 MHz (sigma 6.5 MHz), the
+calibrated carrier 3999.5 to 4004.6 MHz, the TRIMs 23 to 25, and no sample faults. The tt corner lies at the RANGE
+decision, so five samples search CODE 419 to 435 at RANGE low and five CODE 158 to 165 at RANGE high, all inside
+the window.
+
+The spur of sample 7 (23.58 dB) misses the plan's 25 dB and stands on signoff/pending. The CI run of 3d7685a, with
+the same ring, tripler and driver, read 26.09 to 35.00 dB. Its samples drew other mismatch, because the bias and
+V-to-I of this revision hold fewer devices in another order, so the ten draws of the ring, tripler and driver
+changed with them. With the earlier worst-of-ten figures of 26.05 dB (design failure log, section 10) and
+26.09 dB, this puts the spur over mismatch at the plan's budget rather than safely above it.
 
 ### 2.4 Crossed corners
 
@@ -347,17 +357,20 @@ planted layout fault ring_tap_swap (PB and PC labels exchanged) is caught by LVS
 
 ### 2.6 Run time
 
-`bash .ci/run` with CI=true and an empty HOME on a clean clone of 3d7685a, alone on an 8-core machine, started at
-22:13 on 2026-12-21 and ended with exit status 0 after 17.1 minutes of wall time and 120.3 CPU-minutes (user plus
+`bash .ci/run` with CI=true and an empty HOME on a clean clone of 0149a43, alone on an 8-core machine, started at
+23:56 on 2026-12-21 and ended with exit status 0 after 16.2 minutes of wall time and 112.8 CPU-minutes (user plus
 system, from GNU time). Its tests ended at 170 passed, 0 failed, and the modulator, ring, tripler and driver
-configurations at SIGNOFF PASS, the modulator with 45 of its 45 row items met and 3 of 3 planted faults caught.
+configurations at SIGNOFF PASS, the modulator with 48 of its 48 row items met and 3 of 3 planted faults caught.
+The run of 3d7685a before the trim's move, the half copy and the current-pulse kick ended the same way in 17.1
+minutes and 120.3 CPU-minutes.
 
-signoff started the four modulator runs and four carrier samples at once, the model from 8.5 minutes in, the
-start-up from 9.6 and the flow 12.4 minutes in. The modulator runs took 7.3 to 8.8 minutes, the ten carrier samples
-4.3 to 5.2 minutes each, the model 3.7 to 4.5, the flow 3.6, the start-up 1.9 to 2.9 and the ring start 0.5, with
-117.3 run-minutes in all (from the time stamps of each run's folder). The modulator bench runs its nine levels from
-their own operating points for 20 ns each, every trial runs 7 ns from its operating point and is read from 2.5 ns,
-and the controls are set by altering their sources in place instead of a reset (design failure log, section 11).
+signoff started the four modulator runs and four carrier samples at once, the model from 8.4 minutes in, the
+start-up from 8.7 and the flow 11.8 minutes in. The modulator runs took 7.7 to 8.7 minutes, the ten carrier samples
+3.5 to 4.5 minutes each, the model 3.4 to 4.2, the flow 3.2, the start-up 1.5 to 2.6 and the ring start and
+reference gate under a minute, with 108.3 run-minutes in all (from the time stamps of each run's folder). The
+modulator bench runs its nine levels from their own operating points for 20 ns each, every trial runs 7 ns from
+its operating point and is read from 2.5 ns, and the controls are set by altering their sources in place instead of
+a reset (design failure log, section 11).
 
 ### 2.7 Calibration logic
 
@@ -388,7 +401,8 @@ takes up new settings 300 ns late. The idle count is 883 + 3 CODE / 2 at RANGE l
 high. CALUP adds and CALDN subtracts half of 260 - 3 TRIM, so S = 520 - 6 TRIM. This base law leaves RANGE low
 (1543 counts at code 440) and ends at CODE 300 and TRIM 28. The cases are listed below. Every case passed in the
 logic bench of the clean-clone CI run of section 2.6 (failures = 0, unknown_outputs = 0, 1.2 minutes), with the
-corner cases on the model parameters that the model bench wrote from the redesigned ring at each corner.
+corner cases on the model parameters that the model bench wrote at each corner on a840c3e (the current-pulse kick
+of a61e246 moved the F table at tt by under 0.001 %).
 
 | Case | What it holds |
 |---|---|
@@ -420,8 +434,8 @@ corner cases on the model parameters that the model bench wrote from the redesig
 | pre_gap_calup | PRE held through the first CALUP count of the third trial only: fault, TRIM 32 |
 
 The planted fault fault_logic keeps a TRIM bit only while S is above 350. Applied with `patch -p1` to a copy of
-this revision, it failed trim_349_rising and trim_349_falling, four checks in all (planted fault run of the
-clean-clone CI run of section 2.6).
+the CI run of 3d7685a, it failed trim_349_rising and trim_349_falling, four checks in all, and the CI run of
+section 2.6 caught it again.
 
 ### 2.8 Model
 
@@ -432,23 +446,21 @@ of reset.
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
 | Calibrated centre (MHz) | 4001.8 | 4000.8 | 3999.0 | 3999.1 |
-| Bandwidth (MHz) | 533.7 | 534.4 | 524.6 | 527.9 |
-| Ripple (dB) | 0.62 | 0.83 | 0.49 | 1.08 |
-| Static deviation (MHz) | 528.4 | 529.6 | 519.7 | 526.6 |
-| Nonlinearity, nine levels (%) | 1.03 | 1.51 | 0.65 | 2.10 |
+| Bandwidth (MHz) | 524.3 | 533.6 | 524.6 | 527.5 |
+| Ripple (dB) | 0.61 | 0.79 | 0.48 | 1.04 |
+| Static deviation (MHz) | 519.9 | 529.3 | 519.6 | 526.0 |
+| Nonlinearity, nine levels (%) | 0.96 | 1.45 | 0.63 | 2.02 |
 | CODE | 441 | 405 | 239 | 347 |
-| TRIM | 24 | 20 | 29 | 12 |
+| TRIM | 25 | 20 | 29 | 12 |
 | fault | 0 | 0 | 0 | 0 |
 
-The model error against the transistors at five levels is 2.88, 4.02, 3.18 and 5.09 MHz at tt, ss_cold, ff_hot and
+The model error against the transistors at five levels is 2.84, 4.03, 3.19 and 5.10 MHz at tt, ss_cold, ff_hot and
 ss_hot (modulator bench). Before the F tables gained their point at code 511 and full scale, ss_hot read 9.80 MHz,
 because its top levels lay past the last point (design failure log, section 11). The planted fault
-string_tap_to_ground puts the lower end of one of the two segments between MID and VLO on VSS, so VLO falls to
-0.080 V and VHI to 0.440 V at tt. The calibration then trims the deviation against a span of 0.36 V, so a real
-400 mV input swings about a ninth more than the 525 MHz aimed at; that model run on the patched copy was not made.
-In the CI run of section 2.6 the patched copy's string_error read -9.96, -10.06, -9.85 and -9.97 % at tt, ss_cold,
-ff_hot and ss_hot. In the same run the planted fault miller_on_mirror took the bias loop's phase margin to 48.5,
-43.5, 52.7 and 48.5 degrees, and fault_logic failed 4 checks of the logic bench.
+string_segment_short draws the segment between MID and VLO a tenth short, so VHI - VLO reads about 5 % short
+of VREF and the calibration trims the deviation against that span; that model run on the patched copy was not
+made. The CI run of section 2.6 caught it on the string_error row. In the same run the planted fault miller_on_mirror took the bias loop's phase margin to 48.5,
+43.5, 52.7 and 48.5 degrees, and fault_logic failed checks of the logic bench.
 
 ### 2.9 Flow of the calibration logic
 

@@ -118,31 +118,33 @@ section 14.
 |---|---|---|---|---|---|---|---|
 | Calibrated carrier | zero subcarrier | 4001.8 | 4000.7 | 3999.0 | 3999.1 | 3970 to 4030 MHz | extracted |
 | Calibrated carrier | after the logic's search | 4001.8 | 4000.8 | 3999.0 | 3999.1 | 3970 to 4030 MHz | model |
-| Full-scale deviation | +200 mV less -200 mV, static | 522.7 | 522.6 | 513.5 | 516.9 | 440 to 560 MHz | extracted |
-| Static deviation | the same figure, against the budget | 522.7 | 522.6 | 513.5 | 516.9 | 499 to 551 MHz (budget) | extracted |
-| Calibration error | deviation read through CALUP and CALDN against the static one, % | 0.15 | -0.35 | 0.65 | 0.23 | 1 % | extracted |
-| Tuning nonlinearity | nine levels, % of 500 MHz | 0.95 | 1.56 | 0.66 | 2.12 | 3 % | extracted |
-| Spurs | ring fundamental and second harmonic, worst level | 38.1 | 39.2 | 38.3 | 38.5 | 18 dB at least | extracted |
-| Carrier power | into 50 ohm, worst level | -7.91 | -9.34 | -7.73 | -11.16 | -15 dBm at least | extracted |
-| Supply power | zero subcarrier | 18.6 | 15.2 | 20.6 | 14.3 | 20 mW at tt | extracted |
-| -10 dB bandwidth | 1 MHz full-scale triangle | 533.7 | 534.4 | 524.6 | 527.9 | 430 to 570 MHz | model |
-| In-band ripple | central 80 % of the -10 dB span | 0.62 | 0.83 | 0.49 | 1.08 | 3 dB | model |
-| Model error | largest of five levels | 2.88 | 4.02 | 3.18 | 5.09 | 10 MHz | model and extracted |
+| Full-scale deviation | +200 mV less -200 mV, static | 514.3 | 522.4 | 513.4 | 516.3 | 440 to 560 MHz | extracted |
+| Static deviation | the same figure, against the budget | 514.3 | 522.4 | 513.4 | 516.3 | 499 to 551 MHz (budget) | extracted |
+| Calibration error | deviation read through CALUP and CALDN against the static one, % | 0.27 | -0.23 | 0.70 | 0.40 | 1 % | extracted |
+| Calibration error | the same from short runs at TRIM 0 / TRIM 63, % | 0.39 / 0.34 | 0.03 / -0.42 | 0.74 / 0.84 | 0.61 / 0.34 | 1 % | extracted |
+| Tuning nonlinearity | nine levels, % of 500 MHz | 0.89 | 1.50 | 0.63 | 2.05 | 3 % | extracted |
+| Spurs | ring fundamental and second harmonic, worst level | 37.8 | 38.7 | 38.2 | 37.9 | 18 dB at least | extracted |
+| Carrier power | into 50 ohm, worst level | -7.91 | -9.34 | -7.74 | -11.16 | -15 dBm at least | extracted |
+| Supply power | zero subcarrier | 18.1 | 14.7 | 20.0 | 13.9 | 20 mW at tt | extracted |
+| -10 dB bandwidth | 1 MHz full-scale triangle | 524.3 | 533.6 | 524.6 | 527.5 | 430 to 570 MHz | model |
+| In-band ripple | central 80 % of the -10 dB span | 0.61 | 0.79 | 0.48 | 1.04 | 3 dB | model |
+| Model error | largest of five levels | 2.84 | 4.03 | 3.19 | 5.10 | 10 MHz | model and extracted |
 | CODE | searched by the logic | 441 | 405 | 239 | 347 | 128 to 470 | model |
 | RANGE | set by the count at CODE 440 | 0 | 1 | 0 | 1 | | model |
-| TRIM | searched on the measured deviation | 24 | 20 | 29 | 12 | | model |
+| TRIM | searched on the measured deviation | 25 | 20 | 29 | 12 | | model |
 | UNIT pole | code 511 | 33.0 | 32.4 | 33.2 | 25.2 | 25 MHz at least | schematic |
-| Modulation path pole | VSUB to the ring current, code 511 | 23.2 | 22.5 | 23.8 | 17.3 | | schematic |
+| Modulation path pole | VSUB to the ring current, code 511 | 23.5 | 22.6 | 24.2 | 17.6 | | schematic |
 | gamma | at CODE | 0.623 | 0.556 | 0.694 | 0.502 | | extracted |
 | VHI - VLO against VREF | % | 0.030 | -0.092 | 0.149 | 0.017 | 0.5 % | schematic |
-| Bias loop phase margin | | 77.8 | 81.0 | 74.8 | 77.6 | 60 deg at least | schematic |
-| Bias start-up | from the supply ramp | 1.009 | 1.009 | 1.010 | 1.016 | 2 us | extracted |
-| Ring start-up | lowest code, to full-swing PRE | 0.898 | 0.877 | 0.900 | 0.894 | 2 us | extracted |
-| Ring start | from its operating point with about 1 mV on N1, ns | 1.27 | 2.27 | 2.03 | 1.58 | 20 ns | extracted |
-| Bias start-up | all-off, held supply | 0.119 | 0.126 | 0.099 | 0.168 | 2 us | schematic |
+| Bias loop phase margin | | 77.0 | 80.4 | 73.7 | 77.0 | 60 deg at least | schematic |
+| Bias start-up | from the supply ramp | 1.008 | 1.007 | 1.008 | 1.014 | 2 us | extracted |
+| Ring start-up | lowest code, to full-swing PRE | 0.892 | 0.870 | 0.903 | 0.884 | 2 us | extracted |
+| Ring start | from its operating point with about 1 mV on N1, ns | 1.27 | 2.26 | 2.03 | 1.58 | 20 ns | extracted |
+| Reference gate settling | within 0.4 mV after a CALUP-CALDN step, ns | 31.2 | 31.8 | 30.6 | 36.7 | 100 ns | schematic |
+| Bias start-up | all-off, held supply | 0.113 | 0.120 | 0.094 | 0.159 | 2 us | schematic |
 
-The model's static deviation is 528.4, 529.6, 519.7 and 526.6 MHz at tt, ss_cold, ff_hot and ss_hot, and its
-nonlinearity 1.03, 1.51, 0.65 and 2.10 %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every
+The model's static deviation is 519.9, 529.3, 519.6 and 526.0 MHz at tt, ss_cold, ff_hot and ss_hot, and its
+nonlinearity 0.96, 1.45, 0.63 and 2.02 %. The zero-subcarrier carrier at TRIM 63 equals that at TRIM 0 at every
 corner without mismatch, by symmetry of RDEG; the mismatch run of section 7 shows the real shift.
 
 ## 7 Mismatch and crossed corners
@@ -152,11 +154,11 @@ calibration sequence, because the model does not see a sample's mismatch. Its re
 
 | Parameter | Range over ten samples | Limit |
 |---|---|---|
-| Deviation, trimmed | 519.2 to 529.6 MHz (sigma 3.9 MHz) | 440 to 560 MHz |
-| Spurs, worst of -200 mV, 0, +200 mV | 26.09 to 35.00 dB (median 31.26 dB) | 18 dB at least |
-| Carrier moved by TRIM 0 to 63 | up to 2.29 MHz | 5 MHz |
-| DAC carry step at 4.0 GHz | up to 10.70 MHz | 15.6 MHz |
-| Searched CODE, TRIM | 418 to 439 at RANGE low, 155 to 159 at RANGE high, 23 to 24 | |
+| Deviation, trimmed | 514.8 to 532.0 MHz (sigma 6.5 MHz) | 440 to 560 MHz |
+| Spurs, worst of -200 mV, 0, +200 mV | 23.58 to 37.79 dB (median 30.34 dB) | 18 dB at least (plan's budget 25 dB) |
+| Carrier moved by TRIM 0 to 63 | up to 2.11 MHz | 5 MHz |
+| DAC carry step at 4.0 GHz | up to 12.09 MHz | 15.6 MHz |
+| Searched CODE, TRIM | 419 to 435 at RANGE low, 158 to 165 at RANGE high, 23 to 25 | |
 | Calibration fault | none | |
 
 The eight crossings of the supply, temperature and passive ranges were run once on this design (`make crossings`
@@ -189,9 +191,9 @@ gamma and the V-to-I ratio move too. A new calibration restores both, because it
 
 ## 9 Power
 
-The supply power of the whole modulator at zero subcarrier is 18.6, 15.2, 20.6 and 14.3 mW at tt, ss_cold, ff_hot
+The supply power of the whole modulator at zero subcarrier is 18.1, 14.7, 20.0 and 13.9 mW at tt, ss_cold, ff_hot
 and ss_hot (modulator bench, at the calibrated CODE, TRIM and RANGE). The power by block was not taken on this design. The reference
-string adds a copy of IU (about 1.1 mW at tt), and the ring's starvers carry 12/24 of IRING.
+string adds half a copy of IU (about 0.55 mW at tt), and the ring's starvers carry 12/24 of IRING.
 
 ## 10 Drawn blocks
 
@@ -228,8 +230,9 @@ pass, and no output is unknown after reset (logic bench of the CI run of section
 
 ## 12 Rows not met
 
-Every locked row is met at the four locked corners. The nonlinearity stretch goal (1.5 %) reads 1.56 % at ss_cold
-and 2.12 % at ss_hot (extracted) and gates nothing. The modulation path from VSUB to the ring current falls 3 dB
+Every locked row is met at the four locked corners. The nonlinearity stretch goal (1.5 %) reads 1.50 % at ss_cold
+and 2.05 % at ss_hot (extracted) and gates nothing. The worst spur over ten mismatch samples, 23.58 dB, meets the
+locked 18 dB but not the plan's 25 dB budget. The modulation path from VSUB to the ring current falls 3 dB
 at 17.3 to 23.8 MHz at code 511, under the plan's 25 MHz budget, and stands on the project's pending list with the
 parts not built yet. At the crossings (section 7), the calibration error at TRIM 63 reads 1.118 % against 1 % at
 ff, 1.9 V, 85 C with high passives, from the V-to-I tails' output conductance, and the DAC units' headroom at
@@ -260,6 +263,6 @@ drift runs of section 8.
 
 | Figures | Run |
 |---|---|
-| Sections 6, 7 (mismatch), 9, 10, 11 and 12 | the clean-clone CI run of 3d7685a recorded in section 2.6 of the README, 2026-12-21 |
+| Sections 6, 7 (mismatch), 9, 10, 11 and 12 | the clean-clone CI run of 0149a43 recorded in section 2.6 of the README, 2026-12-21 |
 | Section 7, crossings | `make crossings JOBS=8` on a61e246, 2026-12-21, alone on the machine |
 | Supply and temperature | `make drift`, 2026-12-21, on the previous design |

@@ -422,3 +422,9 @@ that are not kept in the project), at the corner given.
   6.7 s without the run's .spiceinit and hung with it (ngbehavior=hsa among its settings). A 2 mA, 60 ps current
   pulse on N1 now starts every run from the plain operating point. It moved the model's F table at tt by under
   0.001 % (model bench at tt, before and after).
+- **Spur over mismatch under the plan's budget again.** The clean-clone CI run of 0149a43 read 23.58 dB for the
+  worst of its ten samples (median 30.34 dB), against 26.09 dB in the run of 3d7685a with the same ring, tripler
+  and driver. The bias and V-to-I of 0149a43 hold fewer devices in another order, so the fixed seeds drew other
+  mismatch for every block. The plan's 25 dB budget therefore sits inside the spread of worst-of-ten draws of this
+  design, and it stands on signoff/pending. The taps' threshold matching, which set it before (section 10), was
+  not changed.
