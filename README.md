@@ -236,7 +236,7 @@ The project holds the rows below in signoff/modulator.toml. The drawn blocks' ow
 | The same at TRIM 0, short runs | -1 to 1 % | 0.39 | 0.03 | 0.74 | 0.61 | modulator |
 | The same at TRIM 63, short runs | -1 to 1 % | 0.34 | -0.42 | 0.84 | 0.34 | modulator |
 | Carrier power, budget | -12 dBm at least | -7.91 | -9.34 | -7.74 | -11.16 | modulator |
-| UNIT pole at code 511 | 25 MHz at least | 33.0 | 32.4 | 33.2 | 25.2 | modulator |
+| UNIT pole at code 511 | 25 MHz at least | 32.9 | 32.4 | 33.2 | 25.1 | modulator |
 | Carrier moved by the trim from 0 to 63 (0 by symmetry) | 5 MHz at most | 0.000 | 0.000 | 0.000 | 0.000 | modulator |
 | Fault flag of the logic around the model (trim_valid) | 0 | 0 | 0 | 0 | 0 | modulator |
 | Ring from its operating point with about 1 mV on N1, lowest and highest current | 20 ns at most | 1.27 | 2.26 | 2.03 | 1.58 | ringstart |

@@ -132,7 +132,7 @@ section 14.
 | CODE | searched by the logic | 441 | 405 | 239 | 347 | 128 to 470 | model |
 | RANGE | set by the count at CODE 440 | 0 | 1 | 0 | 1 | | model |
 | TRIM | searched on the measured deviation | 25 | 20 | 29 | 12 | | model |
-| UNIT pole | code 511 | 33.0 | 32.4 | 33.2 | 25.2 | 25 MHz at least | schematic |
+| UNIT pole | code 511 | 32.9 | 32.4 | 33.2 | 25.1 | 25 MHz at least | schematic |
 | Modulation path pole | VSUB to the ring current, code 511 | 23.5 | 22.6 | 24.2 | 17.6 | | schematic |
 | gamma | at CODE | 0.623 | 0.556 | 0.694 | 0.502 | | extracted |
 | VHI - VLO against VREF | % | 0.030 | -0.092 | 0.149 | 0.017 | 0.5 % | schematic |
