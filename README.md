@@ -362,7 +362,8 @@ planted layout fault ring_tap_swap (PB and PC labels exchanged) is caught by LVS
 system, from GNU time). Its tests ended at 170 passed, 0 failed, and the modulator, ring, tripler and driver
 configurations at SIGNOFF PASS, the modulator with 48 of its 48 row items met and 3 of 3 planted faults caught.
 The run of 3d7685a before the trim's move, the half copy and the current-pulse kick ended the same way in 17.1
-minutes and 120.3 CPU-minutes.
+minutes and 120.3 CPU-minutes. A run of 558d0f7, which changes documents only, started at 00:21 on 2026-12-22 and
+ended the same way with every figure equal, in 18.3 minutes and 125.5 CPU-minutes.
 
 signoff started the four modulator runs and four carrier samples at once, the model from 8.4 minutes in, the
 start-up from 8.7 and the flow 11.8 minutes in. The modulator runs took 7.7 to 8.7 minutes, the ten carrier samples
