@@ -404,3 +404,9 @@ ss_hot. Every finding below was taken into the plan.
        the operating point.
      - ring bench ``gamma`` and ``phase_error``; ``dac_unit_headroom`` row (bias bench); ``ring_start`` row;
        ``make crossings``
+   * - G7
+     - Minor: the documents said EN low rests the ring while IRING flows, named no line for the nonlinearity and
+       gave the previous design's drift.
+     - minor
+     - Pin tables, nonlinearity rows and drift section restated.
+     - none, documents only

@@ -23,7 +23,7 @@ carrier, with N = 256 + CODE and MD = 256, and the tripler combines the three ri
                                      UNIT = NMOS diode of 256 units
  CODE[8:0] --[llano_dac: 256 fixed units + bits of 1..256]--> IRING
  RANGE ------[llano_ring: input diode of 24 units, 10 switched out by RANGE; 3 starved stages] --> PA PB PC
- EN ---------^ (stage 1's helper a NAND with EN: rest at N1 high, N2 low, N3 high)
+ EN ---------^ (stage 1's helper a NAND with EN, which rests the ring only with IRING at zero)
              [llano_tripler: matched predrivers, stacks A.B B.C C.A] --> TRIPI
              [llano_driver: NMOS cascode, 150 ohm poly load] --> OUT --> 50 ohm
         replica inverter on predriver A (copies on B, C) --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
@@ -50,9 +50,10 @@ its mid-rail state at the lowest code. The short PMOS switch carries the stage c
 an lvt one, the NMOS switch's length gives the gain that starts the ring from mid-rail, and the short NMOS starver
 keeps its saturation voltage low at ss, 1.7 V, 85 C, so the ring's gamma at its 1.333 GHz current stays at 0.48 or
 more at every locked corner. Stage 1's weak inverter is a NAND with EN, and the other two carry matching devices
-that are always on or off, so the three stages stay identical and EN low leaves the ring at rest with N1 high, N2
-low and N3 high. The other blocks' standby is not built yet, so EN is tied high in every bench but the ring
-bench's rest case.
+that are always on or off, so the three stages stay identical. The NAND and the hold device on N1 rest the ring at
+N1 high, N2 low and N3 high only while the starvers carry no current. The DAC, bias and V-to-I have no standby
+yet, so with EN low the ring runs on while IRING flows. EN is tied high in every bench but the ring bench's rest
+case, which runs with IRING at zero.
 
 The top cell's ports are listed below, in their order.
 
@@ -61,7 +62,7 @@ The top cell's ports are listed below, in their order.
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VREF | input | reference voltage, 0.40 V |
 | VSUB | input | subcarrier, 0.20 to 0.60 V |
-| EN | input | high in use; low stops the ring at N1 high, N2 low, N3 high |
+| EN | input | high in use; the standby is not built, and with EN low the ring runs on while IRING flows (it rests at N1 high, N2 low, N3 high only with IRING at zero) |
 | CODE8 .. CODE0 | input | centre DAC code, full swing |
 | TRIM5 .. TRIM0 | input | deviation trim, full swing; a higher TRIM lowers the deviation |
 | RANGE | input | high raises the ring current per DAC unit by about 1.7 |
@@ -199,7 +200,7 @@ modulator configuration ends at SIGNOFF PASS.
 |---|---|---|---|---|---|---|---|
 | Calibrated carrier at zero subcarrier | 3970 to 4030 MHz | 4001.8 | 4000.7 | 3999.0 | 3999.1 | extracted | modulator |
 | Full-scale deviation | 440 to 560 MHz | 514.3 | 522.4 | 513.4 | 516.3 | extracted | modulator |
-| Tuning nonlinearity | 3 % of 500 MHz at most | 0.89 | 1.50 | 0.63 | 2.05 | extracted | modulator |
+| Tuning nonlinearity, nine levels, largest departure from their least-squares line | 3 % of 500 MHz at most | 0.89 | 1.50 | 0.63 | 2.05 | extracted | modulator |
 | Spurs, worst of nine levels | 18 dB at least | 37.8 | 38.7 | 38.2 | 37.9 | extracted | modulator |
 | Carrier power into 50 ohm, worst level | -15 dBm at least | -7.91 | -9.34 | -7.74 | -11.16 | extracted | modulator |
 | Total power | 20 mW at most, tt | 18.1 | 14.7 | 20.0 | 13.9 | extracted | modulator |
@@ -312,7 +313,7 @@ CPU-minutes).
 | Fault | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Carrier at zero subcarrier (MHz) | 3995 to 4005 | 3999.34 | 4000.46 | 3998.47 | 4001.63 | 3998.29 | 4000.99 | 4001.66 | 3998.53 |
 | Static deviation (MHz) | 499 to 551 | 504.08 | 519.49 | 519.06 | 521.06 | 515.83 | 517.46 | 516.53 | 515.21 |
-| Nonlinearity (%) | 3 at most | 2.115 | 0.642 | 0.930 | 0.896 | 0.653 | 1.490 | 0.913 | 0.828 |
+| Nonlinearity, largest departure from the least-squares line of nine levels (%) | 3 at most | 2.115 | 0.642 | 0.930 | 0.896 | 0.653 | 1.490 | 0.913 | 0.828 |
 | Carrier power (dBm) | -12 at least | -11.67 | -3.77 | -10.03 | -6.69 | -7.31 | -9.87 | -7.34 | -8.52 |
 | UNIT pole (MHz) | 25 at least | 27.79 | 42.95 | 32.58 | 33.30 | 29.87 | 36.42 | 32.80 | 32.89 |
 | gamma at the searched code | | 0.502 | 0.677 | 0.624 | 0.624 | 0.694 | 0.556 | 0.617 | 0.612 |

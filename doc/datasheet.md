@@ -43,7 +43,7 @@ The analog top cell, llano_modulator, has the ports below, in this order.
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VREF | input | reference voltage, 0.40 V |
 | VSUB | input | subcarrier, 0.20 to 0.60 V; zero subcarrier is VSUB = VREF |
-| EN | input | high in use; low stops the ring at N1 high, N2 low, N3 high (the other blocks' standby is not built yet) |
+| EN | input | high in use; the standby is not built, and with EN low the ring runs on while IRING flows (it rests at N1 high, N2 low, N3 high only with IRING at zero) |
 | CODE8 .. CODE0 | input | centre DAC code, full swing |
 | TRIM5 .. TRIM0 | input | deviation trim, full swing; a higher TRIM lowers the deviation |
 | RANGE | input | high raises the ring current per DAC unit by about 1.7 (24/14 less the switch's drop) |
@@ -122,7 +122,7 @@ section 14.
 | Static deviation | the same figure, against the budget | 514.3 | 522.4 | 513.4 | 516.3 | 499 to 551 MHz (budget) | extracted |
 | Calibration error | deviation read through CALUP and CALDN against the static one, % | 0.27 | -0.23 | 0.70 | 0.40 | 1 % | extracted |
 | Calibration error | the same from short runs at TRIM 0 / TRIM 63, % | 0.39 / 0.34 | 0.03 / -0.42 | 0.74 / 0.84 | 0.61 / 0.34 | 1 % | extracted |
-| Tuning nonlinearity | nine levels, % of 500 MHz | 0.89 | 1.50 | 0.63 | 2.05 | 3 % | extracted |
+| Tuning nonlinearity | nine levels, largest departure from their least-squares line, % of 500 MHz | 0.89 | 1.50 | 0.63 | 2.05 | 3 % | extracted |
 | Spurs | ring fundamental and second harmonic, worst level | 37.8 | 38.7 | 38.2 | 37.9 | 18 dB at least | extracted |
 | Carrier power | into 50 ohm, worst level | -7.91 | -9.34 | -7.74 | -11.16 | -15 dBm at least | extracted |
 | Supply power | zero subcarrier | 18.1 | 14.7 | 20.0 | 13.9 | 20 mW at tt | extracted |
@@ -171,23 +171,9 @@ appears in every table above.
 
 ## 8 Supply and temperature sensitivity
 
-Between calibrations the centre moves with supply and temperature. The figures below were taken on the previous
-design (fitted five-bit trim, 21-unit ring diode), at the tt calibration of that design (CODE 225, TRIM 14) held
-fixed, on the tt process with the extracted ring, tripler and driver (`make drift`, corners/drift.toml,
-2026-12-21). `make drift` has not been run on this design.
-
-| Condition | Carrier (MHz) | Deviation (MHz) |
-|---|---|---|
-| 1.8 V, 27 C | 3999.4 | 531.8 |
-| 1.7 V, 27 C | 3880.2 | 491.1 |
-| 1.9 V, 27 C | 4089.2 | 567.7 |
-| 1.8 V, -20 C | 4202.5 | 581.9 |
-| 1.8 V, 85 C | 3775.8 | 474.9 |
-
-The frequency pushing was about 1045 MHz/V (5.2 MHz for 5 mV), and the temperature drift about -4.06 MHz/C, both at
-a held code. A change of 7 C or 29 mV therefore uses the whole 30 MHz of the calibrated-centre limit. At a held code
-the deviation does not follow the centre exactly: at 1.9 V it reached 567.7 MHz, past the 560 MHz limit, because
-gamma and the V-to-I ratio move too. A new calibration restores both, because it measures the deviation.
+Between calibrations the centre moves with supply and temperature. The drift of this design at a held code has not
+been measured, because `make drift` has not been run on it. A held code moves both the centre and the deviation, and
+a new calibration restores both, because it measures the deviation.
 
 ## 9 Power
 
@@ -258,11 +244,9 @@ The drawn ring (redesigned, with its standby), tripler and driver:
 
 ## 14 Runs
 
-Each figure above comes from one of the runs below. The analog sources were the same in all of them, except the
-drift runs of section 8.
+Each figure above comes from one of the runs below. The analog sources were the same in both.
 
 | Figures | Run |
 |---|---|
 | Sections 6, 7 (mismatch), 9, 10, 11 and 12 | the clean-clone CI run of 0149a43 recorded in section 2.6 of the README, 2026-12-21 |
 | Section 7, crossings | `make crossings JOBS=8` on a61e246, 2026-12-21, alone on the machine |
-| Supply and temperature | `make drift`, 2026-12-21, on the previous design |
