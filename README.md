@@ -23,7 +23,7 @@ carrier, with N = 256 + CODE and MD = 256, and the tripler combines the three ri
                                      UNIT = NMOS diode of 256 units
  CODE[8:0] --[llano_dac: 256 fixed units + bits of 1..256]--> IRING
  RANGE ------[llano_ring: input diode of 24 units, 10 switched out by RANGE; 3 starved stages] --> PA PB PC
- EN ---------^ (stage 1's helper a NAND with EN, which rests the ring only with IRING at zero)
+ EN ---------^ (stage 1's helper a NAND with EN)
              [llano_tripler: matched predrivers, stacks A.B B.C C.A] --> TRIPI
              [llano_driver: NMOS cascode, 150 ohm poly load] --> OUT --> 50 ohm
         replica inverter on predriver A (copies on B, C) --> PD --[llano_prescaler: 4 TSPC /2]--> PRE
@@ -51,9 +51,8 @@ an lvt one, the NMOS switch's length gives the gain that starts the ring from mi
 keeps its saturation voltage low at ss, 1.7 V, 85 C, so the ring's gamma at its 1.333 GHz current stays at 0.48 or
 more at every locked corner. Stage 1's weak inverter is a NAND with EN, and the other two carry matching devices
 that are always on or off, so the three stages stay identical. The NAND and the hold device on N1 rest the ring at
-N1 high, N2 low and N3 high only while the starvers carry no current. The DAC, bias and V-to-I have no standby
-yet, so with EN low the ring runs on while IRING flows. EN is tied high in every bench but the ring bench's rest
-case, which runs with IRING at zero.
+N1 high, N2 low and N3 high only while the starvers carry no current, and EN does not yet stop IRING, because
+the DAC, bias and V-to-I have no standby. EN is tied high in every bench but the ring bench's rest case, which runs with IRING at zero.
 
 The top cell's ports are listed below, in their order.
 
